@@ -1,0 +1,48 @@
+* ---------------------------------------------------------------------------
+* bench_fixture.spice   reference mirror, input drivers and electrode
+* ---------------------------------------------------------------------------
+
+* ---------------------------------------------------------------------------
+* Bench reference
+* ---------------------------------------------------------------------------
+* 1 uA from a PMOS mirror on its own supply, so iref sees a real output
+* impedance and the reference current is not counted as channel current.
+.subckt bench_reference iref supply
+iset        diode 0      1u
+xref_diode  diode diode  supply supply sg13_hv_pmos w=2u l=4u
+xref_copy   iref  diode  supply supply sg13_hv_pmos w=2u l=4u
+.ends bench_reference
+
+* ---------------------------------------------------------------------------
+* Input drivers
+* ---------------------------------------------------------------------------
+* Kit buffers on the logic supply give every 1.2 V input real edges.
+.subckt bench_drivers
++ code0_in code1_in code2_in code3_in code4_in code5_in code6_in code7_in
++ cathodic_in anodic_in enable_in test_in
++ code0 code1 code2 code3 code4 code5 code6 code7
++ cathodic anodic enable test supply vss
+xdrive_code0    code0    code0_in    supply vss sg13g2_buf_1
+xdrive_code1    code1    code1_in    supply vss sg13g2_buf_1
+xdrive_code2    code2    code2_in    supply vss sg13g2_buf_1
+xdrive_code3    code3    code3_in    supply vss sg13g2_buf_1
+xdrive_code4    code4    code4_in    supply vss sg13g2_buf_1
+xdrive_code5    code5    code5_in    supply vss sg13g2_buf_1
+xdrive_code6    code6    code6_in    supply vss sg13g2_buf_1
+xdrive_code7    code7    code7_in    supply vss sg13g2_buf_1
+xdrive_cathodic cathodic cathodic_in supply vss sg13g2_buf_1
+xdrive_anodic   anodic   anodic_in   supply vss sg13g2_buf_1
+xdrive_enable   enable   enable_in   supply vss sg13g2_buf_1
+xdrive_test     test     test_in     supply vss sg13g2_buf_1
+.ends bench_drivers
+
+* ---------------------------------------------------------------------------
+* Electrode and vmid
+* ---------------------------------------------------------------------------
+* 10 kOhm to vmid, which is held at vdd/2 through 100 Ohm. The meter reads
+* the current from vmid into the channel, positive while it sinks.
+.subckt bench_electrode electrode vmid vmid_source vss
+xelectrode  electrode meter   vss rppd w=2u  l=77.12u b=0
+vmeter      vmid      meter   0
+xvmid       vmid      vmid_source vss rppd w=10u l=3.6u b=0
+.ends bench_electrode

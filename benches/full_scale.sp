@@ -1,0 +1,49 @@
+full_scale bench, code 255 in both phases
+* ---------------------------------------------------------------------------
+* full_scale.sp   full-scale current of both phases
+* ---------------------------------------------------------------------------
+
+.include ../cells/osastim_channel.spice
+.include bench_fixture.spice
+
+.param high = {vdd_logic}
+
+* supplies, ramped up at power-up
+vdd         vdd         0  pwl(0 0 10u {vdd})
+vdd_logic   vdd_logic   0  pwl(0 0 10u {vdd_logic})
+vdrive      vdrive      0  pwl(0 0 10u {vdd_logic})
+vref_supply vref_supply 0  pwl(0 0 10u {vdd})
+vmid        vmid_source 0  pwl(0 0 10u {vdd/2})
+
+* stimulus: wake at 15 us, cathodic 30 to 90 us, anodic 110 to 170 us
+vcode       code_in     0  {high}
+vtest       test_in     0  0
+venable     enable_in   0  pwl(0 0 15u 0 15.001u {high})
+vcathodic   cathodic_in 0  pwl(0 0 30u 0 30.001u {high} 90u {high} 90.001u 0)
+vanodic     anodic_in   0  pwl(0 0 110u 0 110.001u {high} 170u {high} 170.001u 0)
+
+xdrivers code_in code_in code_in code_in code_in code_in code_in code_in
++ cathodic_in anodic_in enable_in test_in
++ code0 code1 code2 code3 code4 code5 code6 code7
++ cathodic anodic enable test vdrive 0 bench_drivers
+xreference iref vref_supply bench_reference
+xload electrode vmid vmid_source 0 bench_electrode
+
+xchannel vdd vdd_logic 0 vmid iref electrode test_pin
++ code0 code1 code2 code3 code4 code5 code6 code7
++ cathodic anodic enable test osastim_channel
+
+.option method=gear reltol=1e-4
+.control
+save i(v.xload.vmeter)
+tran 0.2u 175u
+meas tran cathodic_a avg i(v.xload.vmeter) from=80u to=90u
+meas tran anodic_a avg i(v.xload.vmeter) from=160u to=170u
+let cathodic_ua = 1e6*cathodic_a
+let anodic_ua = -1e6*anodic_a
+let mismatch_pct = 100*abs(anodic_ua - cathodic_ua)/cathodic_ua
+echo "cathodic_ua = $&cathodic_ua"
+echo "anodic_ua = $&anodic_ua"
+echo "mismatch_pct = $&mismatch_pct"
+.endc
+.end

@@ -1,0 +1,83 @@
+supply bench, active power and power-down current
+* ---------------------------------------------------------------------------
+* supply.sp   active power and power-down current
+* ---------------------------------------------------------------------------
+
+.include ../cells/osastim_channel.spice
+.include bench_fixture.spice
+
+.param high = {vdd_logic}
+.param edge = 1n
+
+* Code 255. Cathodic 40 to 240 us, anodic 260 to 460 us, then 9.5 ms of
+* power-down with every input low. A second anodic phase follows, and enable
+* drops at its end while anodic stays high and cathodic and test rise, for
+* another 9.5 ms of power-down.
+.param t_down1 = 480u
+.param t_wake2 = {t_down1 + 9.5m}
+.param t_down2 = {t_wake2 + 220u}
+.param t_end = {t_down2 + 9.5m}
+
+* supplies
+vdd         vdd         0  pwl(0 0 10u {vdd})
+vdd_logic   vdd_logic   0  pwl(0 0 10u {vdd_logic})
+vdrive      vdrive      0  pwl(0 0 10u {vdd_logic})
+vref_supply vref_supply 0  pwl(0 0 10u {vdd})
+vmid        vmid_source 0  pwl(0 0 10u {vdd/2})
+
+* stimulus
+vcode       code_in     0  {high}
+venable     enable_in   0  pwl(0 0 20u 0 {20u+edge} {high} {t_down1} {high} {t_down1+edge} 0
++                              {t_wake2} 0 {t_wake2+edge} {high} {t_down2} {high} {t_down2+edge} 0)
+vcathodic   cathodic_in 0  pwl(0 0 40u 0 {40u+edge} {high} 240u {high} {240u+edge} 0
++                              {t_down2} 0 {t_down2+edge} {high})
+vanodic     anodic_in   0  pwl(0 0 260u 0 {260u+edge} {high} 460u {high} {460u+edge} 0
++                              {t_wake2+20u} 0 {t_wake2+20u+edge} {high})
+vtest       test_in     0  pwl(0 0 {t_down2} 0 {t_down2+edge} {high})
+
+xdrivers code_in code_in code_in code_in code_in code_in code_in code_in
++ cathodic_in anodic_in enable_in test_in
++ code0 code1 code2 code3 code4 code5 code6 code7
++ cathodic anodic enable test vdrive 0 bench_drivers
+xreference iref vref_supply bench_reference
+xload electrode vmid vmid_source 0 bench_electrode
+
+xchannel vdd vdd_logic 0 vmid iref electrode test_pin
++ code0 code1 code2 code3 code4 code5 code6 code7
++ cathodic anodic enable test osastim_channel
+
+vmark_down1 mark_down1 0 {t_down1}
+vmark_down2 mark_down2 0 {t_down2}
+
+.option method=gear reltol=1e-4
+.control
+save i(vdd) i(vdd_logic) v(vdd) v(vdd_logic) v(mark_down1) v(mark_down2)
+tran 1u 19.7m
+
+* active power from both channel supplies
+let power = -i(vdd)*v(vdd) - i(vdd_logic)*v(vdd_logic)
+meas tran cathodic_w avg power from=40u to=240u
+meas tran anodic_w avg power from=260u to=460u
+let cathodic_mw = 1e3*cathodic_w
+let anodic_mw = 1e3*anodic_w
+let active_mw = (cathodic_mw + anodic_mw + abs(cathodic_mw - anodic_mw))/2
+echo "cathodic_mw = $&cathodic_mw"
+echo "anodic_mw = $&anodic_mw"
+echo "active_mw = $&active_mw"
+
+* power-down, last 1 ms of each 9.5 ms
+let down1_end = v(mark_down1)[0] + 9.5e-3
+let down1_from = down1_end - 1e-3
+let down2_end = v(mark_down2)[0] + 9.5e-3
+let down2_from = down2_end - 1e-3
+let supply_current = -i(vdd)
+meas tran inputs_low_a avg supply_current from=$&down1_from to=$&down1_end
+meas tran inputs_high_a avg supply_current from=$&down2_from to=$&down2_end
+let inputs_low_na = 1e9*inputs_low_a
+let inputs_high_na = 1e9*inputs_high_a
+let power_down_na = (inputs_low_na + inputs_high_na + abs(inputs_low_na - inputs_high_na))/2
+echo "power_down_inputs_low_na = $&inputs_low_na"
+echo "power_down_inputs_high_na = $&inputs_high_na"
+echo "power_down_na = $&power_down_na"
+.endc
+.end

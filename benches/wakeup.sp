@@ -1,0 +1,104 @@
+wakeup bench, four wakes at code 255
+* ---------------------------------------------------------------------------
+* wakeup.sp   wake-up time after power-up and power-down
+* ---------------------------------------------------------------------------
+
+.include ../cells/osastim_channel.spice
+.include bench_fixture.spice
+
+.param high = {vdd_logic}
+
+* Wakes, each with its phase raised together with enable:
+*   first      100 us after power-up, cathodic
+*   cathodic   after 9.5 ms of power-down
+*   anodic     after 9.5 ms of power-down
+*   code       after 9.5 ms of power-down at code 0, code 255 set 5 us ahead, anodic
+.param t_first = 100u
+.param t_cathodic = {t_first + 200u + 9.5m}
+.param t_anodic = {t_cathodic + 200u + 9.5m}
+.param t_code = {t_anodic + 200u + 9.5m}
+.param t_end = {t_code + 200u}
+.param edge = 1n
+
+* supplies, ramped up at power-up
+vdd         vdd         0  pwl(0 0 10u {vdd})
+vdd_logic   vdd_logic   0  pwl(0 0 10u {vdd_logic})
+vdrive      vdrive      0  pwl(0 0 10u {vdd_logic})
+vref_supply vref_supply 0  pwl(0 0 10u {vdd})
+vmid        vmid_source 0  pwl(0 0 10u {vdd/2})
+
+* stimulus
+vcode       code_in     0  pwl(0 {high} {t_anodic+201u} {high} {t_anodic+201u+edge} 0
++                              {t_code-5u} 0 {t_code-5u+edge} {high})
+venable     enable_in   0  pwl(0 0
++ {t_first} 0 {t_first+edge} {high} {t_first+200u} {high} {t_first+200u+edge} 0
++ {t_cathodic} 0 {t_cathodic+edge} {high} {t_cathodic+200u} {high} {t_cathodic+200u+edge} 0
++ {t_anodic} 0 {t_anodic+edge} {high} {t_anodic+200u} {high} {t_anodic+200u+edge} 0
++ {t_code} 0 {t_code+edge} {high})
+vcathodic   cathodic_in 0  pwl(0 0
++ {t_first} 0 {t_first+edge} {high} {t_first+200u} {high} {t_first+200u+edge} 0
++ {t_cathodic} 0 {t_cathodic+edge} {high} {t_cathodic+200u} {high} {t_cathodic+200u+edge} 0)
+vanodic     anodic_in   0  pwl(0 0
++ {t_anodic} 0 {t_anodic+edge} {high} {t_anodic+200u} {high} {t_anodic+200u+edge} 0
++ {t_code} 0 {t_code+edge} {high})
+vtest       test_in     0  0
+
+xdrivers code_in code_in code_in code_in code_in code_in code_in code_in
++ cathodic_in anodic_in enable_in test_in
++ code0 code1 code2 code3 code4 code5 code6 code7
++ cathodic anodic enable test vdrive 0 bench_drivers
+xreference iref vref_supply bench_reference
+xload electrode vmid vmid_source 0 bench_electrode
+
+xchannel vdd vdd_logic 0 vmid iref electrode test_pin
++ code0 code1 code2 code3 code4 code5 code6 code7
++ cathodic anodic enable test osastim_channel
+
+* Wake times come from the breakpoints
+vmark_first    mark_first    0 {t_first}
+vmark_cathodic mark_cathodic 0 {t_cathodic}
+vmark_anodic   mark_anodic   0 {t_anodic}
+vmark_code     mark_code     0 {t_code}
+
+.option method=gear reltol=1e-4
+.control
+save i(v.xload.vmeter) v(xchannel.xgenerator.unit_gate) v(xchannel.bias_source1) v(xchannel.bias_cascode1)
+save v(mark_first) v(mark_cathodic) v(mark_anodic) v(mark_code)
+tran 1u 29.41m
+
+let current = abs(i(v.xload.vmeter))
+let line = v(xchannel.xgenerator.unit_gate)
+let source1 = v(xchannel.bias_source1)
+let cascode1 = v(xchannel.bias_cascode1)
+
+* settled values over the last 20 us of each wake's 200 us phase
+let worst = 0
+foreach wake first cathodic anodic code
+  let start = v(mark_$wake)[0]
+  let settle_from = start + 180e-6
+  let stop = start + 200e-6
+  meas tran settled_$wake avg current from=$&settle_from to=$&stop
+  meas tran line_final_$wake avg line from=$&settle_from to=$&stop
+  meas tran source1_final_$wake avg source1 from=$&settle_from to=$&stop
+  meas tran cascode1_final_$wake avg cascode1 from=$&settle_from to=$&stop
+  let error_$wake = abs(current/settled_$wake - 1)
+  let line_error_$wake = abs(line - line_final_$wake)
+  let bit1_error_$wake = abs(source1 - source1_final_$wake) + abs(cascode1 - cascode1_final_$wake)
+  meas tran band_$wake when error_$wake=0.01 cross=last from=$&start to=$&stop
+  meas tran line_$wake when line_error_$wake=1m cross=last from=$&start to=$&stop
+  meas tran bit1_$wake when bit1_error_$wake=2m cross=last from=$&start to=$&stop
+  let time_$wake = 1e6*(band_$wake - start)
+  let line_us_$wake = 1e6*(line_$wake - start)
+  let bit1_us_$wake = 1e6*(bit1_$wake - start)
+  let value = time_$wake
+  echo "time_us_$wake = $&value"
+  let value = line_us_$wake
+  echo "line_us_$wake = $&value"
+  let value = bit1_us_$wake
+  echo "bit1_us_$wake = $&value"
+  let value = time_$wake
+  let worst = (worst + value + abs(worst - value))/2
+end
+echo "time_us = $&worst"
+.endc
+.end

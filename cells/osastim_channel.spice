@@ -1,0 +1,86 @@
+* ---------------------------------------------------------------------------
+* osastim_channel.spice   stimulator channel top level with wire loads
+* ---------------------------------------------------------------------------
+
+.subckt osastim_channel vdd vdd_logic vss vmid iref electrode test_pin
++ code0 code1 code2 code3 code4 code5 code6 code7
++ cathodic anodic enable test
+
+* ---------------------------------------------------------------------------
+* Control shifters
+* ---------------------------------------------------------------------------
+* The phase and test shifters are allowed by the enable shifter, so a phase
+* or test input left high in power-down draws no shifter current.
+xshift_enable   enable   vdd          en   en_b   vdd vdd_logic vss control_shifter
+xshift_cathodic cathodic en           cat  cat_b  vdd vdd_logic vss control_shifter
+xshift_anodic   anodic   en           ano  ano_b  vdd vdd_logic vss control_shifter
+xshift_test     test     en           tst  tst_b  vdd vdd_logic vss control_shifter
+
+xinterlock cat cat_b ano ano_b en en_b cat_on cat_on_b ano_on ano_on_b vdd vss phase_control
+
+* ---------------------------------------------------------------------------
+* Code shifters
+* ---------------------------------------------------------------------------
+xshift_code0 code0 bit0 bit0_b vdd vdd_logic vss level_shifter
+xshift_code1 code1 bit1 bit1_b vdd vdd_logic vss level_shifter
+xshift_code2 code2 bit2 bit2_b vdd vdd_logic vss level_shifter
+xshift_code3 code3 bit3 bit3_b vdd vdd_logic vss level_shifter
+xshift_code4 code4 bit4 bit4_b vdd vdd_logic vss level_shifter
+xshift_code5 code5 bit5 bit5_b vdd vdd_logic vss level_shifter
+xshift_code6 code6 bit6 bit6_b vdd vdd_logic vss level_shifter
+xshift_code7 code7 bit7 bit7_b vdd vdd_logic vss level_shifter
+
+* ---------------------------------------------------------------------------
+* Multibias DAC
+* ---------------------------------------------------------------------------
+xgenerator iref en en_b
++ bias_cascode0 bias_cascode1 bias_cascode2 bias_cascode3
++ bias_cascode4 bias_cascode5 bias_cascode6 bias_cascode7
++ bias_output0 bias_output1 vdd vss multibias_generator
+
+xcore
++ bias_source0 bias_source1 bias_source2 bias_source3 bias_source4 bias_source5 bias_source6 bias_source7
++ bias_cascode0 bias_cascode1 bias_cascode2 bias_cascode3 bias_cascode4 bias_cascode5 bias_cascode6 bias_cascode7
++ gate0 gate1 gate2 gate3 gate4 gate5 gate6 gate7
++ dac vdd multibias_core
+
+xselect0 bias_source0 gate0 bit0 bit0_b vdd vss gate_switch
+xselect1 bias_source1 gate1 bit1 bit1_b vdd vss gate_switch
+xselect2 bias_source2 gate2 bit2 bit2_b vdd vss gate_switch
+xselect3 bias_source3 gate3 bit3 bit3_b vdd vss gate_switch
+xselect4 bias_source4 gate4 bit4 bit4_b vdd vss gate_switch
+xselect5 bias_source5 gate5 bit5 bit5_b vdd vss gate_switch
+xselect6 bias_source6 gate6 bit6 bit6_b vdd vss gate_switch
+xselect7 bias_source7 gate7 bit7 bit7_b vdd vss gate_switch
+
+* ---------------------------------------------------------------------------
+* Output and test
+* ---------------------------------------------------------------------------
+xoutput dac electrode cat_on cat_on_b ano_on ano_on_b bias_output0 bias_output1 en en_b vdd vss output_stage
+xtest   electrode vmid test_pin tst tst_b vdd vss test_path
+
+* ---------------------------------------------------------------------------
+* Estimated wire loads
+* ---------------------------------------------------------------------------
+* Estimates from the floorplan, until the core is drawn and extracted.
+cwire_source0  bias_source0  vdd 40f
+cwire_source1  bias_source1  vdd 40f
+cwire_source2  bias_source2  vdd 40f
+cwire_source3  bias_source3  vdd 40f
+cwire_source4  bias_source4  vdd 40f
+cwire_source5  bias_source5  vdd 40f
+cwire_source6  bias_source6  vdd 40f
+cwire_source7  bias_source7  vdd 40f
+cwire_cascode0 bias_cascode0 vss 60f
+cwire_cascode1 bias_cascode1 vss 60f
+cwire_cascode2 bias_cascode2 vss 60f
+cwire_cascode3 bias_cascode3 vss 60f
+cwire_cascode4 bias_cascode4 vss 60f
+cwire_cascode5 bias_cascode5 vss 60f
+cwire_cascode6 bias_cascode6 vss 60f
+cwire_cascode7 bias_cascode7 vss 60f
+cwire_dac      dac           vss 150f
+cwire_pad      electrode     vss 1p      $ electrode pad, its protection and route
+cwire_test     test_pin      vss 200f
+
+.ends osastim_channel

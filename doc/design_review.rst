@@ -1,0 +1,133 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst   review findings and the runs that cover them
+.. ---------------------------------------------------------------------------
+
+==========================
+osastim design review
+==========================
+
+1. Findings
+===========
+
+The channel plan was reviewed before any circuit was designed, by reading and
+hand calculation only. A second reading of the plan added three cases (D1 to
+D3). Every finding below was accepted. No requirement was eased to close one.
+The table lists each failing case with its severity, the fix that the design
+carries, and the bench, row or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Slow corner, any code with bit 7 set. With a shared n-well the twin
+       cascode source sits 1.12 V below its well, its threshold rises by about
+       0.35 V, and the generator's bit-7 unit is left about 0.4 V against
+       0.6 V needed. A 0.7% loss of bit 7 already gives -0.9 LSB at 127 to 128.
+     - high
+     - Each twin and branch cascode sits in its own n-well tied to its source,
+       short and wide (8u/0.5u), and equal in twin and branch.
+     - ``dnl`` row at every corner. The linearity bench prints the bit-7 unit
+       and cascode headroom (``bit7_unit_headroom_v``,
+       ``bit7_cascode_headroom_v``) and the 127 to 128 DNL (``dnl_mid_lsb``).
+   * - R2
+     - Wake after 9.5 ms of power-down. The generator's shared NMOS gate line
+       (several pF, recharged by 1 uA alone) and the twin cascode lines were
+       left out of the wake-up budget, which then misses 20 us.
+     - high
+     - The gate line is held through power-down by a switched diode link, a
+       series switch cuts each generator branch, and the reference is gated.
+       Twin cascodes are small and the source devices are capped at 150 um2.
+     - ``wakeup`` row at every corner. The bench also prints the settling of
+       the gate line and of the bit-1 lines for each wake.
+   * - R3
+     - vdd rises with vdd_logic absent, or vdd_logic is lost during a cathodic
+       phase at code 255. A cross-coupled shifter holds or picks a state, so
+       60 uA can flow into the electrode as DC.
+     - high
+     - Enable, cathodic, anodic and test use ratioed control shifters whose
+       output is off when the input is low or vdd_logic is absent.
+     - ``sequencing`` row (at most 10 nA 20 us after each event) at every
+       corner.
+   * - R4
+     - Fast corner, vdd at 3.6 V. Full-swing hv gates see 0.3 V more than the
+       3.3 V rating of the process specification.
+     - medium
+     - Every full-swing hv device uses at least the rated length (0.6 um
+       NMOS, 0.5 um PMOS). The supply range stands and the overstress is to
+       be stated in the datasheet.
+     - The pulse bench prints ``hv_gate_max_v`` at every corner. The
+       datasheet is not written yet and is on the pending list.
+   * - R5
+     - Test mode with an electrode attached. Half the current flows into the
+       electrode, and INL, DNL and mismatch, being ratios, still pass. A load
+       switch stuck open gives a flat ramp whose DNL is not a number.
+     - medium
+     - The tester procedure checks each phase's code-255 reading against
+       60 uA times the nominal load within 15% and fails on any non-finite
+       result. The sequencer alternates phases at each code.
+     - The linearity arithmetic already refuses a flat or reversed ramp and
+       any non-finite value (tests in ``tests/test_linearity.py``). The
+       tester procedure's tests with ramps scaled by 0.5 and 2 and a flat
+       ramp come with the procedure, which is pending.
+   * - R6
+     - Twenty mismatch seeds at the typical corner. Counting all eight pairs
+       and the width spread, the sigma at 127 to 128 is about 0.45 to 0.6 LSB
+       against about 0.35 LSB needed for the stretch row.
+     - medium (stretch)
+     - The row is expected to be reported with its best figure. The way to
+       reach it is a switched diode link in each twin, so that 500 um2 source
+       devices cost no wake-up time.
+     - ``dnl_mismatch`` stretch row, 20 seeds, with ``dnl_mid_lsb`` printed
+       for each seed.
+   * - R7
+     - Fast corner power-down. hv off-current rises 20 to 40 times from 27 C
+       to 70 C at ff, so leakage is nearer 60 to 100 nA than 25 nA.
+     - low
+     - Budget corrected. The output devices use L = 2 um, which the
+       compliance budget allows.
+     - ``power_down_current`` row at the fast corner.
+   * - R8
+     - CI time. The wake-up bench needs several 9.5 ms power-downs and the
+       linearity bench runs 23 times, so CPU time is 45 to 70 minutes.
+     - low
+     - Budget corrected, and runs spread over 8 cores.
+     - The CI wall time recorded in the README.
+   * - D1
+     - Slow corner, first wake after power-up or a long idle. The gate line
+       and every twin line start from their rails, and the low bits need more
+       than 20 us, while the row judged only a wake after 9.5 ms with code
+       255 held.
+     - high
+     - ``wakeup.time_us`` is the worst of four wakes: the first after
+       power-up, after 9.5 ms in each phase, and after a code change made in
+       power-down. The generator units are 0.5u x 6u, which keeps the gate
+       line near 5 pF.
+     - ``wakeup`` row at every corner, with each wake printed
+       (``time_us_first``, ``time_us_cathodic``, ``time_us_anodic``,
+       ``time_us_code``).
+   * - D2
+     - No transistor bench drives the test path. A load gate with too much
+       resistance compresses the top codes, and a sense gate tapped on the
+       wrong side of the load gate or with reversed control goes unseen.
+     - medium
+     - The sense gate taps the resistor side of the load gate. A test-path
+       bench compares test mode with normal mode.
+     - Project rows ``test_path_current`` (at most 0.25 LSB) and
+       ``test_path_sense`` (at most 0.1 LSB) at every corner, codes 15 to
+       255 in both phases.
+   * - D3
+     - Power-down with a phase or test input left high. Each ratioed shifter
+       draws up to 2 uA while its input is high, ten times the 200 nA limit.
+     - high
+     - The cathodic, anodic and test shifters have an ``allow`` input driven
+       by the enable shifter, which cuts their pull-down stack while enable
+       is low.
+     - ``power_down_current`` row at the fast corner. The supply bench takes
+       the worse of a power-down with every input low and one with cathodic,
+       anodic and test high.

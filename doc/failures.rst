@@ -1,0 +1,79 @@
+.. ---------------------------------------------------------------------------
+.. failures.rst   design and bench failures met, with cause and fix
+.. ---------------------------------------------------------------------------
+
+======================
+osastim failures
+======================
+
+1. Circuits
+===========
+
+1.1 Control shifter current at the fast corner
+   With two 0.3u/10u PMOS loads in series the ratioed shifter drew 1.72 uA
+   at ff, 3.6 V, 70 C, too close to its 2 uA budget. A third load device in
+   series brought it to 1.15 uA.
+
+1.2 Output stage bottoms in triode
+   With the NMOS cascode-bias diode at 1u/4u the output bottoms sat at about
+   0.10 V, in triode, which gave a 2% anodic gain error and 1.4% compliance
+   drift. A 1u/10u diode puts 0.27 V across them at the slow corner.
+
+1.3 Phase mismatch from cascode DIBL
+   The unity copy works with its drain 1.4 V above that of the input diode.
+   With 1 um NMOS cascodes the drain-induced barrier lowering left 0.37%
+   phase mismatch at the fast corner. 2 um cascodes bring it to 0.25%.
+
+1.4 Test load outside 1%
+   An rppd of 1u x 38u measured 9.86 kOhm at the typical corner. 38.5 um
+   gives 9.96 kOhm.
+
+2. Benches
+==========
+
+2.1 Linearity as a dc sweep
+   A dc sweep of the whole channel over its codes did not converge. At
+   reltol 1e-6 no point converged by Newton iteration alone. At 3e-6 the
+   generator, core and output stage swept all 256 codes in 6 s with the
+   same DNL to six digits as at 1e-5 and 1e-4, but every flip of a
+   cross-coupled code shifter fell into gmin stepping (0.5 s a code), and
+   with the control shifters, the test path and the drivers added the
+   sweep stopped at the first code change. The linearity bench therefore
+   holds each code for 20 us in a transient at reltol 1e-4 and reads it
+   0.5 us before the next. Its DNL at the typical corner (-0.227 LSB)
+   agrees with the dc sweep of the analog path alone (-0.231 LSB). It takes
+   about 6 minutes a corner, against a target of 90 s, and the tolerance
+   asked of it was 1e-6, so both stand as listed misses.
+
+2.2 Transient tolerance at power-up
+   With trtol above its default the kit buffers stopped with a time step
+   too small while their supply ramped up. The linearity bench, which uses
+   trtol 20 to take longer steps between codes, keeps the drivers' supply
+   on from the start.
+
+2.3 Kit buffers in dc benches
+   Driven from the kit's buffers, the dc operating point stopped with NaN in
+   the buffers' thin-oxide devices. A dc bench would have to drive every
+   input through 1 kOhm of rppd instead. No dc bench is left, and every
+   bench drives its inputs through the kit's buffers.
+
+2.4 No dc solution in power-down
+   In power-down the generator's gate line is held by its capacitance alone,
+   so it has no dc solution, and any operating point taken with enable low
+   fails or lands anywhere. Every bench starts from a power-up with its
+   supplies ramped from zero, so that its first operating point is trivial.
+
+2.5 Dc sweeps with a forced electrode
+   A dc sweep of the forced electrode converged to states that broke
+   Kirchhoff's current law (a drain at -0.5 V with 2.3 mA flowing), without
+   an error from the simulator. The compliance bench ramps the electrode in
+   a transient over 200 us instead, slow enough that the pad current stays
+   below 5 nA.
+
+2.6 Inputs through the middle of the logic range
+   Ramping a phase input through 0.6 V in a dc sweep stopped the sweep.
+
+2.7 Transient step limit
+   ngspice limits the time step to the print step when no maximum is given,
+   so a 50 ns print step made the 29 ms wake-up bench take more than 17
+   minutes. The print steps are now 0.2 us to 1 us.
