@@ -13,7 +13,6 @@ vdd         vdd         0  pwl(0 0 10u {vdd})
 vdd_logic   vdd_logic   0  pwl(0 0 10u {vdd_logic})
 vref_supply vref_supply 0  pwl(0 0 10u {vdd})
 vmid        vmid        0  pwl(0 0 10u {vdd/2})
-vdrive      vdrive      0  pwl(0 0 10u {vdd_logic})
 
 * Code 255. Cathodic from 30 us with the electrode at vdd/2, ramped to
 * 0.7 V over 200 us from 60 us. Anodic from 300 us, ramped to vdd - 0.7 V
@@ -28,7 +27,7 @@ vtest       test_in     0  0
 xdrivers code_in code_in code_in code_in code_in code_in code_in code_in
 + cathodic_in anodic_in enable_in test_in
 + code0 code1 code2 code3 code4 code5 code6 code7
-+ cathodic anodic enable test vdrive 0 bench_drivers
++ cathodic anodic enable test 0 bench_drivers
 xreference iref vref_supply bench_reference
 
 * forced electrode

@@ -11,7 +11,6 @@ full_scale bench, code 255 in both phases
 * supplies, ramped up at power-up
 vdd         vdd         0  pwl(0 0 10u {vdd})
 vdd_logic   vdd_logic   0  pwl(0 0 10u {vdd_logic})
-vdrive      vdrive      0  pwl(0 0 10u {vdd_logic})
 vref_supply vref_supply 0  pwl(0 0 10u {vdd})
 vmid        vmid_source 0  pwl(0 0 10u {vdd/2})
 
@@ -25,7 +24,7 @@ vanodic     anodic_in   0  pwl(0 0 110u 0 110.001u {high} 170u {high} 170.001u 0
 xdrivers code_in code_in code_in code_in code_in code_in code_in code_in
 + cathodic_in anodic_in enable_in test_in
 + code0 code1 code2 code3 code4 code5 code6 code7
-+ cathodic anodic enable test vdrive 0 bench_drivers
++ cathodic anodic enable test 0 bench_drivers
 xreference iref vref_supply bench_reference
 xload electrode vmid vmid_source 0 bench_electrode
 

@@ -17,10 +17,9 @@ linearity bench, all 256 codes in both phases
 .param swap = {start + 256*step}
 .param stop = {start + 512*step}
 
-* supplies, ramped up at power-up, drivers already on
+* supplies, ramped up at power-up
 vdd         vdd         0  pwl(0 0 10u {vdd})
 vdd_logic   vdd_logic   0  pwl(0 0 10u {vdd_logic})
-vdrive      vdrive      0  {vdd_logic}
 vref_supply vref_supply 0  pwl(0 0 10u {vdd})
 vmid        vmid_source 0  pwl(0 0 10u {vdd/2})
 
@@ -43,7 +42,7 @@ vtest       test_in     0  0
 xdrivers code0_in code1_in code2_in code3_in code4_in code5_in code6_in code7_in
 + cathodic_in anodic_in enable_in test_in
 + code0 code1 code2 code3 code4 code5 code6 code7
-+ cathodic anodic enable test vdrive 0 bench_drivers
++ cathodic anodic enable test 0 bench_drivers
 xreference iref vref_supply bench_reference
 xload electrode vmid vmid_source 0 bench_electrode
 

@@ -23,7 +23,6 @@ pulse bench, two biphasic pulses at codes 255 and 90
 * supplies
 vdd         vdd         0  pwl(0 0 10u {vdd})
 vdd_logic   vdd_logic   0  pwl(0 0 10u {vdd_logic})
-vdrive      vdrive      0  pwl(0 0 10u {vdd_logic})
 vref_supply vref_supply 0  pwl(0 0 10u {vdd})
 vmid        vmid_source 0  pwl(0 0 10u {vdd/2})
 
@@ -41,7 +40,7 @@ vtest       test_in     0  0
 xdrivers code_clear code_set code_clear code_set code_set code_clear code_set code_clear
 + cathodic_in anodic_in enable_in test_in
 + code0 code1 code2 code3 code4 code5 code6 code7
-+ cathodic anodic enable test vdrive 0 bench_drivers
++ cathodic anodic enable test 0 bench_drivers
 xreference iref vref_supply bench_reference
 xload electrode vmid vmid_source 0 bench_electrode
 

@@ -11,12 +11,12 @@ sequencing bench, supply order and loss of the logic supply
 
 * vdd rises over 10 us with the logic supply absent and every input asked
 * high. The logic supply comes up at 100 us, enable rises at 120 us and
-* cathodic at 140 us, code 255. The logic supply is lost at 300 us.
+* cathodic at 140 us, code 255. The logic supply falls to zero from 300 us
+* to 310 us while every input is still driven high.
 vdd         vdd         0  pwl(0 0 10u {vdd})
 vref_supply vref_supply 0  pwl(0 0 10u {vdd})
 vmid        vmid_source 0  pwl(0 0 10u {vdd/2})
-vdd_logic   vdd_logic   0  pwl(0 0 100u 0 110u {vdd_logic} 300u {vdd_logic} 301u 0)
-vdrive      vdrive      0  pwl(0 0 100u 0 110u {vdd_logic} 300u {vdd_logic} 301u 0)
+vdd_logic   vdd_logic   0  pwl(0 0 100u 0 110u {vdd_logic} 300u {vdd_logic} 310u 0)
 
 vcode       code_in     0  {high}
 venable     enable_in   0  pwl(0 {high} 100u {high} {100u+edge} 0 120u 0 {120u+edge} {high})
@@ -27,7 +27,7 @@ vtest       test_in     0  0
 xdrivers code_in code_in code_in code_in code_in code_in code_in code_in
 + cathodic_in anodic_in enable_in test_in
 + code0 code1 code2 code3 code4 code5 code6 code7
-+ cathodic anodic enable test vdrive 0 bench_drivers
++ cathodic anodic enable test 0 bench_drivers
 xreference iref vref_supply bench_reference
 xload electrode vmid vmid_source 0 bench_electrode
 
@@ -38,12 +38,12 @@ xchannel vdd vdd_logic 0 vmid iref electrode test_pin
 .option method=gear reltol=1e-4
 .control
 save i(v.xload.vmeter)
-tran 0.2u 330u
+tran 0.2u 340u
 
 let current = i(v.xload.vmeter)
 meas tran power_up_a find current at=30u
 meas tran phase_a avg current from=280u to=300u
-meas tran logic_lost_a find current at=321u
+meas tran logic_lost_a find current at=330u
 let power_up_na = 1e9*abs(power_up_a)
 let logic_lost_na = 1e9*abs(logic_lost_a)
 let phase_ua = 1e6*phase_a

@@ -21,7 +21,6 @@ supply bench, active power and power-down current
 * supplies
 vdd         vdd         0  pwl(0 0 10u {vdd})
 vdd_logic   vdd_logic   0  pwl(0 0 10u {vdd_logic})
-vdrive      vdrive      0  pwl(0 0 10u {vdd_logic})
 vref_supply vref_supply 0  pwl(0 0 10u {vdd})
 vmid        vmid_source 0  pwl(0 0 10u {vdd/2})
 
@@ -38,7 +37,7 @@ vtest       test_in     0  pwl(0 0 {t_down2} 0 {t_down2+edge} {high})
 xdrivers code_in code_in code_in code_in code_in code_in code_in code_in
 + cathodic_in anodic_in enable_in test_in
 + code0 code1 code2 code3 code4 code5 code6 code7
-+ cathodic anodic enable test vdrive 0 bench_drivers
++ cathodic anodic enable test 0 bench_drivers
 xreference iref vref_supply bench_reference
 xload electrode vmid vmid_source 0 bench_electrode
 

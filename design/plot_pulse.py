@@ -37,7 +37,7 @@ def main(argv):
     figure, axis = plt.subplots(figsize=(7, 3), dpi=100)
     axis.plot([1e3 * t for t in times], currents, linewidth=1)
     axis.set_xlabel("time (ms)")
-    axis.set_ylabel("electrode current (uA)")
+    axis.set_ylabel("electrode current, sunk (uA)")
     axis.set_title("Two biphasic pulses, codes 255 and 90, typical corner")
     axis.axhline(0, color="grey", linewidth=0.5)
     axis.grid(True, linewidth=0.3)

@@ -45,17 +45,17 @@ osastim failures
    about 6 minutes a corner, against a target of 90 s, and the tolerance
    asked of it was 1e-6, so both stand as listed misses.
 
-2.2 Transient tolerance at power-up
-   With trtol above its default the kit buffers stopped with a time step
-   too small while their supply ramped up. The linearity bench, which uses
-   trtol 20 to take longer steps between codes, keeps the drivers' supply
-   on from the start.
+2.2 Kit buffers as drivers
+   The benches first drove their inputs through the kit's buffers on the
+   logic supply. Their thin-oxide devices stopped transients with a time
+   step too small while the logic supply ramped up or collapsed (linearity
+   and test path at the slow corner, sequencing at the loss of vdd_logic,
+   and 12 of the 20 mismatch seeds). Every bench now drives its inputs from
+   sources with 1 ns edges through 1 kOhm of rppd.
 
 2.3 Kit buffers in dc benches
    Driven from the kit's buffers, the dc operating point stopped with NaN in
-   the buffers' thin-oxide devices. A dc bench would have to drive every
-   input through 1 kOhm of rppd instead. No dc bench is left, and every
-   bench drives its inputs through the kit's buffers.
+   the buffers' thin-oxide devices.
 
 2.4 No dc solution in power-down
    In power-down the generator's gate line is held by its capacitance alone,
