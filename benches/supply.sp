@@ -48,7 +48,7 @@ xchannel vdd vdd_logic 0 vmid iref electrode test_pin
 vmark_down1 mark_down1 0 {t_down1}
 vmark_down2 mark_down2 0 {t_down2}
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 itl4=100
 .control
 save i(vdd) i(vdd_logic) v(vdd) v(vdd_logic) v(mark_down1) v(mark_down2)
 tran 1u 19.7m

@@ -62,7 +62,7 @@ xchannel_test vdd vdd_logic 0 tvmid tiref telectrode ttest_pin
 ctester     ttest_pin   0  10p
 rtester     ttest_pin   0  1g
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 itl4=100
 .control
 save i(v.xload.vmeter) i(vmeter_test) v(ttest_pin) v(xchannel_test.xtest.load) v(tvmid)
 tran 1u 672u

@@ -20,4 +20,9 @@ xmp_out   out        node_set   vdd       vdd       sg13_hv_pmos w=2u   l=0.5u  
 xmn_outb  out_b      node_reset vss       vss       sg13_hv_nmos w=1u   l=0.6u  ng=1 ; as xmn_out
 xmp_outb  out_b      node_reset vdd       vdd       sg13_hv_pmos w=2u   l=0.5u  ng=1 ; as xmp_out
 
+* estimated wire loads
+cwire_in_b   in_b       vss 5f
+cwire_set    node_set   vss 5f
+cwire_reset  node_reset vss 5f
+
 .ends level_shifter

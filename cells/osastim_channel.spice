@@ -80,6 +80,19 @@ cwire_cascode5 bias_cascode5 vss 60f
 cwire_cascode6 bias_cascode6 vss 60f
 cwire_cascode7 bias_cascode7 vss 60f
 cwire_dac      dac           vss 150f
+* inputs routed from the controller
+cwire_in_code0     code0     vss 50f
+cwire_in_code1     code1     vss 50f
+cwire_in_code2     code2     vss 50f
+cwire_in_code3     code3     vss 50f
+cwire_in_code4     code4     vss 50f
+cwire_in_code5     code5     vss 50f
+cwire_in_code6     code6     vss 50f
+cwire_in_code7     code7     vss 50f
+cwire_in_cathodic  cathodic  vss 50f
+cwire_in_anodic    anodic    vss 50f
+cwire_in_enable    enable    vss 50f
+cwire_in_test      test      vss 50f
 cwire_pad      electrode     vss 1p      $ electrode pad, its protection and route
 cwire_test     test_pin      vss 200f
 
