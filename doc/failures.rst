@@ -42,7 +42,7 @@ osastim failures
    holds each code for 20 us in a transient at reltol 1e-4 and reads it
    0.5 us before the next. Its DNL at the typical corner (-0.227 LSB)
    agrees with the dc sweep of the analog path alone (-0.231 LSB). It takes
-   about 6 minutes a corner, against a target of 90 s, and the tolerance
+   7 to 14 minutes a corner in CI, against a target of 90 s, and the tolerance
    asked of it was 1e-6, so both stand as listed misses.
 
 2.2 Kit buffers as drivers
@@ -77,3 +77,14 @@ osastim failures
    ngspice limits the time step to the print step when no maximum is given,
    so a 50 ns print step made the 29 ms wake-up bench take more than 17
    minutes. The print steps are now 0.2 us to 1 us.
+
+2.8 Time step too small at code steps
+   With the inputs driven through 1 kOhm, transients still stopped with a
+   time step too small at some code steps, during the power-up ramp and at
+   the loss of vdd_logic, with the trouble reported at the channel's input
+   nodes. Those nodes and the code shifters' latch nodes carried no wire
+   load, so they were far faster than anything else in the deck. The top
+   level now carries an estimated 50 fF on each 1.2 V input, the code
+   shifter an estimated 5 fF on each inner node, and the benches allow 100
+   Newton iterations a time point. Mismatch seeds of the linearity bench
+   still stop at some code steps, which the sign-off run reports.
