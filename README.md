@@ -70,7 +70,7 @@ The benches print further figures beside the rows. The table below lists them fo
 
 At the fast corner the full-swing gates see up to 3.74 V, which is over the 3.3 V VGS rating of the process specification. Every full-swing hv device uses at least the rated length (0.6 um NMOS, 0.5 um PMOS), and the specification's supply range stands.
 
-Twenty mismatch seeds at the typical corner give a worst DNL of up to 2.56 LSB at the 127 to 128 transition, so the mismatch stretch row is missed, as the design review expected. Nine of the twenty seeds stop with a time step too small at a code step and give no figure.
+Twenty mismatch seeds at the typical corner give a worst DNL of up to 2.56 LSB at the 127 to 128 transition, so the mismatch stretch row is missed. The design review expected a miss, but with a sigma of 0.45 to 0.6 LSB, and these seeds spread wider. Nine of the twenty seeds stop with a time step too small at a code step and give no figure.
 
 ## 3. Use
 
