@@ -52,6 +52,9 @@ The table below gives every row of the specification and of the project, with th
 | sequencing | <= 10 | nA | 0.0400703 | 0.00589474 | 0.109419 | met on the schematic |
 | test_path_current | <= 0.25 | LSB | 0.0100 | stopped | 0.0103 | open, the slow run stops during power-up |
 | test_path_sense | <= 0.1 | LSB | 0.0025 | stopped | 0.0019 | open, the slow run stops during power-up |
+| compliance_every_corner (stretch) | <= 2 | % | 0.07793 | 0.0710069 | 0.0823222 | met on the schematic (stretch) |
+| power_down_every_corner (stretch) | <= 200 | nA | 0.0409592 | 0.0270232 | 0.732085 | met on the schematic (stretch) |
+| active_power_every_corner (stretch) | <= 0.8 | mW | 0.371954 | 0.336256 | 0.407899 | met on the schematic (stretch) |
 
 The benches print further figures beside the rows. The table below lists them for the same run.
 
@@ -89,7 +92,7 @@ On a fresh machine, `bash .ci/run` installs the packages the project uses (make,
 
 One planted fault (`tests/faults/anodic_gain_three.patch`) drops one unit of the anodic mirror, and the anodic full-scale row must catch it.
 
-The whole CI run (`bash .ci/run`) took 18 minutes 20 seconds of wall time on 8 cores. The linearity bench took 7 to 14 minutes a corner on one thread in that run, against a target of 90 s, and stands on the pending list.
+The whole CI run (`bash .ci/run`) took 18 minutes of wall time on 8 cores (1080 s for `make test`). The linearity bench took 7 to 14 minutes a corner on one thread in that run, against a target of 90 s, and stands on the pending list.
 
 ## 5. Files
 
