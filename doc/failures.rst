@@ -9,6 +9,11 @@ osastim failures
 1. Circuits
 ===========
 
+Figures in section 1 come from the block benches in ``design/blocks.toml``,
+run once at the corner named. Figures in section 2 come from the sign-off
+benches run with ``signoff sim`` at the typical corner unless a corner is
+named, and from the CI run of this commit where a row is named.
+
 1.1 Control shifter current at the fast corner
    With two 0.3u/10u PMOS loads in series the ratioed shifter drew 1.72 uA
    at ff, 3.6 V, 70 C, too close to its 2 uA budget. A third load device in
@@ -40,8 +45,9 @@ osastim failures
    with the control shifters, the test path and the drivers added the
    sweep stopped at the first code change. The linearity bench therefore
    holds each code for 20 us in a transient at reltol 1e-4 and reads it
-   0.5 us before the next. Its DNL at the typical corner (-0.227 LSB)
-   agrees with the dc sweep of the analog path alone (-0.231 LSB). It takes
+   0.5 us before the next. Its DNL at the typical corner (-0.227 LSB, CI
+   run) agrees with a dc sweep of the generator, core and output stage
+   alone (-0.231 LSB, a one-off deck outside the project). It takes
    7 to 14 minutes a corner in CI, against a target of 90 s, and the tolerance
    asked of it was 1e-6, so both stand as listed misses.
 
@@ -88,3 +94,10 @@ osastim failures
    shifter an estimated 5 fF on each inner node, and the benches allow 100
    Newton iterations a time point. Mismatch seeds of the linearity bench
    still stop at some code steps, which the sign-off run reports.
+
+2.9 Tester load on the test pin
+   The first test-path bench loaded the pin with 10 MOhm, which drew 100 to
+   225 nA through the sense gate and showed up to 0.96 LSB of current
+   error that was the instrument's own. The pin now sees 10 pF and 1 GOhm,
+   a high-impedance voltmeter.
+
