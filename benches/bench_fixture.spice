@@ -7,10 +7,12 @@
 * ---------------------------------------------------------------------------
 * 1 uA from a PMOS mirror on its own supply, so iref sees a real output
 * impedance and the reference current is not counted as channel current.
+* The mirror stands for a reference outside the channel, so it draws no
+* mismatch (mm_ok=0) and a mismatch run varies the channel alone.
 .subckt bench_reference iref supply
 iset        diode 0      1u
-xref_diode  diode diode  supply supply sg13_hv_pmos w=2u l=4u
-xref_copy   iref  diode  supply supply sg13_hv_pmos w=2u l=4u
+xref_diode  diode diode  supply supply sg13_hv_pmos w=2u l=4u mm_ok=0
+xref_copy   iref  diode  supply supply sg13_hv_pmos w=2u l=4u mm_ok=0
 .ends bench_reference
 
 * ---------------------------------------------------------------------------
@@ -18,33 +20,36 @@ xref_copy   iref  diode  supply supply sg13_hv_pmos w=2u l=4u
 * ---------------------------------------------------------------------------
 * Every 1.2 V input comes from its source through 1 kOhm of rppd. The kit's
 * buffers stopped transients with a time step too small whenever their
-* supply ramped or collapsed.
+* supply ramped or collapsed. The drivers stand for the chip's controller,
+* outside the channel, so they draw no mismatch (mm_ok=0).
 .subckt bench_drivers
 + code0_in code1_in code2_in code3_in code4_in code5_in code6_in code7_in
 + cathodic_in anodic_in enable_in test_in
 + code0 code1 code2 code3 code4 code5 code6 code7
 + cathodic anodic enable test vss
-xdrive_code0     code0     code0_in     vss rppd w=1u l=3.8u b=0
-xdrive_code1     code1     code1_in     vss rppd w=1u l=3.8u b=0
-xdrive_code2     code2     code2_in     vss rppd w=1u l=3.8u b=0
-xdrive_code3     code3     code3_in     vss rppd w=1u l=3.8u b=0
-xdrive_code4     code4     code4_in     vss rppd w=1u l=3.8u b=0
-xdrive_code5     code5     code5_in     vss rppd w=1u l=3.8u b=0
-xdrive_code6     code6     code6_in     vss rppd w=1u l=3.8u b=0
-xdrive_code7     code7     code7_in     vss rppd w=1u l=3.8u b=0
-xdrive_cathodic  cathodic  cathodic_in  vss rppd w=1u l=3.8u b=0
-xdrive_anodic    anodic    anodic_in    vss rppd w=1u l=3.8u b=0
-xdrive_enable    enable    enable_in    vss rppd w=1u l=3.8u b=0
-xdrive_test      test      test_in      vss rppd w=1u l=3.8u b=0
+xdrive_code0     code0     code0_in     vss rppd w=1u l=3.8u b=0 mm_ok=0
+xdrive_code1     code1     code1_in     vss rppd w=1u l=3.8u b=0 mm_ok=0
+xdrive_code2     code2     code2_in     vss rppd w=1u l=3.8u b=0 mm_ok=0
+xdrive_code3     code3     code3_in     vss rppd w=1u l=3.8u b=0 mm_ok=0
+xdrive_code4     code4     code4_in     vss rppd w=1u l=3.8u b=0 mm_ok=0
+xdrive_code5     code5     code5_in     vss rppd w=1u l=3.8u b=0 mm_ok=0
+xdrive_code6     code6     code6_in     vss rppd w=1u l=3.8u b=0 mm_ok=0
+xdrive_code7     code7     code7_in     vss rppd w=1u l=3.8u b=0 mm_ok=0
+xdrive_cathodic  cathodic  cathodic_in  vss rppd w=1u l=3.8u b=0 mm_ok=0
+xdrive_anodic    anodic    anodic_in    vss rppd w=1u l=3.8u b=0 mm_ok=0
+xdrive_enable    enable    enable_in    vss rppd w=1u l=3.8u b=0 mm_ok=0
+xdrive_test      test      test_in      vss rppd w=1u l=3.8u b=0 mm_ok=0
 .ends bench_drivers
 
 * ---------------------------------------------------------------------------
 * Electrode and vmid
 * ---------------------------------------------------------------------------
 * 10 kOhm to vmid, which is held at vdd/2 through 100 Ohm. The meter reads
-* the current from vmid into the channel, positive while it sinks.
+* the current from vmid into the channel, positive while it sinks. Both
+* resistors are the electrode and its return, outside the channel, and draw
+* no mismatch.
 .subckt bench_electrode electrode vmid vmid_source vss
-xelectrode  electrode meter   vss rppd w=2u  l=77.12u b=0
+xelectrode  electrode meter   vss rppd w=2u  l=77.12u b=0 mm_ok=0
 vmeter      vmid      meter   0
-xvmid       vmid      vmid_source vss rppd w=10u l=3.6u b=0
+xvmid       vmid      vmid_source vss rppd w=10u l=3.6u b=0 mm_ok=0
 .ends bench_electrode

@@ -56,7 +56,7 @@ vmark_step  mark_step  0 {step}
 .option method=gear reltol=1e-4 itl4=100
 .control
 save i(v.xload.vmeter) v(mark_start) v(mark_step)
-save v(xchannel.xgenerator.bit7_unit) v(xchannel.xgenerator.bit7_switched) v(xchannel.bias_cascode7)
+save v(xchannel.xgenerator.bit7_unit) v(xchannel.xgenerator.bit7_stack) v(xchannel.xgenerator.bit7_switched) v(xchannel.bias_cascode7)
 save @n.xchannel.xgenerator.xbit7_unit.nsg13_hv_nmos[vdss] @n.xchannel.xgenerator.xbit7_cascode.nsg13_hv_nmos[vdss]
 tran 2u 10.27m
 
@@ -64,9 +64,10 @@ let start = v(mark_start)[0]
 let step = v(mark_step)[0]
 let current = abs(i(v.xload.vmeter))
 
-* headroom of the generator bit 7 at code 255, cathodic
+* headroom of the generator bit 7 at code 255, cathodic; the unit is the
+* upper device of the stack, whose lower device works in triode
 let at = start + 256*step - 1e-6
-let unit_headroom = v(xchannel.xgenerator.bit7_unit) - @n.xchannel.xgenerator.xbit7_unit.nsg13_hv_nmos[vdss]
+let unit_headroom = v(xchannel.xgenerator.bit7_unit) - v(xchannel.xgenerator.bit7_stack) - @n.xchannel.xgenerator.xbit7_unit.nsg13_hv_nmos[vdss]
 let cascode_headroom = v(xchannel.bias_cascode7) - v(xchannel.xgenerator.bit7_switched) - @n.xchannel.xgenerator.xbit7_cascode.nsg13_hv_nmos[vdss]
 meas tran bit7_unit_headroom_v find unit_headroom at=$&at
 meas tran bit7_cascode_headroom_v find cascode_headroom at=$&at

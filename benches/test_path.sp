@@ -53,7 +53,7 @@ xdrivers_test code_low code_low code_low code_low code4_in code5_in code6_in cod
 + tcathodic tanodic tenable ttest 0 bench_drivers
 xreference_test tiref vref_supply bench_reference
 vmeter_test vmid_test tvmid 0
-xvmid_test  vmid_test vmid_source 0 rppd w=10u l=3.6u b=0
+xvmid_test  vmid_test vmid_source 0 rppd w=10u l=3.6u b=0 mm_ok=0
 xchannel_test vdd vdd_logic 0 tvmid tiref telectrode ttest_pin
 + tcode0 tcode1 tcode2 tcode3 tcode4 tcode5 tcode6 tcode7
 + tcathodic tanodic tenable ttest osastim_channel

@@ -7,76 +7,91 @@
 + bias_cascode4 bias_cascode5 bias_cascode6 bias_cascode7
 + bias_output0 bias_output1 vdd vss
 
-* Every unit is 0.5u x 6u and carries 1/17 uA. A bit of 2^k units is one
-* device of 2^k fingers. The shared gate line (323 units, about 5 pF) is
-* held through power-down, so a wake restarts from the operating point.
+* Every unit is two 0.3u x 10u devices in series and carries 1/17 uA. The
+* long narrow stack keeps gm/ID near 8 at that current, which sets both the
+* reference-to-bit ratio error and the DNL at mid-scale. A bit of 2^k units
+* is a pair of devices of 2^k fingers. The shared gate line (323 units,
+* about 10 pF) is held through power-down, so a wake restarts from the
+* operating point.
 
 * ---------------------------------------------------------------------------
 * Reference, 17 units
 * ---------------------------------------------------------------------------
-xref_gate      iref          enable        reference     vss  sg13_hv_nmos w=2u    l=0.6u           $ gates the reference
-xref_cascode   reference     cascode_gate  ref_switched  vss  sg13_hv_nmos w=1u    l=0.6u           $ 1 uA
-xref_switch    ref_switched  enable        ref_unit      vss  sg13_hv_nmos w=2u    l=0.6u           $ same drop as a branch switch
-xref_unit      ref_unit      unit_gate     vss           vss  sg13_hv_nmos w=8.5u  l=6u    ng=17    $ 17 units
+xref_gate      iref          enable        reference     vss  sg13_hv_nmos w=2u     l=0.6u           $ gates the reference
+xref_cascode   reference     cascode_gate  ref_switched  vss  sg13_hv_nmos w=1u     l=0.6u           $ 1 uA
+xref_switch    ref_switched  enable        ref_unit      vss  sg13_hv_nmos w=2u     l=0.6u           $ same drop as a branch switch
+xref_unit      ref_unit      unit_gate     ref_stack     vss  sg13_hv_nmos w=5.1u   l=10u   ng=17    $ 17 units
+xref_tail      ref_stack     unit_gate     vss           vss  sg13_hv_nmos w=5.1u   l=10u   ng=17
 
 * Diode link opens in power-down and the line holds its charge
-xlink          reference     enable        unit_gate     vss  sg13_hv_nmos w=0.5u  l=0.6u           $ small, little charge injection
+xlink          reference     enable        unit_gate     vss  sg13_hv_nmos w=0.5u   l=0.6u           $ small, little charge injection
 
 * ---------------------------------------------------------------------------
 * Cascode bias, 17 units
 * ---------------------------------------------------------------------------
 * Not cascoded itself, so that it starts while cascode_gate is still low.
-xcas_unit      cas_unit      unit_gate     vss           vss  sg13_hv_nmos w=8.5u  l=6u    ng=17    $ 1 uA
-xcas_switch    cas_mirror    enable        cas_unit      vss  sg13_hv_nmos w=2u    l=0.6u
-xcas_diode     cas_mirror    cas_mirror    vdd           vdd  sg13_hv_pmos w=2u    l=2u             $ 1 uA mirror
-xcas_copy      cascode_gate  cas_mirror    vdd           vdd  sg13_hv_pmos w=2u    l=2u
-xcas_bias      cascode_gate  cascode_gate  vss           vss  sg13_hv_nmos w=0.5u  l=6u             $ Vov 0.45 V, leaves 0.3 V on the units
-xcas_clamp     cascode_gate  enable_b      vss           vss  sg13_hv_nmos w=0.5u  l=0.6u           $ holds the cascodes off in power-down
+xcas_unit      cas_unit      unit_gate     cas_stack     vss  sg13_hv_nmos w=5.1u   l=10u   ng=17    $ 1 uA
+xcas_tail      cas_stack     unit_gate     vss           vss  sg13_hv_nmos w=5.1u   l=10u   ng=17
+xcas_switch    cas_mirror    enable        cas_unit      vss  sg13_hv_nmos w=2u     l=0.6u
+xcas_diode     cas_mirror    cas_mirror    vdd           vdd  sg13_hv_pmos w=2u     l=2u             $ 1 uA mirror
+xcas_copy      cascode_gate  cas_mirror    vdd           vdd  sg13_hv_pmos w=2u     l=2u
+xcas_bias      cascode_gate  cascode_gate  vss           vss  sg13_hv_nmos w=0.5u   l=6u             $ Vov 0.45 V, leaves 0.3 V on the units
+xcas_clamp     cascode_gate  enable_b      vss           vss  sg13_hv_nmos w=0.5u   l=0.6u           $ holds the cascodes off in power-down
 
 * ---------------------------------------------------------------------------
 * Binary DAC, 255 units
 * ---------------------------------------------------------------------------
-xbit7_cascode  bias_cascode7 cascode_gate  bit7_switched vss  sg13_hv_nmos w=8u    l=0.6u           $ Vov 0.1 V at 7.5 uA
-xbit7_switch   bit7_switched enable        bit7_unit     vss  sg13_hv_nmos w=8u    l=0.6u           $ 10 mV drop at 7.5 uA
-xbit7_unit     bit7_unit     unit_gate     vss           vss  sg13_hv_nmos w=64u   l=6u    ng=128
+xbit7_cascode  bias_cascode7 cascode_gate  bit7_switched vss  sg13_hv_nmos w=8u     l=0.6u           $ Vov 0.1 V at 7.5 uA
+xbit7_switch   bit7_switched enable        bit7_unit     vss  sg13_hv_nmos w=8u     l=0.6u           $ 10 mV drop at 7.5 uA
+xbit7_unit     bit7_unit     unit_gate     bit7_stack    vss  sg13_hv_nmos w=38.4u  l=10u   ng=128
+xbit7_tail     bit7_stack    unit_gate     vss           vss  sg13_hv_nmos w=38.4u  l=10u   ng=128
 
-xbit6_cascode  bias_cascode6 cascode_gate  bit6_switched vss  sg13_hv_nmos w=4u    l=0.6u
-xbit6_switch   bit6_switched enable        bit6_unit     vss  sg13_hv_nmos w=4u    l=0.6u
-xbit6_unit     bit6_unit     unit_gate     vss           vss  sg13_hv_nmos w=32u   l=6u    ng=64
+xbit6_cascode  bias_cascode6 cascode_gate  bit6_switched vss  sg13_hv_nmos w=4u     l=0.6u
+xbit6_switch   bit6_switched enable        bit6_unit     vss  sg13_hv_nmos w=4u     l=0.6u
+xbit6_unit     bit6_unit     unit_gate     bit6_stack    vss  sg13_hv_nmos w=19.2u  l=10u   ng=64
+xbit6_tail     bit6_stack    unit_gate     vss           vss  sg13_hv_nmos w=19.2u  l=10u   ng=64
 
-xbit5_cascode  bias_cascode5 cascode_gate  bit5_switched vss  sg13_hv_nmos w=2u    l=0.6u
-xbit5_switch   bit5_switched enable        bit5_unit     vss  sg13_hv_nmos w=2u    l=0.6u
-xbit5_unit     bit5_unit     unit_gate     vss           vss  sg13_hv_nmos w=16u   l=6u    ng=32
+xbit5_cascode  bias_cascode5 cascode_gate  bit5_switched vss  sg13_hv_nmos w=2u     l=0.6u
+xbit5_switch   bit5_switched enable        bit5_unit     vss  sg13_hv_nmos w=2u     l=0.6u
+xbit5_unit     bit5_unit     unit_gate     bit5_stack    vss  sg13_hv_nmos w=9.6u   l=10u   ng=32
+xbit5_tail     bit5_stack    unit_gate     vss           vss  sg13_hv_nmos w=9.6u   l=10u   ng=32
 
-xbit4_cascode  bias_cascode4 cascode_gate  bit4_switched vss  sg13_hv_nmos w=1u    l=0.6u
-xbit4_switch   bit4_switched enable        bit4_unit     vss  sg13_hv_nmos w=2u    l=0.6u
-xbit4_unit     bit4_unit     unit_gate     vss           vss  sg13_hv_nmos w=8u    l=6u    ng=16
+xbit4_cascode  bias_cascode4 cascode_gate  bit4_switched vss  sg13_hv_nmos w=1u     l=0.6u
+xbit4_switch   bit4_switched enable        bit4_unit     vss  sg13_hv_nmos w=2u     l=0.6u
+xbit4_unit     bit4_unit     unit_gate     bit4_stack    vss  sg13_hv_nmos w=4.8u   l=10u   ng=16
+xbit4_tail     bit4_stack    unit_gate     vss           vss  sg13_hv_nmos w=4.8u   l=10u   ng=16
 
-xbit3_cascode  bias_cascode3 cascode_gate  bit3_switched vss  sg13_hv_nmos w=0.5u  l=0.6u
-xbit3_switch   bit3_switched enable        bit3_unit     vss  sg13_hv_nmos w=2u    l=0.6u
-xbit3_unit     bit3_unit     unit_gate     vss           vss  sg13_hv_nmos w=4u    l=6u    ng=8
+xbit3_cascode  bias_cascode3 cascode_gate  bit3_switched vss  sg13_hv_nmos w=0.5u   l=0.6u
+xbit3_switch   bit3_switched enable        bit3_unit     vss  sg13_hv_nmos w=2u     l=0.6u
+xbit3_unit     bit3_unit     unit_gate     bit3_stack    vss  sg13_hv_nmos w=2.4u   l=10u   ng=8
+xbit3_tail     bit3_stack    unit_gate     vss           vss  sg13_hv_nmos w=2.4u   l=10u   ng=8
 
-xbit2_cascode  bias_cascode2 cascode_gate  bit2_switched vss  sg13_hv_nmos w=0.5u  l=0.6u
-xbit2_switch   bit2_switched enable        bit2_unit     vss  sg13_hv_nmos w=2u    l=0.6u
-xbit2_unit     bit2_unit     unit_gate     vss           vss  sg13_hv_nmos w=2u    l=6u    ng=4
+xbit2_cascode  bias_cascode2 cascode_gate  bit2_switched vss  sg13_hv_nmos w=0.5u   l=0.6u
+xbit2_switch   bit2_switched enable        bit2_unit     vss  sg13_hv_nmos w=2u     l=0.6u
+xbit2_unit     bit2_unit     unit_gate     bit2_stack    vss  sg13_hv_nmos w=1.2u   l=10u   ng=4
+xbit2_tail     bit2_stack    unit_gate     vss           vss  sg13_hv_nmos w=1.2u   l=10u   ng=4
 
-xbit1_cascode  bias_cascode1 cascode_gate  bit1_switched vss  sg13_hv_nmos w=0.5u  l=0.6u
-xbit1_switch   bit1_switched enable        bit1_unit     vss  sg13_hv_nmos w=2u    l=0.6u
-xbit1_unit     bit1_unit     unit_gate     vss           vss  sg13_hv_nmos w=1u    l=6u    ng=2
+xbit1_cascode  bias_cascode1 cascode_gate  bit1_switched vss  sg13_hv_nmos w=0.5u   l=0.6u
+xbit1_switch   bit1_switched enable        bit1_unit     vss  sg13_hv_nmos w=2u     l=0.6u
+xbit1_unit     bit1_unit     unit_gate     bit1_stack    vss  sg13_hv_nmos w=0.6u   l=10u   ng=2
+xbit1_tail     bit1_stack    unit_gate     vss           vss  sg13_hv_nmos w=0.6u   l=10u   ng=2
 
-xbit0_cascode  bias_cascode0 cascode_gate  bit0_switched vss  sg13_hv_nmos w=0.5u  l=0.6u
-xbit0_switch   bit0_switched enable        bit0_unit     vss  sg13_hv_nmos w=2u    l=0.6u
-xbit0_unit     bit0_unit     unit_gate     vss           vss  sg13_hv_nmos w=0.5u  l=6u    ng=1
+xbit0_cascode  bias_cascode0 cascode_gate  bit0_switched vss  sg13_hv_nmos w=0.5u   l=0.6u
+xbit0_switch   bit0_switched enable        bit0_unit     vss  sg13_hv_nmos w=2u     l=0.6u
+xbit0_unit     bit0_unit     unit_gate     bit0_stack    vss  sg13_hv_nmos w=0.3u   l=10u   ng=1
+xbit0_tail     bit0_stack    unit_gate     vss           vss  sg13_hv_nmos w=0.3u   l=10u   ng=1
 
 * ---------------------------------------------------------------------------
 * Output-stage bias sinks, 17 units each
 * ---------------------------------------------------------------------------
-xout0_cascode  bias_output0  cascode_gate  out0_switched vss  sg13_hv_nmos w=1u    l=0.6u
-xout0_switch   out0_switched enable        out0_unit     vss  sg13_hv_nmos w=2u    l=0.6u
-xout0_unit     out0_unit     unit_gate     vss           vss  sg13_hv_nmos w=8.5u  l=6u    ng=17
+xout0_cascode  bias_output0  cascode_gate  out0_switched vss  sg13_hv_nmos w=1u     l=0.6u
+xout0_switch   out0_switched enable        out0_unit     vss  sg13_hv_nmos w=2u     l=0.6u
+xout0_unit     out0_unit     unit_gate     out0_stack    vss  sg13_hv_nmos w=5.1u   l=10u   ng=17
+xout0_tail     out0_stack    unit_gate     vss           vss  sg13_hv_nmos w=5.1u   l=10u   ng=17
 
-xout1_cascode  bias_output1  cascode_gate  out1_switched vss  sg13_hv_nmos w=1u    l=0.6u
-xout1_switch   out1_switched enable        out1_unit     vss  sg13_hv_nmos w=2u    l=0.6u
-xout1_unit     out1_unit     unit_gate     vss           vss  sg13_hv_nmos w=8.5u  l=6u    ng=17
+xout1_cascode  bias_output1  cascode_gate  out1_switched vss  sg13_hv_nmos w=1u     l=0.6u
+xout1_switch   out1_switched enable        out1_unit     vss  sg13_hv_nmos w=2u     l=0.6u
+xout1_unit     out1_unit     unit_gate     out1_stack    vss  sg13_hv_nmos w=5.1u   l=10u   ng=17
+xout1_tail     out1_stack    unit_gate     vss           vss  sg13_hv_nmos w=5.1u   l=10u   ng=17
 
 .ends multibias_generator
