@@ -5,7 +5,7 @@
 CONFIG := signoff/osastim.toml
 PULSE  := build/signoff/osastim.sim.pulse/spec/pulse/typical/pulse.dat
 
-.PHONY: all pulse test gmid clean
+.PHONY: all pulse test gmid mismatch clean
 
 all: pulse
 
@@ -21,6 +21,10 @@ test:
 
 gmid:
 	python3 design/gmid.py
+
+# mismatch budget by block, 20 seeds a block
+mismatch:
+	python3 design/mismatch.py
 
 clean:
 	rm -rf build

@@ -18,27 +18,28 @@ xref_copy   iref  diode  supply supply sg13_hv_pmos w=2u l=4u mm_ok=0
 * ---------------------------------------------------------------------------
 * Input drivers
 * ---------------------------------------------------------------------------
-* Every 1.2 V input comes from its source through 1 kOhm of rppd. The kit's
-* buffers stopped transients with a time step too small whenever their
-* supply ramped or collapsed. The drivers stand for the chip's controller,
-* outside the channel, so they draw no mismatch (mm_ok=0).
+* Every 1.2 V input comes from its source through 1 kOhm. The drivers stand
+* for the chip's controller, outside the channel, so they are plain
+* resistors and draw no mismatch. The kit's buffers stopped transients
+* whenever their supply ramped or collapsed, and the kit's rppd stalled the
+* time step at an input held near 0 V while an edge arrived elsewhere.
 .subckt bench_drivers
 + code0_in code1_in code2_in code3_in code4_in code5_in code6_in code7_in
 + cathodic_in anodic_in enable_in test_in
 + code0 code1 code2 code3 code4 code5 code6 code7
 + cathodic anodic enable test vss
-xdrive_code0     code0     code0_in     vss rppd w=1u l=3.8u b=0 mm_ok=0
-xdrive_code1     code1     code1_in     vss rppd w=1u l=3.8u b=0 mm_ok=0
-xdrive_code2     code2     code2_in     vss rppd w=1u l=3.8u b=0 mm_ok=0
-xdrive_code3     code3     code3_in     vss rppd w=1u l=3.8u b=0 mm_ok=0
-xdrive_code4     code4     code4_in     vss rppd w=1u l=3.8u b=0 mm_ok=0
-xdrive_code5     code5     code5_in     vss rppd w=1u l=3.8u b=0 mm_ok=0
-xdrive_code6     code6     code6_in     vss rppd w=1u l=3.8u b=0 mm_ok=0
-xdrive_code7     code7     code7_in     vss rppd w=1u l=3.8u b=0 mm_ok=0
-xdrive_cathodic  cathodic  cathodic_in  vss rppd w=1u l=3.8u b=0 mm_ok=0
-xdrive_anodic    anodic    anodic_in    vss rppd w=1u l=3.8u b=0 mm_ok=0
-xdrive_enable    enable    enable_in    vss rppd w=1u l=3.8u b=0 mm_ok=0
-xdrive_test      test      test_in      vss rppd w=1u l=3.8u b=0 mm_ok=0
+rdrive_code0     code0     code0_in     1k
+rdrive_code1     code1     code1_in     1k
+rdrive_code2     code2     code2_in     1k
+rdrive_code3     code3     code3_in     1k
+rdrive_code4     code4     code4_in     1k
+rdrive_code5     code5     code5_in     1k
+rdrive_code6     code6     code6_in     1k
+rdrive_code7     code7     code7_in     1k
+rdrive_cathodic  cathodic  cathodic_in  1k
+rdrive_anodic    anodic    anodic_in    1k
+rdrive_enable    enable    enable_in    1k
+rdrive_test      test      test_in      1k
 .ends bench_drivers
 
 * ---------------------------------------------------------------------------

@@ -64,19 +64,26 @@ echo "cathodic_mw = $&cathodic_mw"
 echo "anodic_mw = $&anodic_mw"
 echo "active_mw = $&active_mw"
 
-* power-down, last 1 ms of each 9.5 ms
+* power-down from both channel supplies, last 1 ms of each 9.5 ms
 let down1_end = v(mark_down1)[0] + 9.5e-3
 let down1_from = down1_end - 1e-3
 let down2_end = v(mark_down2)[0] + 9.5e-3
 let down2_from = down2_end - 1e-3
-let supply_current = -i(vdd)
-meas tran inputs_low_a avg supply_current from=$&down1_from to=$&down1_end
-meas tran inputs_high_a avg supply_current from=$&down2_from to=$&down2_end
-let inputs_low_na = 1e9*inputs_low_a
-let inputs_high_na = 1e9*inputs_high_a
+let channel_current = -i(vdd)
+let logic_current = -i(vdd_logic)
+meas tran inputs_low_vdd_a avg channel_current from=$&down1_from to=$&down1_end
+meas tran inputs_low_logic_a avg logic_current from=$&down1_from to=$&down1_end
+meas tran inputs_high_vdd_a avg channel_current from=$&down2_from to=$&down2_end
+meas tran inputs_high_logic_a avg logic_current from=$&down2_from to=$&down2_end
+let inputs_low_na = 1e9*(inputs_low_vdd_a + inputs_low_logic_a)
+let inputs_high_na = 1e9*(inputs_high_vdd_a + inputs_high_logic_a)
+let inputs_low_logic_na = 1e9*inputs_low_logic_a
+let inputs_high_logic_na = 1e9*inputs_high_logic_a
 let power_down_na = (inputs_low_na + inputs_high_na + abs(inputs_low_na - inputs_high_na))/2
 echo "power_down_inputs_low_na = $&inputs_low_na"
 echo "power_down_inputs_high_na = $&inputs_high_na"
+echo "power_down_logic_inputs_low_na = $&inputs_low_logic_na"
+echo "power_down_logic_inputs_high_na = $&inputs_high_logic_na"
 echo "power_down_na = $&power_down_na"
 .endc
 .end

@@ -5,85 +5,83 @@
 .subckt output_stage dac electrode cathodic_on cathodic_on_b anodic_on anodic_on_b
 + bias_output0 bias_output1 enable enable_b vdd vss
 
+* The mirrors run whenever the channel is enabled, and a phase only steers
+* a settled output current between the electrode and a dump node. No bias
+* line or mirror gate moves at a phase edge, so a phase starts without
+* overshoot. The NMOS sink feeds the PMOS mirror outside the cathodic
+* phase, so the two phases differ only by the PMOS mirror's mismatch.
+* cathodic_on_b and anodic_on load nothing. They keep every control pair
+* whole at the port list.
+
 * ---------------------------------------------------------------------------
 * Cascode biases
 * ---------------------------------------------------------------------------
 
 * PMOS cascode bias
-xpcas_diode   bias_output0  bias_output0  vdd           vdd sg13_hv_pmos w=1u  l=3u   ng=1   $ 0.22 V on PMOS bottoms
+xpcas_diode     bias_output0  bias_output0  vdd           vdd           sg13_hv_pmos w=1u    l=3u    ng=1    $ 0.22 V on PMOS bottoms
 
 * NMOS cascode bias
-xncas_diode_p bias_output1  bias_output1  vdd           vdd sg13_hv_pmos w=4u  l=4u   ng=1   $ long L copies the sink
-xncas_copy_p  ncascode      bias_output1  vdd           vdd sg13_hv_pmos w=4u  l=4u   ng=1   $ matches its diode
-xncas_diode   ncascode      ncascode      vss           vss sg13_hv_nmos w=1u  l=10u  ng=1   $ 0.27 V on NMOS bottoms
+xncas_diode_p   bias_output1  bias_output1  vdd           vdd           sg13_hv_pmos w=4u    l=4u    ng=1    $ long L copies the sink
+xncas_copy_p    ncascode      bias_output1  vdd           vdd           sg13_hv_pmos w=4u    l=4u    ng=1    $ matches its diode
+xncas_diode     ncascode      ncascode      vss           vss           sg13_hv_nmos w=1u    l=10u   ng=1    $ 0.27 V on NMOS bottoms
 
 * ---------------------------------------------------------------------------
-* NMOS input and cathodic output
+* NMOS input and sink, gain 4
 * ---------------------------------------------------------------------------
 
-* The cascodes take 2 um because the unity copy drives a drain 1.4 V above
-* that of the input diode. At 1 um their DIBL left 0.37% phase mismatch at
-* the fast corner.
-xin_bottom    input_mid     dac           vss           vss sg13_hv_nmos w=30u l=2u   ng=4   $ W/L 15, Vdsat 0.16 V at slow
-xin_cascode   dac           ncascode      input_mid     vss sg13_hv_nmos w=30u l=2u   ng=4   $ 2 um for low DIBL
+* Every NMOS unit is 45u/3u at 15 uA: W/L 15 keeps Vdsat near 0.16 V at the
+* slow corner for compliance, and 3 um halves the mismatch of 2 um units.
+xin_bottom      input_mid     dac           vss           vss           sg13_hv_nmos w=45u   l=3u    ng=6    $ W/L 15, Vdsat 0.16 V at slow
+xin_cascode     dac           ncascode      input_mid     vss           sg13_hv_nmos w=45u   l=3u    ng=6    $ long, low DIBL
 
-xcat_bottom1  cathodic_mid  dac           vss           vss sg13_hv_nmos w=30u l=2u   ng=4   $ unit NMOS bottom
-xcat_bottom2  cathodic_mid  dac           vss           vss sg13_hv_nmos w=30u l=2u   ng=4   $ unit NMOS bottom
-xcat_bottom3  cathodic_mid  dac           vss           vss sg13_hv_nmos w=30u l=2u   ng=4   $ unit NMOS bottom
-xcat_bottom4  cathodic_mid  dac           vss           vss sg13_hv_nmos w=30u l=2u   ng=4   $ unit NMOS bottom
-xcat_cascode1 electrode     cathodic_gate cathodic_mid  vss sg13_hv_nmos w=30u l=2u   ng=4   $ unit NMOS cascode
-xcat_cascode2 electrode     cathodic_gate cathodic_mid  vss sg13_hv_nmos w=30u l=2u   ng=4   $ unit NMOS cascode
-xcat_cascode3 electrode     cathodic_gate cathodic_mid  vss sg13_hv_nmos w=30u l=2u   ng=4   $ unit NMOS cascode
-xcat_cascode4 electrode     cathodic_gate cathodic_mid  vss sg13_hv_nmos w=30u l=2u   ng=4   $ unit NMOS cascode
+xsink_bottom1   sink_mid      dac           vss           vss           sg13_hv_nmos w=45u   l=3u    ng=6    $ unit NMOS bottom
+xsink_bottom2   sink_mid      dac           vss           vss           sg13_hv_nmos w=45u   l=3u    ng=6    $ unit NMOS bottom
+xsink_bottom3   sink_mid      dac           vss           vss           sg13_hv_nmos w=45u   l=3u    ng=6    $ unit NMOS bottom
+xsink_bottom4   sink_mid      dac           vss           vss           sg13_hv_nmos w=45u   l=3u    ng=6    $ unit NMOS bottom
+xsink_cas1      sink_drain    ncascode      sink_mid      vss           sg13_hv_nmos w=45u   l=3u    ng=6    $ unit NMOS cascode
+xsink_cas2      sink_drain    ncascode      sink_mid      vss           sg13_hv_nmos w=45u   l=3u    ng=6    $ unit NMOS cascode
+xsink_cas3      sink_drain    ncascode      sink_mid      vss           sg13_hv_nmos w=45u   l=3u    ng=6    $ unit NMOS cascode
+xsink_cas4      sink_drain    ncascode      sink_mid      vss           sg13_hv_nmos w=45u   l=3u    ng=6    $ unit NMOS cascode
 
-* ---------------------------------------------------------------------------
-* Unity copy to the PMOS mirror
-* ---------------------------------------------------------------------------
-
-xcopy_bottom  copy_mid      dac           vss           vss sg13_hv_nmos w=30u l=2u   ng=4   $ unit NMOS bottom
-xcopy_cascode pmirror       copy_gate     copy_mid      vss sg13_hv_nmos w=30u l=2u   ng=4   $ unit NMOS cascode
+* sink steering
+xsink_out       sink_drain    cathodic_on   electrode     vss           sg13_hv_nmos w=10u   l=0.6u  ng=2    $ 200 ohm, 12 mV at 60 uA
+xsink_feed      pmirror       cathodic_on   sink_drain    vdd           sg13_hv_pmos w=10u   l=0.5u  ng=2    $ feeds the PMOS mirror off-phase
 
 * ---------------------------------------------------------------------------
-* PMOS input and anodic output
+* PMOS mirror and source, gain 1
 * ---------------------------------------------------------------------------
 
-xpin_bottom   pinput_mid    pmirror       vdd           vdd sg13_hv_pmos w=90u l=2u   ng=10  $ W/L 45, Vdsat 0.14 V at slow
-xpin_cascode  pmirror       bias_output0  pinput_mid    vdd sg13_hv_pmos w=45u l=1u   ng=5   $ W/L 45, small gate charge
+* Input and output have four equal units each, so the anodic current is the
+* sink current copied once. Vdsat 0.14 V at slow at W/L 45.
+xpin_bottom1    pin_mid       pmirror       vdd           vdd           sg13_hv_pmos w=90u   l=2u    ng=10   $ unit PMOS bottom
+xpin_bottom2    pin_mid       pmirror       vdd           vdd           sg13_hv_pmos w=90u   l=2u    ng=10   $ unit PMOS bottom
+xpin_bottom3    pin_mid       pmirror       vdd           vdd           sg13_hv_pmos w=90u   l=2u    ng=10   $ unit PMOS bottom
+xpin_bottom4    pin_mid       pmirror       vdd           vdd           sg13_hv_pmos w=90u   l=2u    ng=10   $ unit PMOS bottom
+xpin_cas1       pmirror       bias_output0  pin_mid       vdd           sg13_hv_pmos w=45u   l=1u    ng=5    $ unit PMOS cascode
+xpin_cas2       pmirror       bias_output0  pin_mid       vdd           sg13_hv_pmos w=45u   l=1u    ng=5    $ unit PMOS cascode
+xpin_cas3       pmirror       bias_output0  pin_mid       vdd           sg13_hv_pmos w=45u   l=1u    ng=5    $ unit PMOS cascode
+xpin_cas4       pmirror       bias_output0  pin_mid       vdd           sg13_hv_pmos w=45u   l=1u    ng=5    $ unit PMOS cascode
 
-xano_bottom1  anodic_mid    pmirror       vdd           vdd sg13_hv_pmos w=90u l=2u   ng=10  $ unit PMOS bottom
-xano_bottom2  anodic_mid    pmirror       vdd           vdd sg13_hv_pmos w=90u l=2u   ng=10  $ unit PMOS bottom
-xano_bottom3  anodic_mid    pmirror       vdd           vdd sg13_hv_pmos w=90u l=2u   ng=10  $ unit PMOS bottom
-xano_bottom4  anodic_mid    pmirror       vdd           vdd sg13_hv_pmos w=90u l=2u   ng=10  $ unit PMOS bottom
-xano_cascode1 electrode     anodic_gate   anodic_mid    vdd sg13_hv_pmos w=45u l=1u   ng=5   $ unit PMOS cascode
-xano_cascode2 electrode     anodic_gate   anodic_mid    vdd sg13_hv_pmos w=45u l=1u   ng=5   $ unit PMOS cascode
-xano_cascode3 electrode     anodic_gate   anodic_mid    vdd sg13_hv_pmos w=45u l=1u   ng=5   $ unit PMOS cascode
-xano_cascode4 electrode     anodic_gate   anodic_mid    vdd sg13_hv_pmos w=45u l=1u   ng=5   $ unit PMOS cascode
+xsource_bottom1 source_mid    pmirror       vdd           vdd           sg13_hv_pmos w=90u   l=2u    ng=10   $ unit PMOS bottom
+xsource_bottom2 source_mid    pmirror       vdd           vdd           sg13_hv_pmos w=90u   l=2u    ng=10   $ unit PMOS bottom
+xsource_bottom3 source_mid    pmirror       vdd           vdd           sg13_hv_pmos w=90u   l=2u    ng=10   $ unit PMOS bottom
+xsource_bottom4 source_mid    pmirror       vdd           vdd           sg13_hv_pmos w=90u   l=2u    ng=10   $ unit PMOS bottom
+xsource_cas1    source_drain  bias_output0  source_mid    vdd           sg13_hv_pmos w=45u   l=1u    ng=5    $ unit PMOS cascode
+xsource_cas2    source_drain  bias_output0  source_mid    vdd           sg13_hv_pmos w=45u   l=1u    ng=5    $ unit PMOS cascode
+xsource_cas3    source_drain  bias_output0  source_mid    vdd           sg13_hv_pmos w=45u   l=1u    ng=5    $ unit PMOS cascode
+xsource_cas4    source_drain  bias_output0  source_mid    vdd           sg13_hv_pmos w=45u   l=1u    ng=5    $ unit PMOS cascode
 
-* ---------------------------------------------------------------------------
-* Phase switches and clamps
-* ---------------------------------------------------------------------------
-
-xcat_pass     ncascode      cathodic_on   cathodic_gate vss sg13_hv_nmos w=1u  l=0.6u ng=1   $ shortest full-swing switch
-xcat_clamp    cathodic_gate cathodic_on_b vss           vss sg13_hv_nmos w=1u  l=0.6u ng=1   $ shortest full-swing clamp
-xcat_off      cathodic_gate enable_b      vss           vss sg13_hv_nmos w=1u  l=0.6u ng=1   $ shortest full-swing clamp
-
-* The copy is off during the cathodic phase alone, so the PMOS mirror is
-* already biased when an anodic phase starts from idle.
-xcopy_pass    ncascode      cathodic_on_b copy_gate     vss sg13_hv_nmos w=1u  l=0.6u ng=1   $ shortest full-swing switch
-xcopy_clamp   copy_gate     cathodic_on   vss           vss sg13_hv_nmos w=1u  l=0.6u ng=1   $ shortest full-swing clamp
-xcopy_off     copy_gate     enable_b      vss           vss sg13_hv_nmos w=1u  l=0.6u ng=1   $ shortest full-swing clamp
-
-xano_pass     bias_output0  anodic_on_b   anodic_gate   vdd sg13_hv_pmos w=2u  l=0.5u ng=1   $ shortest full-swing switch
-xano_clamp    anodic_gate   anodic_on     vdd           vdd sg13_hv_pmos w=2u  l=0.5u ng=1   $ shortest full-swing clamp
-xano_off      anodic_gate   enable        vdd           vdd sg13_hv_pmos w=2u  l=0.5u ng=1   $ shortest full-swing clamp
+* source steering
+xsource_out     source_drain  anodic_on_b   electrode     vdd           sg13_hv_pmos w=20u   l=0.5u  ng=2    $ 200 ohm, 12 mV at 60 uA
+xsource_dump    source_drain  anodic_on_b   vss           vss           sg13_hv_nmos w=4u    l=0.6u  ng=1    $ dumps to vss off-phase
 
 * ---------------------------------------------------------------------------
 * Power-down clamps
 * ---------------------------------------------------------------------------
 
-xncas_off     ncascode      enable_b      vss           vss sg13_hv_nmos w=1u  l=0.6u ng=1   $ shortest full-swing clamp
-xpcas_off     bias_output0  enable        vdd           vdd sg13_hv_pmos w=2u  l=0.5u ng=1   $ shortest full-swing clamp
-xncas_p_off   bias_output1  enable        vdd           vdd sg13_hv_pmos w=2u  l=0.5u ng=1   $ shortest full-swing clamp
-xpmirror_off  pmirror       enable        vdd           vdd sg13_hv_pmos w=2u  l=0.5u ng=1   $ shortest full-swing clamp
+xncas_off       ncascode      enable_b      vss           vss           sg13_hv_nmos w=1u    l=0.6u  ng=1    $ shortest full-swing clamp
+xpcas_off       bias_output0  enable        vdd           vdd           sg13_hv_pmos w=2u    l=0.5u  ng=1    $ shortest full-swing clamp
+xncas_p_off     bias_output1  enable        vdd           vdd           sg13_hv_pmos w=2u    l=0.5u  ng=1    $ shortest full-swing clamp
+xpmirror_off    pmirror       enable        vdd           vdd           sg13_hv_pmos w=2u    l=0.5u  ng=1    $ shortest full-swing clamp
 
 .ends output_stage

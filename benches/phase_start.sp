@@ -1,0 +1,85 @@
+phase_start bench, electrode current at the start of each phase
+* ---------------------------------------------------------------------------
+* phase_start.sp   overshoot at each phase start, codes 255 and 90
+* ---------------------------------------------------------------------------
+
+.include ../cells/osastim_channel.spice
+.include bench_fixture.spice
+
+.param high = {vdd_logic}
+.param edge = 1n
+
+* Two pulses, each with enable 25 us ahead, 25 us cathodic, 10 us gap and
+* 25 us anodic. The code changes from 255 to 90 in the power-down between
+* them. The run ends 5 us after the second anodic phase, at 210 us.
+.param phase = 25u
+.param gap = 10u
+.param wake1 = 15u
+.param c1 = {wake1 + 25u}
+.param a1 = {c1 + phase + gap}
+.param down = {a1 + phase + 5u}
+.param wake2 = {down + 20u}
+.param c2 = {wake2 + 25u}
+.param a2 = {c2 + phase + gap}
+
+* supplies
+vdd         vdd         0  pwl(0 0 10u {vdd})
+vdd_logic   vdd_logic   0  pwl(0 0 10u {vdd_logic})
+vref_supply vref_supply 0  pwl(0 0 10u {vdd})
+vmid        vmid_source 0  pwl(0 0 10u {vdd/2})
+
+* stimulus, code 90 is 0101 1010
+vcode_set   code_set    0  {high}
+vcode_clear code_clear  0  pwl(0 {high} {down + 5u} {high} {down + 5u + edge} 0)
+venable     enable_in   0  pwl(0 0 {wake1} 0 {wake1 + edge} {high} {down} {high} {down + edge} 0
++                              {wake2} 0 {wake2 + edge} {high})
+vcathodic   cathodic_in 0  pwl(0 0 {c1} 0 {c1 + edge} {high} {c1 + phase} {high} {c1 + phase + edge} 0
++                              {c2} 0 {c2 + edge} {high} {c2 + phase} {high} {c2 + phase + edge} 0)
+vanodic     anodic_in   0  pwl(0 0 {a1} 0 {a1 + edge} {high} {a1 + phase} {high} {a1 + phase + edge} 0
++                              {a2} 0 {a2 + edge} {high} {a2 + phase} {high} {a2 + phase + edge} 0)
+vtest       test_in     0  0
+
+xdrivers code_clear code_set code_clear code_set code_set code_clear code_set code_clear
++ cathodic_in anodic_in enable_in test_in
++ code0 code1 code2 code3 code4 code5 code6 code7
++ cathodic anodic enable test 0 bench_drivers
+xreference iref vref_supply bench_reference
+xload electrode vmid vmid_source 0 bench_electrode
+
+xchannel vdd vdd_logic 0 vmid iref electrode test_pin
++ code0 code1 code2 code3 code4 code5 code6 code7
++ cathodic anodic enable test osastim_channel
+
+vmark_c1 mark_c1 0 {c1}
+vmark_a1 mark_a1 0 {a1}
+vmark_c2 mark_c2 0 {c2}
+vmark_a2 mark_a2 0 {a2}
+
+.option method=gear reltol=1e-4 itl4=100
+.control
+save i(v.xload.vmeter) v(mark_c1) v(mark_a1) v(mark_c2) v(mark_a2)
+tran 10n 210u 0 10n
+
+* Current in the phase's own direction, sinking for cathodic and sourcing
+* for anodic. Each peak is taken over the first 20 us, against the mean of
+* the phase's last 5 us.
+let sign_c1 = 1
+let sign_c2 = 1
+let sign_a1 = -1
+let sign_a2 = -1
+let worst = 0
+foreach name c1 a1 c2 a2
+  let start = v(mark_$name)[0]
+  let window = start + 20e-6
+  let settle_from = start + 20e-6
+  let stop = start + 25e-6
+  let current = sign_$name*i(v.xload.vmeter)
+  meas tran settled_$name avg current from=$&settle_from to=$&stop
+  meas tran peak_$name max current from=$&start to=$&window
+  let value = 100*peak_$name/settled_$name
+  echo "peak_pct_$name = $&value"
+  let worst = (worst + value + abs(worst - value))/2
+end
+echo "peak_pct = $&worst"
+.endc
+.end
