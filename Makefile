@@ -5,7 +5,7 @@
 CONFIG := signoff/osastim.toml
 PULSE  := build/signoff/osastim.sim.pulse/spec/pulse/typical/pulse.dat
 
-.PHONY: all pulse test gmid clean
+.PHONY: all pulse test gmid layout layout-plot clean
 
 all: pulse
 
@@ -21,6 +21,13 @@ test:
 
 gmid:
 	python3 design/gmid.py
+
+# drawn multibias core, and its picture
+layout:
+	python3 design/layout/multibias_core.py build/gds/multibias_core.gds
+
+layout-plot: layout
+	klayout -zz -r design/layout/plot_layout.py -rd gds=build/gds/multibias_core.gds -rd png=doc/plots/multibias_core.png
 
 clean:
 	rm -rf build

@@ -1,0 +1,39 @@
+# ---------------------------------------------------------------------------
+# pcell.py   draws one device of the kit's KLayout PCells into a GDS file
+# ---------------------------------------------------------------------------
+# Run under $PYTHON_EXE (a Python with the klayout module), once a device:
+#
+#   $PYTHON_EXE design/layout/pcell.py OUT.gds CELL PCELL key=value ...
+#   $PYTHON_EXE design/layout/pcell.py build/gds/pcells/finger.gds finger pmosHV w=10u l=10u ng=1
+#
+# PCELL is a PCell of the kit's library SG13_dev (pmosHV, ntap1, ...) and the
+# parameters are given as the kit's strings ('10u'). The device is flattened
+# into one static cell named CELL, which design/layout/multibias_core.py
+# reads with gdstk.
+
+import os
+import sys
+
+KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
+sys.path[:0] = [KIT, os.path.join(KIT, "pycell4klayout-api", "source", "python")]
+
+import pya  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the library SG13_dev
+
+
+def draw(out, name, pcell, params):
+    layout = pya.Layout()
+    layout.technology_name = "sg13g2"
+    device = layout.create_cell(pcell, "SG13_dev", params)
+    if device is None:
+        sys.exit(f"pcell.py: the library SG13_dev has no PCell {pcell}")
+    cell = layout.create_cell(name)
+    cell.insert(pya.CellInstArray(device.cell_index(), pya.Trans()))
+    cell.flatten(True)
+    layout.write(out)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) < 4:
+        sys.exit("usage: pcell.py OUT.gds CELL PCELL key=value ...")
+    draw(sys.argv[1], sys.argv[2], sys.argv[3], dict(arg.split("=", 1) for arg in sys.argv[4:]))
