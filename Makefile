@@ -1,23 +1,31 @@
 # ---------------------------------------------------------------------------
-# Makefile   pulse plot, tests and sign-off
+# Makefile   layout, plots, tests and sign-off
 # ---------------------------------------------------------------------------
 
-CONFIG := signoff/osastim.toml
-PULSE  := build/signoff/osastim.sim.pulse/spec/pulse/typical/pulse.dat
+CONFIGS := signoff/osastim.toml signoff/multibias_core.toml
+PULSE   := build/signoff/osastim.sim.pulse/spec/pulse/typical/pulse.dat
+CORE    := build/gds/multibias_core.gds
 
-.PHONY: all pulse test gmid mismatch clean
+.PHONY: all pulse layout layout-plot test gmid mismatch clean
 
-all: pulse
+all: layout pulse
 
-# main function at the typical corner
-pulse:
-	signoff sim $(CONFIG) pulse --corner typical --samples 0
+# main function at the typical corner, on the drawn core
+pulse: layout
+	signoff sim signoff/osastim.toml pulse --corner typical --samples 0
 	python3 design/plot_pulse.py $(PULSE) doc/plots/pulse.png
 
-# CI's test command
-test:
+# drawn multibias core, and its picture
+layout:
+	python3 design/layout/multibias_core.py $(CORE)
+
+layout-plot: layout
+	klayout -zz -r design/layout/plot_layout.py -rd gds=$(CORE) -rd png=doc/plots/multibias_core.png
+
+# CI's test command: every configuration, whole
+test: layout
 	python3 -m pytest -q tests
-	signoff run $(CONFIG)
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 gmid:
 	python3 design/gmid.py
