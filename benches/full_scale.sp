@@ -3,7 +3,18 @@ full_scale bench, code 255 in both phases
 * full_scale.sp   full-scale current of both phases
 * ---------------------------------------------------------------------------
 
+* Every cell is included, so that the deck also serves the core's own
+* configuration, which lists the core alone. Signoff replaces the copies of
+* the cells that a configuration lists.
 .include ../cells/osastim_channel.spice
+.include ../cells/level_shifter.spice
+.include ../cells/control_shifter.spice
+.include ../cells/phase_control.spice
+.include ../cells/gate_switch.spice
+.include ../cells/multibias_generator.spice
+.include ../cells/multibias_core.spice
+.include ../cells/output_stage.spice
+.include ../cells/test_path.spice
 .include bench_fixture.spice
 
 .param high = {vdd_logic}
@@ -41,8 +52,12 @@ meas tran anodic_a avg i(v.xload.vmeter) from=160u to=170u
 let cathodic_ua = 1e6*cathodic_a
 let anodic_ua = -1e6*anodic_a
 let mismatch_pct = 100*abs(anodic_ua - cathodic_ua)/cathodic_ua
+let cathodic_error = 100*abs(cathodic_ua/60 - 1)
+let anodic_error = 100*abs(anodic_ua/60 - 1)
+let error_pct = (cathodic_error + anodic_error + abs(cathodic_error - anodic_error))/2
 echo "cathodic_ua = $&cathodic_ua"
 echo "anodic_ua = $&anodic_ua"
 echo "mismatch_pct = $&mismatch_pct"
+echo "error_pct = $&error_pct"
 .endc
 .end

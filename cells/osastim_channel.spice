@@ -62,24 +62,9 @@ xtest   electrode vmid test_pin tst tst_b vdd vss test_path
 * ---------------------------------------------------------------------------
 * Estimated wire loads
 * ---------------------------------------------------------------------------
-* Estimates from the floorplan, until the core is drawn and extracted.
-cwire_source0  bias_source0  vdd 40f
-cwire_source1  bias_source1  vdd 40f
-cwire_source2  bias_source2  vdd 40f
-cwire_source3  bias_source3  vdd 40f
-cwire_source4  bias_source4  vdd 40f
-cwire_source5  bias_source5  vdd 40f
-cwire_source6  bias_source6  vdd 40f
-cwire_source7  bias_source7  vdd 40f
-cwire_cascode0 bias_cascode0 vss 60f
-cwire_cascode1 bias_cascode1 vss 60f
-cwire_cascode2 bias_cascode2 vss 60f
-cwire_cascode3 bias_cascode3 vss 60f
-cwire_cascode4 bias_cascode4 vss 60f
-cwire_cascode5 bias_cascode5 vss 60f
-cwire_cascode6 bias_cascode6 vss 60f
-cwire_cascode7 bias_cascode7 vss 60f
-cwire_dac      dac           vss 150f
+* The core's own lines come from its extracted layout. What is left is
+* estimated from the floorplan.
+cwire_dac      dac           vss 50f     $ core to output stage
 * inputs routed from the controller
 cwire_in_code0     code0     vss 50f
 cwire_in_code1     code1     vss 50f
