@@ -1,31 +1,20 @@
 # ---------------------------------------------------------------------------
 # multibias_core.py   layout of the multibias core, drawn with gdstk
 # ---------------------------------------------------------------------------
-# python3 design/layout/multibias_core.py [OUT.gds]       (make layout)
 #
-# Draws the cell multibias_core of cells/multibias_core.spice. The devices
-# are the kit's KLayout PCells, drawn one at a time by design/layout/pcell.py
-# under $PYTHON_EXE; this script places them and adds straight Metal1 and
-# Metal2 tracks. The PCells land in pcells/ beside the GDS.
+# Each bit's twin T and branch B fingers sit as T B B T, so the two share a
+# centroid and a linear gradient moves both alike. Every island has the same
+# neighbours, another island or a dummy D. Bits 4 to 7 mirror bits 0 to 3
+# about the vdd tap strip:
 #
-# Lower half; the upper half, bits 4 to 7, is its mirror about the vdd tap:
+#   | D | T0 B0 B0 T0 | T1 B1 B1 T1 | T2 B2 B2 T2 | T3 B3 B3 T3 | D |
+#   Metal2 tracks of each bit: gate k, bias_source k, branch k
+#    Dc     [Tc0|Bc0]     [Tc1|Bc1]     [Tc2|Bc2]     [Tc3|Bc3]     Dc
+#   vdd rail, dac bus, ports at the edge
 #
-#   ================== vdd: ntap strip and Metal1 ========================
-#   | D | T0 B0 B0 T0 | T1 B1 B1 T1 | T2 B2 B2 T2 | T3 B3 B3 T3 | D |   sources, one n-well at vdd
-#   ------ Metal2 tracks of each bit: gate k, bias_source k, branch k -----
-#    Dc     [Tc0|Bc0]     [Tc1|Bc1]     [Tc2|Bc2]     [Tc3|Bc3]     Dc   cascodes, an n-well each
-#   ================== vdd rail, Metal2 ==================================
-#   ================== dac bus, Metal2 (joined to the upper one at the sides)
-#     ports bias_source k, bias_cascode k and gate k on Metal1 at the edge
-#
-# A source device of ng fingers is drawn as ng fingers of W/ng. Each bit's
-# island puts its twin T and branch B as T B B T: the two have one centroid,
-# so a linear gradient moves both alike. Neighbours share a diffusion (vdd
-# between T and B, the branch drain between B and B), and every island sees
-# the same neighbours: another island or a dummy D. The cascodes lie below
-# their island, mirrored about its centre, their gates joined in poly. Each
-# has an n-well of its own, tied to its source; the dummies Dc at the row's
-# ends are tied wholly to vdd, as is D, so that LVS drops them.
+# Each cascode has an n-well of its own, tied to its source. The dummies D
+# and Dc are tied wholly to vdd, so LVS drops them. The PCells are drawn
+# one at a time under $PYTHON_EXE by pcell.py.
 
 import math
 import os

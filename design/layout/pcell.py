@@ -1,15 +1,8 @@
 # ---------------------------------------------------------------------------
-# pcell.py   draws one device of the kit's KLayout PCells into a GDS file
+# pcell.py   one kit PCell written to a GDS file
 # ---------------------------------------------------------------------------
-# Run under $PYTHON_EXE (a Python with the klayout module), once a device:
-#
-#   $PYTHON_EXE design/layout/pcell.py OUT.gds CELL PCELL key=value ...
-#   $PYTHON_EXE design/layout/pcell.py build/gds/pcells/finger.gds finger pmosHV w=10u l=10u ng=1
-#
-# PCELL is a PCell of the kit's library SG13_dev (pmosHV, ntap1, ...) and the
-# parameters are given as the kit's strings ('10u'). The device is flattened
-# into one static cell named CELL, which design/layout/multibias_core.py
-# reads with gdstk.
+# Runs under $PYTHON_EXE, which has the klayout module, one device a call.
+# The device is flattened into one static cell that gdstk can read.
 
 import os
 import sys

@@ -1,12 +1,8 @@
 # ---------------------------------------------------------------------------
 # plot_layout.py   picture of a GDS cell with the kit's layer colours
 # ---------------------------------------------------------------------------
-# Generator of doc/plots/multibias_core.png (make layout-plot):
-#
-#   klayout -zz -r design/layout/plot_layout.py \
-#       -rd gds=build/gds/multibias_core.gds -rd png=doc/plots/multibias_core.png
-#
-# Optional: -rd width=1600 (pixels), -rd box=x0,y0,x1,y1 (um, a detail).
+# Generator of doc/plots/multibias_core.png (make layout-plot), run by
+# klayout -zz with -rd gds=... -rd png=...
 
 import pya
 
