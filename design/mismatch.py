@@ -221,8 +221,9 @@ def bit_figures(values):
     bits = [values[f"bit{bit}"][0] for bit in range(BITS)]
     codes = [sum(bits[bit] for bit in range(BITS) if code >> bit & 1) for code in range(FULL + 1)]
     lsb = (codes[FULL] - codes[0]) / FULL
-    return {"full_scale": codes[FULL],
-            "dnl_mid": (codes[MID] - codes[MID - 1]) / lsb - 1}
+    steps = [(codes[code + 1] - codes[code]) / lsb - 1 for code in range(FULL)]
+    return {"full_scale": codes[FULL], "dnl_mid": steps[MID - 1],
+            "dnl_abs_max": max(abs(step) for step in steps)}
 
 
 def output_figures(values):
@@ -353,8 +354,8 @@ def main():
           f"{cell(spread(both, 'dnl_mid', False))}")
     print(f"{'total':<14} {cell(total_full)} {cell(None)} {cell(output['mismatch'])} {cell(None)} "
           f"{cell(total_dnl)} {cell(None)}")
-    worst = max(abs(sample["dnl_mid"]) for sample in both)
-    print(f"worst DNL 127-128 of generator and core over the seeds: {worst:.3f} LSB")
+    worst = max(sample["dnl_abs_max"] for sample in both)
+    print(f"largest DNL magnitude of generator and core over all codes and seeds: {worst:.3f} LSB")
 
 
 if __name__ == "__main__":
