@@ -132,3 +132,109 @@ carries, and the bench, row or run that covers it.
      - ``power_down_current`` row at the fast corner. The supply bench takes
        the worse of a power-down with every input low and one with cathodic,
        anodic and test high.
+
+2. Findings on the first transistor-level channel
+=================================================
+
+The first transistor-level channel was reviewed from its netlists, the
+logs of a complete CI run and a 20-seed mismatch probe of the full_scale
+bench. The table lists each finding with its fix and the row or run that
+covers it now. Figures in the Fix column come from the CI run named in the
+README, unless a bench run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Twenty mismatch seeds at typical. Anodic/cathodic mismatch had a
+       sigma of 0.64 % and a worst seed of 2.04 %, over the 2 % limit.
+     - high
+     - The anodic phase copies the sink current through a PMOS mirror of
+       four units into four, so the NMOS copy path and its mismatch are
+       gone. The mismatch budget puts phase mismatch at 0.26 % one sigma.
+     - Project row ``phase_mismatch_seeds`` (20 seeds, extracted core), and
+       ``phase_mismatch`` at every corner. Budget in the mismatch document.
+   * - M2
+     - Same seeds. The anodic full scale spread from 57.73 to 63.11 uA,
+       partly from the bench's own reference mirror drawing mismatch.
+     - high
+     - The bench reference and drivers draw no mismatch. Generator units
+       are stacks of two 0.3u x 10u devices (gm/ID 6.5 instead of 12), and
+       the output stage's NMOS units are 45u x 3u.
+     - Project rows ``full_scale_cathodic_seeds`` and
+       ``full_scale_anodic_seeds`` (20 seeds, extracted core).
+   * - M3
+     - Nine linearity seeds and the slow test-path run stopped with a time
+       step too small at a channel input.
+     - high
+     - The bench drivers are plain 1 kOhm resistors. The kit's rppd stalled
+       Newton at an input held near 0 V (osastim failures, note 2.10).
+     - Every seed and corner prints its figures in CI.
+   * - M4
+     - DNL at 127 to 128 over eleven seeds from -2.56 to +0.50 LSB, sigma
+       near 1 LSB.
+     - medium (stretch)
+     - Generator units at gm/ID 6.5, core source devices at W/L 2 and
+       L = 10 um. Block sigma 0.40 LSB. Three attempts are recorded in
+       osastim failures, section 3.
+     - ``dnl_mismatch`` stretch row over 20 seeds.
+   * - M5
+     - Every phase start overshot to more than twice its current, because
+       the output cascode gates were switched against bias lines held by
+       1 uA.
+     - high
+     - The output stage was rebuilt (M8): the mirrors stay biased while
+       the channel is enabled and each phase only steers a settled current.
+     - Project row ``phase_start`` (at most 110 %, codes 255 and 90, both
+       phases, 10 ns step) at every corner.
+   * - M6
+     - The power-down figure counted vdd alone. vdd_logic added 20 nA at
+       the fast corner.
+     - low
+     - The supply bench sums both supplies and prints the vdd_logic share.
+     - ``power_down_current`` row.
+   * - M7
+     - The linearity bench took 6 to 13 minutes a run, so CI would pass 30
+       minutes with every seed running.
+     - medium
+     - A faster linearity bench (osastim failures, note 2.12). The README
+       gives the CI run's wall and CPU times.
+     - CI wall and CPU time in the README.
+
+3. Review of the steered output stage
+=====================================
+
+The output stage changed its architecture to close M1 and M5, so it was
+worked through again with concrete cases. The table lists what was found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - No.
+     - Case
+     - Severity
+     - Result
+     - Covered by
+   * - M8
+     - Steered output. Both mirrors run whenever the channel is enabled.
+       The sink feeds the PMOS mirror outside the cathodic phase, and the
+       PMOS output dumps to vss outside the anodic phase. Worked cases:
+       a phase start at codes 255 and 90; an anodic phase straight after a
+       cathodic one, when the PMOS mirror has had no current; the power
+       drawn while both mirrors run; compliance with a series switch in
+       each output; power-down leakage through the dump paths.
+     - medium
+     - Phase starts peak at 100.3 % of the settled current. Anodic straight
+       after cathodic settles to 1 % within 0.09 us at full scale and 4.2 us
+       at one LSB, a charge error of -0.35 % over 500 us (output stage
+       block bench, typical). Active power rises to 0.52 mW at typical.
+       Compliance drifts 0.04 % at slow. Each output switch drops 12 mV.
+     - ``phase_start``, ``active_power``, ``compliance`` and
+       ``power_down_current`` rows; ``block_output_stage`` bench.

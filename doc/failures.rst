@@ -33,6 +33,35 @@ named, and from the CI run of this commit where a row is named.
    An rppd of 1u x 38u measured 9.86 kOhm at the typical corner. 38.5 um
    gives 9.96 kOhm.
 
+1.5 Current overshoot at each phase start
+   Each phase used to switch the gates of its output cascodes from a rail
+   to their bias line. The gates dumped their charge on bias lines held by
+   a 1 uA diode, ncascode fell from 1.08 V to 0.27 V within 4 ns, the dac
+   node rose to 2.42 V, and the electrode current peaked at 137 uA at code
+   255 and at 2.7 times its value at code 90. The output stage now keeps
+   both mirrors biased while the channel is enabled and steers a settled
+   current. The sink's drain goes to the electrode in the cathodic phase
+   and into the PMOS mirror otherwise, and the PMOS output goes to the
+   electrode in the anodic phase and to vss otherwise. No bias line moves
+   at a phase edge, and the phase_start bench reads a peak of 100.3 % at
+   the typical corner (``signoff sim`` on the commit that added it).
+
+1.6 Phase mismatch from the unity copy
+   The anodic path used a one-unit NMOS copy of 30u x 2u and a PMOS mirror
+   of gain 4. Over 20 seeds the output stage alone gave a mismatch sigma of
+   1.2 %, mostly from the copy unit against the input unit. The anodic
+   phase now copies the sink's own current through a PMOS mirror of four
+   units into four, so the NMOS mismatch is common to both phases, and the
+   sigma is 0.34 % (design/mismatch.py, 20 seeds on the output stage).
+
+1.7 Full-scale spread from the generator reference
+   Generator units of 0.5u x 6u carry 59 nA at a gm/ID of 12, and the
+   17-unit reference then sets full scale with a sigma near 1.2 %. Units
+   are now stacks of two 0.3u x 10u devices at a gm/ID of 6.5, which gives
+   0.62 % for the generator over 20 seeds and halves its DNL sigma. The
+   bench's reference mirror had drawn mismatch too, although it stands for
+   a reference outside the channel. It now takes mm_ok=0.
+
 2. Benches
 ==========
 
@@ -101,3 +130,62 @@ named, and from the CI run of this commit where a row is named.
    error that was the instrument's own. The pin now sees 10 pF and 1 GOhm,
    a high-impedance voltmeter.
 
+2.10 Time step too small at a quiet input
+   Nine mismatch seeds of the linearity bench and the slow test-path run
+   stopped with a time step too small at a channel input (code0 to code3,
+   anodic, tcode0). The linearity seeds stopped at code steps and the
+   test-path run during the power-up ramp. In seed 6 the named input sat
+   at 17 nV, held low through its 1 kOhm rppd driver, when its rising edge
+   began. Seed 6 was rerun with every random draw kept
+   but the mismatch coefficients of the driver resistors set to zero, and
+   it passed the point where it had stopped. The slow test-path deck of the
+   same commit ran to its end with plain 1 kOhm drivers. The kit's rppd is
+   an r3_cmc model with internal nodes, and near 0 V with a fast edge its
+   Newton iteration failed for some draws. The drivers stand for the chip's
+   controller, outside the channel, so they are now plain resistors. The
+   IP's own resistors stay the kit's rppd.
+
+2.11 Power-down current of one supply
+   The supply bench took the power-down current from vdd alone. The code
+   shifters' thin-oxide input inverters draw from vdd_logic, 20 nA at the
+   fast corner, so the figure now sums both supplies and prints the
+   vdd_logic share beside it.
+
+3. DNL over mismatch
+====================
+
+The stretch row asks for at most 1 LSB of DNL in every one of 20 mismatch
+seeds. The first landing gave up to 2.56 LSB at the transition from code
+127 to code 128, with a sigma near 1 LSB there. The attempts below are
+judged first at block level by design/mismatch.py (generator and core,
+each branch read alone at the output stage's input voltage, 20 seeds),
+and the one that was built is judged by the linearity bench in CI.
+
+3.1 Attempt 1, built: lower gm/ID in the generator and the core
+   Generator units became stacks of two 0.3u x 10u devices (gm/ID 6.5
+   instead of 12) and the core's source devices 20u x 10u (W/L 2 instead
+   of 6, 200 um2 instead of 150). The block sigma at mid-scale fell from
+   1.03 LSB to 0.40 LSB, and the largest DNL magnitude over all codes and
+   20 seeds to 1.02 LSB. The first wake after power-up at the slow corner
+   grew from 3.5 us to 9.0 us with the larger generator line (wakeup
+   bench). The figure of the linearity bench over 20 seeds is in the
+   README's results table.
+
+3.2 Attempt 2, not kept: generator units of three devices
+   Stacks of three 0.3u x 10u devices lowered the unit's gm/ID to 5.5 and
+   the Pelgrom estimate of the generator's share from 0.30 to 0.25 LSB,
+   but 20 seeds gave 0.30 LSB for the generator against 0.23 with two
+   devices, 0.48 LSB for generator and core together, and up to 1.53 LSB.
+   The stack also needs more room below the bit-7 cascode and adds half
+   again to the gate line that the first wake must charge.
+
+3.3 Attempt 3, not kept: core source devices of 1000 um2
+   With 100u x 10u source devices (W/L 10) the core's share fell only from
+   0.30 to 0.26 LSB, generator and core together gave 0.37 LSB, and the
+   largest DNL over 20 seeds was 0.92 LSB. At a fixed current and a device
+   in strong inversion the current mismatch falls with L alone, and 10 um
+   is the longest length the model allows, so five times the gate area buys
+   little. It would also need the switched twin link of the plan and a
+   start-up path for the first wake, because each line would carry about
+   10 pF. The built sizing stays at attempt 1, whose worst seed lies near
+   1 LSB.

@@ -1,0 +1,108 @@
+.. ---------------------------------------------------------------------------
+.. mismatch.rst   mismatch budget of the channel, block by block
+.. ---------------------------------------------------------------------------
+
+===========================
+osastim mismatch budget
+===========================
+
+1. Budget
+=========
+
+Every error of the channel is untrimmed, so the kit's random mismatch
+counts against the full-scale, phase-mismatch and DNL limits. Three blocks
+carry the signal current and draw mismatch that reaches the output:
+
+* the generator, whose 17-unit reference and 255 binary units set the twin
+  currents,
+* the core, where each branch copies its twin,
+* the output stage, whose NMOS sink has a gain of 4 and whose PMOS mirror
+  copies the sink current once for the anodic phase.
+
+The gate switches carry no current in a settled state, the shifters and the
+phase interlock are digital, and the test path is in series with the load
+only in test mode. The cascodes set the drain voltage of the device below
+them and add nothing that the output resistance does not already show.
+
+The table below gives one sigma of each block's contribution, estimated
+from Pelgrom's rule and measured over 20 seeds with mismatch drawn in that
+block alone. The estimate takes the kit's coefficients (hv NMOS 7 mV um and
+0.5 % um, hv PMOS 4.5 mV um and 0.4 % um, over the square root of the whole
+gate area) and the gm/ID of each device at its operating point at the
+typical corner. A generator unit is a stack of two devices and counts with
+the area of both and the gm/ID of the stack, taken from the change of its
+gate voltage for 1 % more reference current. Full scale and phase mismatch
+are in percent, DNL in LSB at the transition from code 127 to code 128.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Block
+     - Full scale, estimate
+     - Full scale, seeds
+     - Phase mismatch, estimate
+     - Phase mismatch, seeds
+     - DNL, estimate
+     - DNL, seeds
+   * - Generator
+     - 0.47
+     - 0.62
+     - 0
+     - 0
+     - 0.30
+     - 0.23
+   * - Core
+     - 0.12
+     - 0.10
+     - 0
+     - 0
+     - 0.30
+     - 0.30
+   * - Output stage
+     - 0.78
+     - 0.93
+     - 0.26
+     - 0.34
+     - 0
+     - 0
+   * - Generator and core together
+     - 0.48
+     - 0.62
+     - 0
+     - 0
+     - 0.42
+     - 0.40
+   * - All, root sum of squares
+     - 0.91
+     -
+     - 0.26
+     -
+     - 0.42
+     -
+
+The figures come from ``make mismatch`` (design/mismatch.py) on the
+commit that carries this file. It runs the generator and core with each
+branch held at the output stage's input voltage (0.717 V at the typical
+corner) and read alone, and the output stage with an ideal 15 uA input, so
+each block is seen without the others.
+
+2. Consequences for the rows
+============================
+
+Phase mismatch depends on the PMOS mirror alone, because the anodic phase
+copies the very sink current that the cathodic phase delivers. The four
+input and four output units of 90u x 2u give 0.26 % to 0.34 %, so the
+worst of 20 seeds stays well under the specification's 2 %.
+
+Full scale spreads with the generator's reference-to-bit ratio and the
+sink's gain of 4. At 0.9 % one sigma (0.55 uA) the worst of 20 seeds is
+expected within about 1.5 uA of 60 uA, against a margin of 3 uA. The bench's
+reference mirror stands for a reference outside the channel and draws no
+mismatch.
+
+DNL over mismatch is set in equal parts by the generator and the core. The
+core's part no longer falls with area at the longest length the model
+allows (osastim failures, section 3.3), so about 0.4 LSB one sigma at
+mid-scale is the floor of this sizing, and the worst of 20 seeds lies near
+1 LSB.
