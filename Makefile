@@ -5,7 +5,7 @@
 CONFIG := signoff/osastim.toml
 PULSE  := build/signoff/osastim.sim.pulse/spec/pulse/typical/pulse.dat
 
-.PHONY: all pulse test gmid clean
+.PHONY: all pulse test gmid crossings clean
 
 all: pulse
 
@@ -21,6 +21,10 @@ test:
 
 gmid:
 	python3 design/gmid.py
+
+# short benches at the crossings, outside CI
+crossings:
+	python3 design/crossings.py
 
 clean:
 	rm -rf build
