@@ -203,8 +203,10 @@ def main():
                 elif row is None:
                     row = {"value": "missing", "unit": "", "status": "no row printed"}
                 row_lines.append([bench, name, corner, row["value"], row["unit"], row["status"]])
-                verdict = "" if row["status"].startswith("met") else f" ({row['status'].split()[0]})"
-                grid.append(short(row["value"]) + verdict)
+                if row["status"].startswith("met") or row["value"] in ("stopped", "missing"):
+                    grid.append(short(row["value"]))
+                else:
+                    grid.append(f"{short(row['value'])} ({row['status'].split()[0]})")
             row_grid.append(grid)
 
     # outputs
