@@ -26,7 +26,7 @@ ROW_LINE       = re.compile(r"^row (\w+), ([^:]+):")
 SUMMARY        = re.compile(r"^\w+=\S")
 
 
-def crossing_setup():
+def corners_and_benches():
     with open(ROOT / CONFIG, "rb") as stream:
         config = tomllib.load(stream)
     crossings = [corner["name"] for corner in config["corner"]]
@@ -156,7 +156,7 @@ def commit():
 
 def main():
     made_by = f"signoff sim {CONFIG} at commit {commit()}"
-    corners, benches = crossing_setup()
+    corners, benches = corners_and_benches()
     jobs = [(bench, corner) for bench in benches for corner in corners]
     OUTPUT.mkdir(parents=True, exist_ok=True)
 
