@@ -6,7 +6,7 @@ CONFIGS := signoff/osastim.toml signoff/multibias_core.toml
 PULSE   := build/signoff/osastim.sim.pulse/spec/pulse/typical/pulse.dat
 CORE    := build/gds/multibias_core.gds
 
-.PHONY: all pulse layout layout-plot test gmid mismatch clean
+.PHONY: all pulse layout layout-plot test gmid mismatch crossings clean
 
 all: layout pulse
 
@@ -33,6 +33,10 @@ gmid:
 # mismatch budget by block, 20 seeds a block
 mismatch:
 	python3 design/mismatch.py
+
+# short benches at the crossings of the ranges, outside CI
+crossings: layout
+	python3 design/crossings.py
 
 clean:
 	rm -rf build
