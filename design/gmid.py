@@ -43,7 +43,6 @@ OP_PARAMS = ("ids", "gm", "gds", "cgg", "cgsol", "cgdol")
 
 SUMMARY_VDS     = 1.5
 SUMMARY_TARGETS = (10.0, 5.0)
-RUN_TIMEOUT_S   = 600
 
 
 def fail(message):
@@ -127,11 +126,9 @@ def run_ngspice(run_dir):
         try:
             result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run_dir,
                                     stdout=stream, stderr=subprocess.STDOUT,
-                                    stdin=subprocess.DEVNULL, timeout=RUN_TIMEOUT_S)
+                                    stdin=subprocess.DEVNULL)
         except FileNotFoundError:
             fail("ngspice is not on PATH")
-        except subprocess.TimeoutExpired:
-            fail(f"ngspice timed out in {run_dir}")
     if result.returncode != 0:
         fail(f"ngspice exited with {result.returncode}, see {log}")
 

@@ -18,7 +18,6 @@ OUTPUT = ROOT / "build" / "mismatch"
 
 SEEDS       = range(1, 21)
 WORKERS     = 2
-RUN_TIMEOUT = 300
 
 # Pelgrom coefficients of the kit's hv devices, over the square root of the
 # whole gate area in um2
@@ -190,11 +189,9 @@ def run(name, deck):
     (folder / "deck.sp").write_text(deck)
     try:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
-                                text=True, stdin=subprocess.DEVNULL, timeout=RUN_TIMEOUT)
+                                text=True, stdin=subprocess.DEVNULL)
     except FileNotFoundError:
         fail("ngspice is not on PATH")
-    except subprocess.TimeoutExpired:
-        fail(f"ngspice timed out in {folder}")
     (folder / "run.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         fail(f"ngspice exited with {result.returncode} in {folder}")
