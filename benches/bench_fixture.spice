@@ -9,11 +9,10 @@
 * impedance and the reference current is not counted as channel current.
 * The mirror stands for a reference outside the channel, so it draws no
 * mismatch (mm_ok=0) and a mismatch run varies the channel alone. Its
-* current ramps up from 5 us, once the supply ramp has given the diode room.
-* Forced at a lower supply, it pulled the diode node below ground and
-* stalled the time step.
+* supply is up from the start. Ramped with vdd, its diode node was pulled
+* below ground or left floating, and stalled the time step.
 .subckt bench_reference iref supply
-iset        diode 0      pwl(0 0 5u 0 10u 1u)
+iset        diode 0      1u
 xref_diode  diode diode  supply supply sg13_hv_pmos w=2u l=4u mm_ok=0
 xref_copy   iref  diode  supply supply sg13_hv_pmos w=2u l=4u mm_ok=0
 .ends bench_reference

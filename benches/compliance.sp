@@ -11,7 +11,7 @@ compliance bench, full scale against a forced electrode
 * supplies, ramped up at power-up
 vdd         vdd         0  pwl(0 0 10u {vdd})
 vdd_logic   vdd_logic   0  pwl(0 0 10u {vdd_logic})
-vref_supply vref_supply 0  pwl(0 0 10u {vdd})
+vref_supply vref_supply 0  {vdd}
 vmid        vmid        0  pwl(0 0 10u {vdd/2})
 
 * Code 255. Cathodic from 30 us with the electrode at vdd/2, ramped to

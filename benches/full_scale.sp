@@ -22,7 +22,7 @@ full_scale bench, code 255 in both phases
 * supplies, ramped up at power-up
 vdd         vdd         0  pwl(0 0 10u {vdd})
 vdd_logic   vdd_logic   0  pwl(0 0 10u {vdd_logic})
-vref_supply vref_supply 0  pwl(0 0 10u {vdd})
+vref_supply vref_supply 0  {vdd}
 vmid        vmid_source 0  pwl(0 0 10u {vdd/2})
 
 * stimulus: wake at 15 us, cathodic 30 to 90 us, anodic 110 to 170 us

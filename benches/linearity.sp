@@ -20,7 +20,7 @@ linearity bench, all 256 codes in both phases
 * supplies, ramped up at power-up
 vdd         vdd         0  pwl(0 0 10u {vdd})
 vdd_logic   vdd_logic   0  pwl(0 0 10u {vdd_logic})
-vref_supply vref_supply 0  pwl(0 0 10u {vdd})
+vref_supply vref_supply 0  {vdd}
 vmid        vmid_source 0  pwl(0 0 10u {vdd/2})
 
 * code count

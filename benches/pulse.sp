@@ -23,7 +23,7 @@ pulse bench, two biphasic pulses at codes 255 and 90
 * supplies
 vdd         vdd         0  pwl(0 0 10u {vdd})
 vdd_logic   vdd_logic   0  pwl(0 0 10u {vdd_logic})
-vref_supply vref_supply 0  pwl(0 0 10u {vdd})
+vref_supply vref_supply 0  {vdd}
 vmid        vmid_source 0  pwl(0 0 10u {vdd/2})
 
 * stimulus, code 90 is 0101 1010

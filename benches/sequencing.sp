@@ -14,7 +14,7 @@ sequencing bench, supply order and loss of the logic supply
 * cathodic at 140 us, code 255. The logic supply falls to zero from 300 us
 * to 310 us while every input is still driven high.
 vdd         vdd         0  pwl(0 0 10u {vdd})
-vref_supply vref_supply 0  pwl(0 0 10u {vdd})
+vref_supply vref_supply 0  {vdd}
 vmid        vmid_source 0  pwl(0 0 10u {vdd/2})
 vdd_logic   vdd_logic   0  pwl(0 0 100u 0 110u {vdd_logic} 300u {vdd_logic} 310u 0)
 

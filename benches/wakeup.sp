@@ -23,7 +23,7 @@ wakeup bench, four wakes at code 255
 * supplies, ramped up at power-up
 vdd         vdd         0  pwl(0 0 10u {vdd})
 vdd_logic   vdd_logic   0  pwl(0 0 10u {vdd_logic})
-vref_supply vref_supply 0  pwl(0 0 10u {vdd})
+vref_supply vref_supply 0  {vdd}
 vmid        vmid_source 0  pwl(0 0 10u {vdd/2})
 
 * stimulus
