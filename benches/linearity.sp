@@ -53,7 +53,9 @@ xchannel vdd vdd_logic 0 vmid iref electrode test_pin
 vmark_start mark_start 0 {start}
 vmark_step  mark_step  0 {step}
 
-.option method=gear reltol=1e-4 itl4=100
+* rshunt puts 1 POhm from every node to ground, so no node floats while
+* every device is off in the power-up ramp, where runs used to stall
+.option method=gear reltol=1e-4 itl4=100 rshunt=1e15
 .control
 save i(v.xload.vmeter) v(mark_start) v(mark_step)
 save v(xchannel.xgenerator.bit7_unit) v(xchannel.xgenerator.bit7_stack) v(xchannel.xgenerator.bit7_switched) v(xchannel.bias_cascode7)

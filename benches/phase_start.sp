@@ -55,14 +55,17 @@ vmark_a1 mark_a1 0 {a1}
 vmark_c2 mark_c2 0 {c2}
 vmark_a2 mark_a2 0 {a2}
 
-.option method=gear reltol=1e-4 itl4=100
+* rshunt puts 1 POhm from every node to ground, so no node floats while
+* every device is off in the power-up ramp, where runs used to stall
+.option method=gear reltol=1e-4 itl4=100 rshunt=1e15
 .control
 save i(v.xload.vmeter) v(mark_c1) v(mark_a1) v(mark_c2) v(mark_a2)
 tran 10n 210u 0 10n
 
 * Current in the phase's own direction, sinking for cathodic and sourcing
 * for anodic. Each peak is taken over the first 20 us, against the mean of
-* the phase's last 5 us.
+* the phase's last 5 us. The peak in the 2 us after the phase ends is
+* printed beside it.
 let sign_c1 = 1
 let sign_c2 = 1
 let sign_a1 = -1
@@ -79,6 +82,10 @@ foreach name c1 a1 c2 a2
   let value = 100*peak_$name/settled_$name
   echo "peak_pct_$name = $&value"
   let worst = (worst + value + abs(worst - value))/2
+  let release = stop + 2e-6
+  meas tran release_$name max current from=$&stop to=$&release
+  let value = 100*release_$name/settled_$name
+  echo "release_peak_pct_$name = $&value"
 end
 echo "peak_pct = $&worst"
 .endc

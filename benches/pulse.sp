@@ -53,7 +53,9 @@ vmark_a1 mark_a1 0 {a1}
 vmark_c2 mark_c2 0 {c2}
 vmark_a2 mark_a2 0 {a2}
 
-.option method=gear reltol=1e-4 itl4=100
+* rshunt puts 1 POhm from every node to ground, so no node floats while
+* every device is off in the power-up ramp, where runs used to stall
+.option method=gear reltol=1e-4 itl4=100 rshunt=1e15
 .control
 save i(v.xload.vmeter) v(vdd)
 save v(mark_c1) v(mark_a1) v(mark_c2) v(mark_a2)

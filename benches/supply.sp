@@ -48,7 +48,9 @@ xchannel vdd vdd_logic 0 vmid iref electrode test_pin
 vmark_down1 mark_down1 0 {t_down1}
 vmark_down2 mark_down2 0 {t_down2}
 
-.option method=gear reltol=1e-4 itl4=100
+* rshunt puts 1 POhm from every node to ground, so no node floats while
+* every device is off in the power-up ramp, where runs used to stall
+.option method=gear reltol=1e-4 itl4=100 rshunt=1e15
 .control
 save i(vdd) i(vdd_logic) v(vdd) v(vdd_logic) v(mark_down1) v(mark_down2)
 tran 1u 19.7m

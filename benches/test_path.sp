@@ -62,7 +62,9 @@ xchannel_test vdd vdd_logic 0 tvmid tiref telectrode ttest_pin
 ctester     ttest_pin   0  10p
 rtester     ttest_pin   0  1g
 
-.option method=gear reltol=1e-4 itl4=100
+* rshunt puts 1 POhm from every node to ground, so no node floats while
+* every device is off in the power-up ramp, where runs used to stall
+.option method=gear reltol=1e-4 itl4=100 rshunt=1e15
 .control
 save i(v.xload.vmeter) i(vmeter_test) v(ttest_pin) v(xchannel_test.xtest.load) v(tvmid)
 tran 1u 672u

@@ -59,7 +59,9 @@ vmark_cathodic mark_cathodic 0 {t_cathodic}
 vmark_anodic   mark_anodic   0 {t_anodic}
 vmark_code     mark_code     0 {t_code}
 
-.option method=gear reltol=1e-4 itl4=100
+* rshunt puts 1 POhm from every node to ground, so no node floats while
+* every device is off in the power-up ramp, where runs used to stall
+.option method=gear reltol=1e-4 itl4=100 rshunt=1e15
 .control
 save i(v.xload.vmeter) v(xchannel.xgenerator.unit_gate) v(xchannel.bias_source1) v(xchannel.bias_cascode1)
 save v(mark_first) v(mark_cathodic) v(mark_anodic) v(mark_code)

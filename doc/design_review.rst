@@ -203,7 +203,7 @@ README, unless a bench run is named.
      - The linearity bench took 6 to 13 minutes a run, so CI would pass 30
        minutes with every seed running.
      - medium
-     - A faster linearity bench (osastim failures, note 2.12). The README
+     - A faster linearity bench (osastim failures, note 2.13). The README
        gives the CI run's wall and CPU times.
      - CI wall and CPU time in the README.
 

@@ -151,6 +151,19 @@ named, and from the CI run of this commit where a row is named.
    fast corner, so the figure now sums both supplies and prints the
    vdd_logic share beside it.
 
+2.12 Time step too small in the power-up ramp
+   With the drivers made plain resistors, runs still stopped in the first
+   2 us of the supply ramp, where every device is off: the slow linearity
+   run at the bench reference's diode node, and the typical pulse run at
+   an input (code1). The same pulse deck ran through when only its stop
+   time changed, so the stop depended on where the time steps fell, not on
+   the circuit. Two changes hold it. The bench reference's supply is up
+   from the start, so its diode is never forced at a supply too low to
+   carry 1 uA. Every bench sets rshunt=1e15, which puts 1 POhm from every
+   node to ground so that no node floats while every device is off. At
+   3.6 V that is 4 fA a node, and the typical pulse run gave the same
+   charge error to six digits with and without it (0.417489 %).
+
 3. DNL over mismatch
 ====================
 
