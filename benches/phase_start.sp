@@ -11,7 +11,7 @@ phase_start bench, electrode current at the start of each phase
 
 * Two pulses, each with enable 25 us ahead, 25 us cathodic, 10 us gap and
 * 25 us anodic. The code changes from 255 to 90 in the power-down between
-* them. The run ends 5 us after the second anodic phase, at 210 us.
+* them. The run ends 5 us after the second anodic phase, at 215 us.
 .param phase = 25u
 .param gap = 10u
 .param wake1 = 15u
@@ -60,7 +60,7 @@ vmark_a2 mark_a2 0 {a2}
 .option method=gear reltol=1e-4 itl4=100 rshunt=1e15
 .control
 save i(v.xload.vmeter) v(mark_c1) v(mark_a1) v(mark_c2) v(mark_a2)
-tran 10n 210u 0 10n
+tran 10n 215u 0 10n
 
 * Current in the phase's own direction, sinking for cathodic and sourcing
 * for anodic. Each peak is taken over the first 20 us, against the mean of
