@@ -35,7 +35,7 @@ xcas_tail      cas_stack     unit_gate     vss           vss  sg13_hv_nmos w=5.1
 xcas_switch    cas_mirror    enable        cas_unit      vss  sg13_hv_nmos w=2u     l=0.6u
 xcas_diode     cas_mirror    cas_mirror    vdd           vdd  sg13_hv_pmos w=2u     l=2u             $ 1 uA mirror
 xcas_copy      cascode_gate  cas_mirror    vdd           vdd  sg13_hv_pmos w=2u     l=2u
-xcas_bias      cascode_gate  cascode_gate  vss           vss  sg13_hv_nmos w=0.5u   l=6u             $ Vov 0.45 V, leaves 0.3 V on the units
+xcas_bias      cascode_gate  cascode_gate  vss           vss  sg13_hv_nmos w=0.5u   l=10u            $ splits the room, 0.18 V on the units and 0.31 V on the cascodes at slow
 xcas_clamp     cascode_gate  enable_b      vss           vss  sg13_hv_nmos w=0.5u   l=0.6u           $ holds the cascodes off in power-down
 
 * ---------------------------------------------------------------------------
