@@ -9,8 +9,8 @@
 * impedance and the reference current is not counted as channel current.
 * The mirror stands for a reference outside the channel, so it draws no
 * mismatch (mm_ok=0) and a mismatch run varies the channel alone. Its
-* supply is up from the start. Ramped with vdd, its diode node was pulled
-* below ground or left floating, and stalled the time step.
+* supply is up from the start, so the diode is never forced at a supply too
+* low to carry its current.
 .subckt bench_reference iref supply
 iset        diode 0      1u
 xref_diode  diode diode  supply supply sg13_hv_pmos w=2u l=4u mm_ok=0

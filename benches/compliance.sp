@@ -8,11 +8,11 @@ compliance bench, full scale against a forced electrode
 
 .param high = {vdd_logic}
 
-* supplies, ramped up at power-up
-vdd         vdd         0  pwl(0 0 10u {vdd})
-vdd_logic   vdd_logic   0  pwl(0 0 10u {vdd_logic})
+* supplies, ramped up in 1 us, because slower ramps stalled the time step
+vdd         vdd         0  pwl(0 0 1u {vdd})
+vdd_logic   vdd_logic   0  pwl(0 0 1u {vdd_logic})
 vref_supply vref_supply 0  {vdd}
-vmid        vmid        0  pwl(0 0 10u {vdd/2})
+vmid        vmid        0  pwl(0 0 1u {vdd/2})
 
 * Code 255. Cathodic from 30 us with the electrode at vdd/2, ramped to
 * 0.7 V over 200 us from 60 us. Anodic from 300 us, ramped to vdd - 0.7 V
@@ -31,7 +31,7 @@ xdrivers code_in code_in code_in code_in code_in code_in code_in code_in
 xreference iref vref_supply bench_reference
 
 * forced electrode
-vforce      force       0  pwl(0 0 10u {vdd/2} 60u {vdd/2} 260u 0.7 280u 0.7 290u {vdd/2}
+vforce      force       0  pwl(0 0 1u {vdd/2} 60u {vdd/2} 260u 0.7 280u 0.7 290u {vdd/2}
 +                              340u {vdd/2} 540u {vdd - 0.7})
 vmeter      force       electrode 0
 
@@ -39,9 +39,7 @@ xchannel vdd vdd_logic 0 vmid iref electrode test_pin
 + code0 code1 code2 code3 code4 code5 code6 code7
 + cathodic anodic enable test osastim_channel
 
-* rshunt puts 1 POhm from every node to ground, so no node floats while
-* every device is off in the power-up ramp, where runs used to stall
-.option method=gear reltol=1e-5 itl4=100 rshunt=1e15
+.option method=gear reltol=1e-5 itl4=100
 .control
 save i(vmeter)
 tran 0.2u 545u

@@ -19,11 +19,11 @@ full_scale bench, code 255 in both phases
 
 .param high = {vdd_logic}
 
-* supplies, ramped up at power-up
-vdd         vdd         0  pwl(0 0 10u {vdd})
-vdd_logic   vdd_logic   0  pwl(0 0 10u {vdd_logic})
+* supplies, ramped up in 1 us, because slower ramps stalled the time step
+vdd         vdd         0  pwl(0 0 1u {vdd})
+vdd_logic   vdd_logic   0  pwl(0 0 1u {vdd_logic})
 vref_supply vref_supply 0  {vdd}
-vmid        vmid_source 0  pwl(0 0 10u {vdd/2})
+vmid        vmid_source 0  pwl(0 0 1u {vdd/2})
 
 * stimulus: wake at 15 us, cathodic 30 to 90 us, anodic 110 to 170 us
 vcode       code_in     0  {high}
@@ -43,9 +43,7 @@ xchannel vdd vdd_logic 0 vmid iref electrode test_pin
 + code0 code1 code2 code3 code4 code5 code6 code7
 + cathodic anodic enable test osastim_channel
 
-* rshunt puts 1 POhm from every node to ground, so no node floats while
-* every device is off in the power-up ramp, where runs used to stall
-.option method=gear reltol=1e-4 itl4=100 rshunt=1e15
+.option method=gear reltol=1e-4 itl4=100
 .control
 save i(v.xload.vmeter)
 tran 0.2u 175u

@@ -17,11 +17,11 @@ linearity bench, all 256 codes in both phases
 .param swap = {start + 256*step}
 .param stop = {start + 512*step}
 
-* supplies, ramped up at power-up
-vdd         vdd         0  pwl(0 0 10u {vdd})
-vdd_logic   vdd_logic   0  pwl(0 0 10u {vdd_logic})
+* supplies, ramped up in 1 us, because slower ramps stalled the time step
+vdd         vdd         0  pwl(0 0 1u {vdd})
+vdd_logic   vdd_logic   0  pwl(0 0 1u {vdd_logic})
 vref_supply vref_supply 0  {vdd}
-vmid        vmid_source 0  pwl(0 0 10u {vdd/2})
+vmid        vmid_source 0  pwl(0 0 1u {vdd/2})
 
 * code count
 vcode0      code0_in    0  pulse(0 {high} {start +   1*step} {edge} {edge} {  1*step - edge} {  2*step})
@@ -53,9 +53,7 @@ xchannel vdd vdd_logic 0 vmid iref electrode test_pin
 vmark_start mark_start 0 {start}
 vmark_step  mark_step  0 {step}
 
-* rshunt puts 1 POhm from every node to ground, so no node floats while
-* every device is off in the power-up ramp, where runs used to stall
-.option method=gear reltol=1e-4 itl4=100 rshunt=1e15
+.option method=gear reltol=1e-4 itl4=100
 .control
 save i(v.xload.vmeter) v(mark_start) v(mark_step)
 save v(xchannel.xgenerator.bit7_unit) v(xchannel.xgenerator.bit7_stack) v(xchannel.xgenerator.bit7_switched) v(xchannel.bias_cascode7)

@@ -22,11 +22,11 @@ phase_start bench, electrode current at the start of each phase
 .param c2 = {wake2 + 25u}
 .param a2 = {c2 + phase + gap}
 
-* supplies
-vdd         vdd         0  pwl(0 0 10u {vdd})
-vdd_logic   vdd_logic   0  pwl(0 0 10u {vdd_logic})
+* supplies, ramped up in 1 us, because slower ramps stalled the time step
+vdd         vdd         0  pwl(0 0 1u {vdd})
+vdd_logic   vdd_logic   0  pwl(0 0 1u {vdd_logic})
 vref_supply vref_supply 0  {vdd}
-vmid        vmid_source 0  pwl(0 0 10u {vdd/2})
+vmid        vmid_source 0  pwl(0 0 1u {vdd/2})
 
 * stimulus, code 90 is 0101 1010
 vcode_set   code_set    0  {high}
@@ -55,9 +55,7 @@ vmark_a1 mark_a1 0 {a1}
 vmark_c2 mark_c2 0 {c2}
 vmark_a2 mark_a2 0 {a2}
 
-* rshunt puts 1 POhm from every node to ground, so no node floats while
-* every device is off in the power-up ramp, where runs used to stall
-.option method=gear reltol=1e-4 itl4=100 rshunt=1e15
+.option method=gear reltol=1e-4 itl4=100
 .control
 save i(v.xload.vmeter) v(mark_c1) v(mark_a1) v(mark_c2) v(mark_a2)
 tran 10n 215u 0 10n

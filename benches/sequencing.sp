@@ -35,9 +35,7 @@ xchannel vdd vdd_logic 0 vmid iref electrode test_pin
 + code0 code1 code2 code3 code4 code5 code6 code7
 + cathodic anodic enable test osastim_channel
 
-* rshunt puts 1 POhm from every node to ground, so no node floats while
-* every device is off in the power-up ramp, where runs used to stall
-.option method=gear reltol=1e-4 itl4=100 rshunt=1e15
+.option method=gear reltol=1e-4 itl4=100
 .control
 save i(v.xload.vmeter)
 tran 0.2u 340u

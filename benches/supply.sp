@@ -18,11 +18,11 @@ supply bench, active power and power-down current
 .param t_down2 = {t_wake2 + 220u}
 .param t_end = {t_down2 + 9.5m}
 
-* supplies
-vdd         vdd         0  pwl(0 0 10u {vdd})
-vdd_logic   vdd_logic   0  pwl(0 0 10u {vdd_logic})
+* supplies, ramped up in 1 us, because slower ramps stalled the time step
+vdd         vdd         0  pwl(0 0 1u {vdd})
+vdd_logic   vdd_logic   0  pwl(0 0 1u {vdd_logic})
 vref_supply vref_supply 0  {vdd}
-vmid        vmid_source 0  pwl(0 0 10u {vdd/2})
+vmid        vmid_source 0  pwl(0 0 1u {vdd/2})
 
 * stimulus
 vcode       code_in     0  {high}
@@ -48,9 +48,7 @@ xchannel vdd vdd_logic 0 vmid iref electrode test_pin
 vmark_down1 mark_down1 0 {t_down1}
 vmark_down2 mark_down2 0 {t_down2}
 
-* rshunt puts 1 POhm from every node to ground, so no node floats while
-* every device is off in the power-up ramp, where runs used to stall
-.option method=gear reltol=1e-4 itl4=100 rshunt=1e15
+.option method=gear reltol=1e-4 itl4=100
 .control
 save i(vdd) i(vdd_logic) v(vdd) v(vdd_logic) v(mark_down1) v(mark_down2)
 tran 1u 19.7m

@@ -10,10 +10,10 @@ test_path bench, test-pin reading against normal output
 
 * Two channels share supplies and code. One drives its electrode in normal
 * mode. The other is in test mode with no electrode and a tester on its pin.
-vdd         vdd         0  pwl(0 0 10u {vdd})
-vdd_logic   vdd_logic   0  pwl(0 0 10u {vdd_logic})
+vdd         vdd         0  pwl(0 0 1u {vdd})
+vdd_logic   vdd_logic   0  pwl(0 0 1u {vdd_logic})
 vref_supply vref_supply 0  {vdd}
-vmid        vmid_source 0  pwl(0 0 10u {vdd/2})
+vmid        vmid_source 0  pwl(0 0 1u {vdd/2})
 
 * Codes 15, 31, ... 255 (bits 0 to 3 high, bits 4 to 7 a binary count),
 * each held 20 us, cathodic from 30 us and anodic for the next 16 steps.
@@ -62,9 +62,7 @@ xchannel_test vdd vdd_logic 0 tvmid tiref telectrode ttest_pin
 ctester     ttest_pin   0  10p
 rtester     ttest_pin   0  1g
 
-* rshunt puts 1 POhm from every node to ground, so no node floats while
-* every device is off in the power-up ramp, where runs used to stall
-.option method=gear reltol=1e-4 itl4=100 rshunt=1e15
+.option method=gear reltol=1e-4 itl4=100
 .control
 save i(v.xload.vmeter) i(vmeter_test) v(ttest_pin) v(xchannel_test.xtest.load) v(tvmid)
 tran 1u 672u

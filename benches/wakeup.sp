@@ -20,11 +20,11 @@ wakeup bench, four wakes at code 255
 .param t_end = {t_code + 200u}
 .param edge = 1n
 
-* supplies, ramped up at power-up
-vdd         vdd         0  pwl(0 0 10u {vdd})
-vdd_logic   vdd_logic   0  pwl(0 0 10u {vdd_logic})
+* supplies, ramped up in 1 us, because slower ramps stalled the time step
+vdd         vdd         0  pwl(0 0 1u {vdd})
+vdd_logic   vdd_logic   0  pwl(0 0 1u {vdd_logic})
 vref_supply vref_supply 0  {vdd}
-vmid        vmid_source 0  pwl(0 0 10u {vdd/2})
+vmid        vmid_source 0  pwl(0 0 1u {vdd/2})
 
 * stimulus
 vcode       code_in     0  pwl(0 {high} {t_anodic+201u} {high} {t_anodic+201u+edge} 0
@@ -59,9 +59,7 @@ vmark_cathodic mark_cathodic 0 {t_cathodic}
 vmark_anodic   mark_anodic   0 {t_anodic}
 vmark_code     mark_code     0 {t_code}
 
-* rshunt puts 1 POhm from every node to ground, so no node floats while
-* every device is off in the power-up ramp, where runs used to stall
-.option method=gear reltol=1e-4 itl4=100 rshunt=1e15
+.option method=gear reltol=1e-4 itl4=100
 .control
 save i(v.xload.vmeter) v(xchannel.xgenerator.unit_gate) v(xchannel.bias_source1) v(xchannel.bias_cascode1)
 save v(mark_first) v(mark_cathodic) v(mark_anodic) v(mark_code)

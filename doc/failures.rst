@@ -153,16 +153,19 @@ named, and from the CI run of this commit where a row is named.
 
 2.12 Time step too small in the power-up ramp
    With the drivers made plain resistors, runs still stopped in the first
-   2 us of the supply ramp, where every device is off: the slow linearity
-   run at the bench reference's diode node, and the typical pulse run at
-   an input (code1). The same pulse deck ran through when only its stop
-   time changed, so the stop depended on where the time steps fell, not on
-   the circuit. Two changes hold it. The bench reference's supply is up
+   2 us of the 10 us supply ramp, while every device was off: the slow
+   linearity run at the bench reference's diode node, the typical pulse run
+   at an input (code1), and at the crossings five wakeup and test-path runs
+   of ss devices (at iref, code5, a generator unit and the cascode gate).
+   The same pulse deck ran through when only its stop time changed, so the
+   stop depended on where the time steps fell in that stretch. Supplies now
+   ramp up in 1 us, which crosses it ten times faster. All six decks ran
+   past the ramp that way, and the typical pulse run gave the same charge
+   error as before (0.417 %). The sequencing bench keeps its 10 us ramp,
+   which is the event it judges. The bench reference's supply is also up
    from the start, so its diode is never forced at a supply too low to
-   carry 1 uA. Every bench sets rshunt=1e15, which puts 1 POhm from every
-   node to ground so that no node floats while every device is off. At
-   3.6 V that is 4 fA a node, and the typical pulse run gave the same
-   charge error to six digits with and without it (0.417489 %).
+   carry 1 uA. A floor conductance of 1 POhm on every node (rshunt) was
+   tried first and did not hold the crossings.
 
 3. DNL over mismatch
 ====================
