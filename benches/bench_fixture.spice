@@ -56,3 +56,14 @@ xelectrode  electrode meter   vss rppd w=2u  l=77.12u b=0 mm_ok=0
 vmeter      vmid      meter   0
 xvmid       vmid      vmid_source vss rppd w=10u l=3.6u b=0 mm_ok=0
 .ends bench_electrode
+
+* ---------------------------------------------------------------------------
+* Power-up steps
+* ---------------------------------------------------------------------------
+* Breakpoints every few ns hold the time step short while the supplies come
+* up and every device is off. A longer step there that failed to converge
+* stalled the run with a time step too small.
+.subckt bench_power_up params: until=3u
+vpace       pace  0      pulse(0 1 0 4n 4n 2n 10n {until/10n})
+rpace       pace  0      1meg
+.ends bench_power_up

@@ -8,7 +8,7 @@ compliance bench, full scale against a forced electrode
 
 .param high = {vdd_logic}
 
-* supplies, ramped up in 1 us, because slower ramps stalled the time step
+* supplies, ramped up in 1 us
 vdd         vdd         0  pwl(0 0 1u {vdd})
 vdd_logic   vdd_logic   0  pwl(0 0 1u {vdd_logic})
 vref_supply vref_supply 0  {vdd}
@@ -29,6 +29,7 @@ xdrivers code_in code_in code_in code_in code_in code_in code_in code_in
 + code0 code1 code2 code3 code4 code5 code6 code7
 + cathodic anodic enable test 0 bench_drivers
 xreference iref vref_supply bench_reference
+xpower_up bench_power_up until=3u
 
 * forced electrode
 vforce      force       0  pwl(0 0 1u {vdd/2} 60u {vdd/2} 260u 0.7 280u 0.7 290u {vdd/2}

@@ -22,7 +22,7 @@ phase_start bench, electrode current at the start of each phase
 .param c2 = {wake2 + 25u}
 .param a2 = {c2 + phase + gap}
 
-* supplies, ramped up in 1 us, because slower ramps stalled the time step
+* supplies, ramped up in 1 us
 vdd         vdd         0  pwl(0 0 1u {vdd})
 vdd_logic   vdd_logic   0  pwl(0 0 1u {vdd_logic})
 vref_supply vref_supply 0  {vdd}
@@ -44,6 +44,7 @@ xdrivers code_clear code_set code_clear code_set code_set code_clear code_set co
 + code0 code1 code2 code3 code4 code5 code6 code7
 + cathodic anodic enable test 0 bench_drivers
 xreference iref vref_supply bench_reference
+xpower_up bench_power_up until=3u
 xload electrode vmid vmid_source 0 bench_electrode
 
 xchannel vdd vdd_logic 0 vmid iref electrode test_pin

@@ -18,7 +18,7 @@ supply bench, active power and power-down current
 .param t_down2 = {t_wake2 + 220u}
 .param t_end = {t_down2 + 9.5m}
 
-* supplies, ramped up in 1 us, because slower ramps stalled the time step
+* supplies, ramped up in 1 us
 vdd         vdd         0  pwl(0 0 1u {vdd})
 vdd_logic   vdd_logic   0  pwl(0 0 1u {vdd_logic})
 vref_supply vref_supply 0  {vdd}
@@ -39,6 +39,7 @@ xdrivers code_in code_in code_in code_in code_in code_in code_in code_in
 + code0 code1 code2 code3 code4 code5 code6 code7
 + cathodic anodic enable test 0 bench_drivers
 xreference iref vref_supply bench_reference
+xpower_up bench_power_up until=3u
 xload electrode vmid vmid_source 0 bench_electrode
 
 xchannel vdd vdd_logic 0 vmid iref electrode test_pin

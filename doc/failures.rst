@@ -159,13 +159,17 @@ named, and from the CI run of this commit where a row is named.
    of ss devices (at iref, code5, a generator unit and the cascode gate).
    The same pulse deck ran through when only its stop time changed, so the
    stop depended on where the time steps fell in that stretch. Supplies now
-   ramp up in 1 us, which crosses it ten times faster. All six decks ran
-   past the ramp that way, and the typical pulse run gave the same charge
-   error as before (0.417 %). The sequencing bench keeps its 10 us ramp,
-   which is the event it judges. The bench reference's supply is also up
-   from the start, so its diode is never forced at a supply too low to
-   carry 1 uA. A floor conductance of 1 POhm on every node (rshunt) was
-   tried first and did not hold the crossings.
+   ramp up in 1 us, and a bench source puts a breakpoint every few ns over
+   the first 3 us, which holds the step short while every device is off.
+   The 1 us ramp alone still let one crossing run stop (test path, ff with
+   wcs passives, at 0.34 us). With the breakpoints, each of those six decks
+   ran past the ramp, also with the 10 us ramp, and the typical pulse run
+   gave the same charge error as before (0.417 %). The sequencing bench
+   keeps its 10 us ramp, the event it judges, with breakpoints over its
+   first 12 us. The bench reference's supply is up from the start, so its
+   diode is never forced at a supply too low to carry 1 uA. A floor
+   conductance of 1 POhm on every node (rshunt) was tried first and did
+   not hold the crossings.
 
 3. DNL over mismatch
 ====================
