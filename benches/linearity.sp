@@ -7,36 +7,51 @@ linearity bench, all 256 codes in both phases
 .include bench_fixture.spice
 
 .param high = {vdd_logic}
+
+* 20 ns edges on the control inputs stopped mismatch seeds at the wake
 .param edge = 1n
 
-* Each code is held for one step and read 0.5 us before its end. The code
-* bits are a binary count of pulse sources. Cathodic takes the first 256
-* steps and anodic the next 256, so the count wraps to 0 as the phases swap.
-.param step = 20u
-.param start = 30u
-.param swap = {start + 256*step}
-.param stop = {start + 512*step}
+* ---------------------------------------------------------------------------
+* Schedule
+* ---------------------------------------------------------------------------
+* Each phase visits the codes in a Gray order whose slowest bit is code
+* bit 0. Every step then changes one bit, and bit k changes 2^k times in the
+* 256 steps of a phase. A bit that turns on dumps its gate charge on its bias
+* line, which only that bit's own current pulls back, and the code is held
+* for rise + settle / 2^k. A bit that turns off leaves its branch draining
+* and, at low codes, the output stage settling at a small current, and the
+* code is held for fall + recover / code. Code 0 opens each phase and is
+* held for 20 us.
+.csparam high    = {high}
+.csparam edge    = {edge}
+.csparam start   = 30u      $ first code edge
+.csparam first   = 20u      $ code 0
+.csparam rise    = 2.5u
+.csparam settle  = 12u      $ bit 0's line after its gate charge
+.csparam fall    = 2.5u
+.csparam recover = 12u      $ output stage at code 1
+.csparam gap     = 2u       $ cathodic off to anodic on
+.csparam lead    = 0.1u     $ reading ahead of the next edge
 
-* supplies, ramped up at power-up
-vdd         vdd         0  pwl(0 0 10u {vdd})
-vdd_logic   vdd_logic   0  pwl(0 0 10u {vdd_logic})
-vref_supply vref_supply 0  pwl(0 0 10u {vdd})
-vmid        vmid_source 0  pwl(0 0 10u {vdd/2})
+* supplies, ramped up at power-up; with 10 us ramps one mismatch seed
+* stopped with a time step too small at 2.5 us
+vdd         vdd         0  pwl(0 0 5u {vdd})
+vdd_logic   vdd_logic   0  pwl(0 0 5u {vdd_logic})
+vref_supply vref_supply 0  pwl(0 0 5u {vdd})
+vmid        vmid_source 0  pwl(0 0 5u {vdd/2})
 
-* code count
-vcode0      code0_in    0  pulse(0 {high} {start +   1*step} {edge} {edge} {  1*step - edge} {  2*step})
-vcode1      code1_in    0  pulse(0 {high} {start +   2*step} {edge} {edge} {  2*step - edge} {  4*step})
-vcode2      code2_in    0  pulse(0 {high} {start +   4*step} {edge} {edge} {  4*step - edge} {  8*step})
-vcode3      code3_in    0  pulse(0 {high} {start +   8*step} {edge} {edge} {  8*step - edge} { 16*step})
-vcode4      code4_in    0  pulse(0 {high} {start +  16*step} {edge} {edge} { 16*step - edge} { 32*step})
-vcode5      code5_in    0  pulse(0 {high} {start +  32*step} {edge} {edge} { 32*step - edge} { 64*step})
-vcode6      code6_in    0  pulse(0 {high} {start +  64*step} {edge} {edge} { 64*step - edge} {128*step})
-vcode7      code7_in    0  pulse(0 {high} {start + 128*step} {edge} {edge} {128*step - edge} {256*step})
-
-* phases
+* code bits and phases, written by the schedule in the control section
+vcode0      code0_in    0  0
+vcode1      code1_in    0  0
+vcode2      code2_in    0  0
+vcode3      code3_in    0  0
+vcode4      code4_in    0  0
+vcode5      code5_in    0  0
+vcode6      code6_in    0  0
+vcode7      code7_in    0  0
+vcathodic   cathodic_in 0  0
+vanodic     anodic_in   0  0
 venable     enable_in   0  pwl(0 0 15u 0 {15u + edge} {high})
-vcathodic   cathodic_in 0  pwl(0 0 {start - 10u} 0 {start - 10u + edge} {high} {swap} {high} {swap + edge} 0)
-vanodic     anodic_in   0  pwl(0 0 {swap + 2u} 0 {swap + 2u + edge} {high})
 vtest       test_in     0  0
 
 xdrivers code0_in code1_in code2_in code3_in code4_in code5_in code6_in code7_in
@@ -50,39 +65,120 @@ xchannel vdd vdd_logic 0 vmid iref electrode test_pin
 + code0 code1 code2 code3 code4 code5 code6 code7
 + cathodic anodic enable test osastim_channel
 
-vmark_start mark_start 0 {start}
-vmark_step  mark_step  0 {step}
+* ---------------------------------------------------------------------------
+* Simulation
+* ---------------------------------------------------------------------------
+* The kit's OSDI devices retry a step that failed to converge from the
+* failed iterate, so one such step ends the run with a time step too small.
+* The step is therefore kept short. trtol 50 and above let it grow into such
+* a failure during the wake and as a branch turned on, and a step limit of
+* 0.25 us or more did so during the power-up ramp and at code edges.
+.option method=gear reltol=1e-4 itl4=100 trtol=30 klu
 
-.option method=gear reltol=1e-4 itl4=100
 .control
-save i(v.xload.vmeter) v(mark_start) v(mark_step)
+save i(v.xload.vmeter)
 save v(xchannel.xgenerator.bit7_unit) v(xchannel.xgenerator.bit7_stack) v(xchannel.xgenerator.bit7_switched) v(xchannel.bias_cascode7)
 save @n.xchannel.xgenerator.xbit7_unit.nsg13_hv_nmos[vdss] @n.xchannel.xgenerator.xbit7_cascode.nsg13_hv_nmos[vdss]
-tran 2u 10.27m
 
-let start = v(mark_start)[0]
-let step = v(mark_step)[0]
+* code of each step and its start, cathodic steps first
+let sequence = vector(512)
+let begin = vector(513)
+let time = start
+let index = 0
+while index < 512
+  let position = index % 256
+  * code bit k is bit 7 - k of the Gray code of the position
+  let gray = 0
+  let bit = 0
+  while bit < 8
+    let gray = gray + 2^bit * ((floor(position / 2^(7 - bit)) + floor(position / 2^(8 - bit))) % 2)
+    let bit = bit + 1
+  end
+  let sequence[index] = gray
+  if position = 0
+    let hold = first
+  else
+    let change = sequence[index] - sequence[index - 1]
+    if change > 0
+      let hold = rise + settle / change
+    else
+      let hold = fall + recover / sequence[index]
+    end
+  end
+  let begin[index] = time
+  let time = time + hold
+  let index = index + 1
+end
+let begin[512] = time
+let swap = begin[256]
+
+* code sources
+let points = 0 * vector(1200)
+foreach bit 0 1 2 3 4 5 6 7
+  let count = 2
+  let level = 0
+  let index = 1
+  while index < 512
+    let next = floor(sequence[index] / 2^$bit) % 2
+    if next <> level
+      let points[count] = begin[index]
+      let points[count + 1] = level * high
+      let points[count + 2] = begin[index] + edge
+      let points[count + 3] = next * high
+      let count = count + 4
+      let level = next
+    end
+    let index = index + 1
+  end
+  let wave = points[0, count - 1]
+  alter @vcode{$bit}[pwl] = wave
+end
+
+* phase sources
+let wave = 0 * vector(10)
+let wave[2] = start - 10u
+let wave[4] = start - 10u + edge
+let wave[5] = high
+let wave[6] = swap
+let wave[7] = high
+let wave[8] = swap + edge
+alter @vcathodic[pwl] = wave
+let wave = 0 * vector(6)
+let wave[2] = swap + gap
+let wave[4] = swap + gap + edge
+let wave[5] = high
+alter @vanodic[pwl] = wave
+
+tran 0.1u $&time 0 0.1u
+
 let current = abs(i(v.xload.vmeter))
 
 * headroom of the generator bit 7 at code 255, cathodic; the unit is the
 * upper device of the stack, whose lower device works in triode
-let at = start + 256*step - 1e-6
+let index = 0
+while sequence[index] < 255
+  let index = index + 1
+end
+let at = begin[index + 1] - lead
 let unit_headroom = v(xchannel.xgenerator.bit7_unit) - v(xchannel.xgenerator.bit7_stack) - @n.xchannel.xgenerator.xbit7_unit.nsg13_hv_nmos[vdss]
 let cascode_headroom = v(xchannel.bias_cascode7) - v(xchannel.xgenerator.bit7_switched) - @n.xchannel.xgenerator.xbit7_cascode.nsg13_hv_nmos[vdss]
 meas tran bit7_unit_headroom_v find unit_headroom at=$&at
 meas tran bit7_cascode_headroom_v find cascode_headroom at=$&at
 
-* reading of every code
-let cathodic = vector(256)
-let anodic = vector(256)
+* reading of every code; a failed measure leaves -1, which the report refuses
+let cathodic = -1 + 0 * vector(256)
+let anodic = -1 + 0 * vector(256)
 let index = 0
-while index < 256
-  let at = start + (index + 1)*step - 0.5e-6
-  meas tran cathodic_reading find current at=$&at
-  let cathodic[index] = cathodic_reading
-  let at = at + 256*step
-  meas tran anodic_reading find current at=$&at
-  let anodic[index] = anodic_reading
+while index < 512
+  let at = begin[index + 1] - lead
+  let reading = -1
+  meas tran reading find current at=$&at
+  let slot = sequence[index]
+  if index < 256
+    let cathodic[slot] = reading
+  else
+    let anodic[slot] = reading
+  end
   let index = index + 1
 end
 let code = vector(256)
