@@ -70,10 +70,9 @@ xchannel vdd vdd_logic 0 vmid iref electrode test_pin
 * ---------------------------------------------------------------------------
 * ngspice restarts the kit's OSDI devices from the failed iterate when a
 * step does not converge, so one such step ends the run with a time step too
-* small.
-* The step is therefore kept short. trtol 50 and above let it grow into such
-* a failure during the wake and as a branch turned on, and a step limit of
-* 0.25 us or more did so during the power-up ramp and at code edges.
+* small. The step is therefore kept short. trtol 50 and above let it grow
+* into such a failure during the wake and as a branch turned on, and a step
+* limit of 0.25 us or more did so during the power-up ramp and at code edges.
 .option method=gear reltol=1e-4 itl4=100 trtol=30 klu
 
 .control
