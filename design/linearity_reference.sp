@@ -20,10 +20,10 @@ linearity reference, every code held for 20 us
 .param stop = {start + 512*step}
 
 * supplies, ramped up at power-up
-vdd         vdd         0  pwl(0 0 10u {vdd})
-vdd_logic   vdd_logic   0  pwl(0 0 10u {vdd_logic})
-vref_supply vref_supply 0  pwl(0 0 10u {vdd})
-vmid        vmid_source 0  pwl(0 0 10u {vdd/2})
+vdd         vdd         0  pwl(0 0 1u {vdd})
+vdd_logic   vdd_logic   0  pwl(0 0 1u {vdd_logic})
+vref_supply vref_supply 0  {vdd}
+vmid        vmid_source 0  pwl(0 0 1u {vdd/2})
 
 * code count
 vcode0      code0_in    0  pulse(0 {high} {start +   1*step} {edge} {edge} {  1*step - edge} {  2*step})
@@ -46,6 +46,7 @@ xdrivers code0_in code1_in code2_in code3_in code4_in code5_in code6_in code7_in
 + code0 code1 code2 code3 code4 code5 code6 code7
 + cathodic anodic enable test 0 bench_drivers
 xreference iref vref_supply bench_reference
+xpower_up bench_power_up until=3u
 xload electrode vmid vmid_source 0 bench_electrode
 
 xchannel vdd vdd_logic 0 vmid iref electrode test_pin
