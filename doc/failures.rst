@@ -186,7 +186,7 @@ and the one that was built is judged by the linearity bench in CI.
    instead of 12) and the core's source devices 20u x 10u (W/L 2 instead
    of 6, 200 um2 instead of 150). The block sigma at mid-scale fell from
    1.03 LSB to 0.40 LSB, and the largest DNL magnitude over all codes and
-   20 seeds to 1.02 LSB. The first wake after power-up at the slow corner
+   20 seeds to 1.11 LSB. The first wake after power-up at the slow corner
    grew from 3.5 us to 9.0 us with the larger generator line (wakeup
    bench). The figure of the linearity bench over 20 seeds is in the
    README's results table.

@@ -47,7 +47,7 @@ are in percent, DNL in LSB at the transition from code 127 to code 128.
      - DNL, seeds
    * - Generator
      - 0.47
-     - 0.62
+     - 0.61
      - 0
      - 0
      - 0.30
@@ -68,7 +68,7 @@ are in percent, DNL in LSB at the transition from code 127 to code 128.
      - 0
    * - Generator and core together
      - 0.48
-     - 0.62
+     - 0.61
      - 0
      - 0
      - 0.42
