@@ -21,11 +21,12 @@ linearity bench, all 256 codes in both phases
 * for rise + settle / 2^k. A bit that turns off leaves its branch draining
 * and, at low codes, the output stage settling at a small current, and the
 * code is held for fall + recover / code. Code 0 opens each phase and is
-* held for 20 us.
+* held for 100 us, because a mirror left with no current after the previous
+* phase lets its last few nA go only as 1/t.
 .csparam high    = {high}
 .csparam edge    = {edge}
 .csparam start   = 30u      $ first code edge
-.csparam first   = 20u      $ code 0
+.csparam first   = 100u     $ code 0, read after the tail of the previous phase
 .csparam rise    = 2.5u
 .csparam settle  = 12u      $ bit 0's line after its gate charge
 .csparam fall    = 2.5u

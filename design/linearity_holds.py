@@ -12,7 +12,6 @@ import tomllib
 from pathlib import Path
 
 ROOT      = Path(__file__).resolve().parent.parent
-REFERENCE = ROOT / "design" / "linearity_reference.sp"
 BENCH     = ROOT / "benches" / "linearity.sp"
 LIMITS    = ROOT / "signoff" / "osastim.limits.toml"
 CONFIG    = ROOT / "signoff" / "osastim.toml"
@@ -79,8 +78,29 @@ def header(corner, seed):
     return lines
 
 
-def write_deck(source, folder, corner, seed):
-    text = source.read_text().splitlines()
+# The reference is the bench itself with every code but code 0 held 20 us
+REFERENCE_HOLDS = {"rise": "20u", "settle": "0", "fall": "20u", "recover": "0"}
+
+
+def reference_text(text):
+    lines = []
+    for line in text.splitlines():
+        match = re.match(r"(\.csparam\s+)(\w+)(\s*=\s*)(\S+)(.*)", line)
+        if match and match.group(2) in REFERENCE_HOLDS:
+            line = f"{match.group(1)}{match.group(2)}{match.group(3)}{REFERENCE_HOLDS[match.group(2)]}"
+        lines.append(line)
+    missing = [name for name in REFERENCE_HOLDS
+               if not any(re.match(rf"\.csparam\s+{name}\b", line) for line in lines)]
+    if missing:
+        fail(f"the bench has no hold parameter {', '.join(missing)}")
+    return "\n".join(lines)
+
+
+def write_deck(source, folder, corner, seed, reference=False):
+    text = source.read_text()
+    if reference:
+        text = reference_text(text)
+    text = text.splitlines()
     leaves = leaf_cells()
     body = []
     for line in text[1:]:
@@ -143,7 +163,7 @@ def finish(name, folder, process, log):
 
 def main():
     parser = argparse.ArgumentParser(description="Compares every code of the linearity "
-                                     "bench with the deck that holds each code for 20 us.")
+                                     "bench with the same bench holding each code for 20 us.")
     parser.add_argument("--corner", default="typical")
     parser.add_argument("--seed", type=int, default=0, help="mismatch sample, 0 for none")
     parser.add_argument("--bench-only", action="store_true",
@@ -158,11 +178,11 @@ def main():
     write_init(init)
 
     # both decks run side by side, one thread each
-    decks = [("bench", BENCH)] if arguments.bench_only else [("reference", REFERENCE), ("bench", BENCH)]
+    decks = ["bench"] if arguments.bench_only else ["reference", "bench"]
     runs = []
-    for name, source in decks:
+    for name in decks:
         folder = OUTPUT / label / name
-        write_deck(source, folder, corner, arguments.seed)
+        write_deck(BENCH, folder, corner, arguments.seed, reference=(name == "reference"))
         runs.append((name, folder, *start(folder, init)))
 
     results = {}

@@ -171,6 +171,22 @@ named, and from the CI run of this commit where a row is named.
    conductance of 1 POhm on every node (rshunt) was tried first and did
    not hold the crossings.
 
+2.13 Linearity bench time
+   The linearity bench held each code for 20 us in a binary count. Its time
+   went into the code edges: every shifter flip took about 100 time points
+   at reltol 1e-4, at about 6.7 Newton iterations a point, and device
+   evaluation took 84 % of the run. One run took 390 s of CPU at the
+   typical corner and 988 s at slow. The bench now visits each phase's
+   codes in a Gray order whose slowest bit is bit 0, so each step flips one
+   shifter. It holds each code for 2.5 us plus 12 us / 2^k after bit k turns
+   on, or plus 12 us / code after a bit turns off, because only the bit's
+   own current pulls its line back after the gate charge. The step is held
+   to 0.1 us with trtol 30. A trtol of 50 or more, a step limit of 0.25 us
+   or more and 20 ns control edges each stopped some runs with a time step
+   too small. One run takes 4.5 to 5 minutes of CPU at each corner, so the
+   90 s target is missed and the linearity rows make up most of the CI's CPU
+   time. COMPARISON_RESULT
+
 3. DNL over mismatch
 ====================
 
