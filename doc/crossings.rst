@@ -153,42 +153,44 @@ the commit named with them. ``make crossings`` regenerates both tables.
 ==========
 
 Every figure in this document comes from one ``make crossings`` at commit
-7b4de40208de, which took 25 minutes of wall time. Two of its 72 runs stopped
-and gave no figures.
+8c88ecfee57d. All 72 runs gave their figures. An earlier run, before the
+bench supplies were ramped in 1 us and the time step was held short during
+the ramp, lost five channel runs of ss devices in the power-up ramp
+(osastim failures, note 2.12).
 
 3.1 Specification rows
 ----------------------
 
 The table below gives each row that the three channel benches carry, as
-judged by signoff. Every figure that was measured meets its limit. The
-limits are those of the specification (full scale 57 to 63 uA, phase
-mismatch at most 2%, wake-up at most 20 us) and of the project (test-path
-current error at most 0.25 LSB, sense error at most 0.1 LSB).
+judged by signoff. Every figure meets its limit. The limits are those of the
+specification (full scale 57 to 63 uA, phase mismatch at most 2 %, wake-up
+at most 20 us) and of the project (test-path current error at most
+0.25 LSB, sense error at most 0.1 LSB).
 
 ==========  ===================  ==============  ============  ============  =================  =================  ========  ========  ========
 bench       row                  slow_cold_high  fast_hot_low  slow_hot_low  slow_bcs_passives  fast_wcs_passives  typical   slow      fast
 ==========  ===================  ==============  ============  ============  =================  =================  ========  ========  ========
-wakeup      wakeup               stopped         8.622         9.128         8.965              8.469              8.762     8.968     8.472
-test_path   test_path_current    0.01088         0.009229      0.00995       stopped            0.01083            0.01002   0.009758  0.01029
-test_path   test_path_sense      0.00278         0.002367      0.003326      stopped            0.00212            0.002499  0.003035  0.001926
-full_scale  full_scale_cathodic  60.2            60.2          60.13         60.09              60.3               60.19     60.08     60.3
-full_scale  full_scale_anodic    60.31           60.25         60.18         60.14              60.45              60.26     60.14     60.45
-full_scale  phase_mismatch       0.1785          0.08213       0.0767        0.0757             0.2537             0.1112    0.08588   0.2466
+wakeup      wakeup               5.351           8.51          8.978         5.383              8.517              8.688     5.436     8.514
+test_path   test_path_current    0.01089         0.009229      0.009985      0.00928            0.01083            0.01004   0.009787  0.01028
+test_path   test_path_sense      0.002782        0.002367      0.003326      0.003036           0.002119           0.002501  0.003038  0.001925
+full_scale  full_scale_cathodic  60.2            60.2          60.14         60.12              60.27              60.19     60.11     60.27
+full_scale  full_scale_anodic    60.26           60.22         60.17         60.14              60.38              60.23     60.14     60.38
+full_scale  phase_mismatch       0.1091          0.04058       0.036         0.0359             0.176              0.05986   0.04074   0.173
 ==========  ===================  ==============  ============  ============  =================  =================  ========  ========  ========
 
-The full-scale currents at the crossings (60.09 to 60.45 uA) lie within the
+The full-scale currents at the crossings (60.12 to 60.38 uA) lie within the
 range of the corners, and phase mismatch is largest at fast_wcs_passives
-(0.254%, against 0.247% at fast). Wake-up is slowest at slow_hot_low
-(9.13 us, against 8.47 to 8.97 us at the corners), set by the first wake
+(0.176 %, against 0.173 % at fast). Wake-up is slowest at slow_hot_low
+(8.98 us, against 5.44 to 8.69 us at the corners), set by the first wake
 after power-up. The test-path errors stay below 0.011 LSB of current and
 0.0034 LSB of sense.
 
-Note that at fast_wcs_passives the test pin lies 0.679 V from vmid in the
-cathodic phase at code 255, 13% above 60 uA times 10 kOhm, because the load
-resistor is at its high end (11.0 kOhm) while the current is at its fast
-value. The tester procedure is to accept a full-scale reading within 15% of
-that product (osastim design review, finding R5), so this crossing leaves
-2% of margin where the slow corner leaves 3.6%.
+Note that at fast_wcs_passives the test pin lies 0.678 V from vmid in the
+cathodic phase at code 255, 13 % above 60 uA times 10 kOhm, because the
+load resistor is at its high end (11.0 kOhm). The tester procedure is to
+accept a full-scale reading within 15 % of that product (osastim design
+review, finding R5), so this crossing leaves 2 % of margin, where the slow
+corner leaves 3.5 %.
 
 3.2 Blocks
 ----------
@@ -228,62 +230,30 @@ table below gives the verdict for each block.
        slow_cold_high, against 1.19 to 1.44 V.
    * - output_stage
      - all five
-     - Gain error at most 0.30% and phase mismatch at most 0.25%, as at
-       fast. Compliance drift is 0.081% at slow_cold_high (0.064 to 0.072%
-       at the corners) against the specification's 2%. Power-down leakage
-       is at most 0.16 nA against 200 nA, and each phase wakes in 0.79 to
-       0.84 us. One-LSB settling of the anodic phase takes up to 13.4 us
-       (fast_hot_low), as at fast.
+     - Gain error at most 0.20 % and phase mismatch at most 0.18 %, as at
+       fast. Compliance drift is at most 0.040 % (slow_cold_high), against
+       0.032 to 0.035 % at the corners and the specification's 2 %.
+       Power-down leakage is at most 1.9 nA, as at fast, against 200 nA,
+       and each phase wakes in 1.43 to 1.52 us. One-LSB settling of the
+       anodic phase straight after a cathodic one takes up to 6.3 us
+       (fast_hot_low), against 6.1 us at fast.
    * - test_path
      - all five
      - The load gate's on resistance at 2.1 V reaches 674 Ohm at
        slow_hot_low and 677 Ohm at slow_bcs_passives, against 368 to 601 Ohm
-       at the corners. The load resistor spans
-       8.94 kOhm (slow_bcs_passives) to 11.04 kOhm (slow_hot_low,
-       fast_wcs_passives), against 9.04 to 10.91 kOhm. Sense error is at
-       most 0.72 mV against 0.64 mV, and leakage at most 0.18 nA.
+       at the corners. The load resistor spans 8.94 kOhm
+       (slow_bcs_passives) to 11.04 kOhm (slow_hot_low, fast_wcs_passives),
+       against 9.04 to 10.91 kOhm. Sense error is at most 0.72 mV against
+       0.64 mV, and leakage at most 0.18 nA.
    * - multibias_generator, multibias_core
      - all five
-     - DAC current 15.02 to 15.07 uA and the bit-7 unit's drain at 0.317
-       to 0.358 V, both within the range of the corners.
+     - DAC current 15.03 to 15.06 uA and the bit-7 unit's drain at 0.449
+       to 0.496 V, both within the range of the corners.
 
 Every block works at every crossing. The figures that leave the range of the
 corners are delays, edges and on resistances at slow_hot_low and
 slow_cold_high, and the load value at the two crossings of passives against
 transistors, and none of them reaches a limit.
-
-3.3 Failures
-------------
-
-Two channel runs stopped with a time step too small during the power-up
-ramp, so their rows are not measured at those crossings. The table below
-lists them.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 14 20 66
-
-   * - Bench
-     - Crossing
-     - Failure
-   * - wakeup
-     - slow_cold_high
-     - Stopped at 0.97 us, with the trouble at the channel input
-       ``cathodic``. The row ``wakeup`` has no figure there. A one-off rerun
-       outside the project, with the bench's input drivers as plain 1 kOhm
-       resistors in place of rppd, ran to the end and gave 8.90 us, so the
-       stop points at the rppd drivers. Stops of the same kind are recorded
-       in osastim failures, section 2.8.
-   * - test_path
-     - slow_bcs_passives
-     - Stopped at 1.57 us, with the trouble at the channel input
-       ``cathodic``. The rows ``test_path_current`` and
-       ``test_path_sense`` have no figures there. The same one-off rerun
-       with plain 1 kOhm drivers stopped at the same time, with the trouble
-       at ``code0``, so the drivers are not the cause. The block bench of
-       the test path ran at this crossing.
-
-Both failures stand until the benches run at these crossings.
 
 4. Figures
 ==========
@@ -297,61 +267,62 @@ or volts, as ngspice measured them. Note that the generator bench prints
 =====================  ========================  ======================  ======================  ======================  ======================  ======================  ======================  =====================  ======================
 bench                  figure                    slow_cold_high          fast_hot_low            slow_hot_low            slow_bcs_passives       fast_wcs_passives       typical                 slow                   fast
 =====================  ========================  ======================  ======================  ======================  ======================  ======================  ======================  =====================  ======================
-wakeup                 settled_first             stopped                 6.02e-05                6.013e-05               6.009e-05               6.03e-05                6.019e-05               6.008e-05              6.03e-05
-wakeup                 line_final_first          stopped                 0.8125                  0.9157                  0.9606                  0.8126                  0.8933                  0.9606                 0.8126
-wakeup                 source1_final_first       stopped                 2.44                    2.34                    2.247                   3.039                   2.632                   2.247                  3.039
-wakeup                 cascode1_final_first      stopped                 2.043                   1.826                   1.629                   2.642                   2.111                   1.629                  2.642
-wakeup                 band_first                stopped                 0.0001086               0.0001091               0.000109                0.0001085               0.0001088               0.000109               0.0001085
-wakeup                 line_first                stopped                 0.0001088               0.0001092               0.0001087               0.0001087               0.0001087               0.0001087              0.0001087
-wakeup                 bit1_first                stopped                 0.0001088               0.0001093               0.0001094               0.0001086               0.0001089               0.0001094              0.0001085
-wakeup                 time_us_first             stopped                 8.622                   9.128                   8.965                   8.469                   8.762                   8.968                  8.472
-wakeup                 line_us_first             stopped                 8.816                   9.195                   8.685                   8.718                   8.686                   8.685                  8.704
-wakeup                 bit1_us_first             stopped                 8.751                   9.319                   9.428                   8.553                   8.901                   9.428                  8.523
-wakeup                 settled_cathodic          stopped                 6.02e-05                6.013e-05               6.009e-05               6.03e-05                6.019e-05               6.008e-05              6.03e-05
-wakeup                 line_final_cathodic       stopped                 0.8125                  0.9157                  0.9606                  0.8126                  0.8933                  0.9606                 0.8126
-wakeup                 source1_final_cathodic    stopped                 2.44                    2.34                    2.247                   3.039                   2.632                   2.247                  3.039
-wakeup                 cascode1_final_cathodic   stopped                 2.043                   1.826                   1.629                   2.642                   2.111                   1.629                  2.642
-wakeup                 band_cathodic             stopped                 0.009803                0.009803                0.009802                0.009803                0.009802                0.009802               0.009803
-wakeup                 line_cathodic             stopped                 0.009802                0.009802                0.009802                0.009802                0.009802                0.009802               0.009802
-wakeup                 bit1_cathodic             stopped                 0.009805                0.009805                0.009804                0.009805                0.009805                0.009804               0.009805
-wakeup                 time_us_cathodic          stopped                 2.885                   2.621                   1.868                   2.923                   2.17                    1.86                   2.909
-wakeup                 line_us_cathodic          stopped                 1.655                   1.897                   1.606                   1.712                   1.682                   1.606                  1.713
-wakeup                 bit1_us_cathodic          stopped                 5.41                    5.351                   4.126                   5.439                   4.616                   4.151                  5.447
-wakeup                 settled_anodic            stopped                 6.025e-05               6.018e-05               6.014e-05               6.045e-05               6.026e-05               6.014e-05              6.045e-05
-wakeup                 line_final_anodic         stopped                 0.8125                  0.9157                  0.9606                  0.8126                  0.8933                  0.9606                 0.8126
-wakeup                 source1_final_anodic      stopped                 2.44                    2.34                    2.247                   3.039                   2.632                   2.247                  3.039
-wakeup                 cascode1_final_anodic     stopped                 2.043                   1.826                   1.629                   2.642                   2.111                   1.629                  2.642
-wakeup                 band_anodic               stopped                 0.0195                  0.0195                  0.0195                  0.0195                  0.0195                  0.0195                 0.0195
-wakeup                 line_anodic               stopped                 0.0195                  0.0195                  0.0195                  0.0195                  0.0195                  0.0195                 0.0195
-wakeup                 bit1_anodic               stopped                 0.01951                 0.01951                 0.0195                  0.01951                 0.0195                  0.0195                 0.01951
-wakeup                 time_us_anodic            stopped                 2.95                    2.64                    1.87                    3.03                    2.18                    1.88                   3.03
-wakeup                 line_us_anodic            stopped                 1.65                    1.89                    1.6                     1.71                    1.68                    1.6                    1.71
-wakeup                 bit1_us_anodic            stopped                 5.43                    5.33                    4.19                    5.41                    4.62                    4.18                   5.4
-wakeup                 settled_code              stopped                 6.025e-05               6.018e-05               6.014e-05               6.045e-05               6.026e-05               6.014e-05              6.045e-05
-wakeup                 line_final_code           stopped                 0.8125                  0.9157                  0.9606                  0.8126                  0.8933                  0.9606                 0.8126
-wakeup                 source1_final_code        stopped                 2.44                    2.34                    2.247                   3.039                   2.632                   2.247                  3.039
-wakeup                 cascode1_final_code       stopped                 2.043                   1.826                   1.629                   2.642                   2.111                   1.629                  2.642
-wakeup                 band_code                 stopped                 0.0292                  0.0292                  0.0292                  0.0292                  0.0292                  0.0292                 0.0292
-wakeup                 line_code                 stopped                 0.0292                  0.0292                  0.0292                  0.0292                  0.0292                  0.0292                 0.0292
-wakeup                 bit1_code                 stopped                 0.02921                 0.02921                 0.02921                 0.02921                 0.02921                 0.02921                0.02921
-wakeup                 time_us_code              stopped                 3.34                    3.59                    3.55                    3.34                    3.44                    3.55                   3.34
-wakeup                 line_us_code              stopped                 1.66                    1.89                    1.59                    1.71                    1.68                    1.59                   1.71
-wakeup                 bit1_us_code              stopped                 5.72                    5.9                     5.25                    5.71                    5.34                    5.25                   5.71
-wakeup                 time_us                   stopped                 8.622                   9.128                   8.965                   8.469                   8.762                   8.968                  8.472
-test_path              current_step              0.002442..0.01088       0.0003379..0.009229     0.0001278..0.00995      stopped                 0.002466..0.01083       0.001531..0.01002       0.000103..0.009758     0.002837..0.01029
-test_path              sense_step                0.0006161..0.00278      0.0007115..0.002367     0.00068..0.003326       stopped                 0.0006965..0.00212      0.0006426..0.002499     0.0005044..0.003035    0.0008168..0.001926
-test_path              cathodic_pin              1.137                   0.9502                  0.8298                  stopped                 1.128                   1.044                   0.8382                 1.249
-test_path              anodic_pin                2.464                   2.05                    2.171                   stopped                 2.474                   2.256                   2.162                  2.352
-test_path              vmid_level                1.807                   1.506                   1.507                   stopped                 1.807                   1.656                   1.507                  1.806
-test_path              cathodic_full_scale_v     0.6697                  0.5553                  0.6768                  stopped                 0.6787                  0.6117                  0.6684                 0.5563
-test_path              anodic_full_scale_v       0.6576                  0.5447                  0.664                   stopped                 0.6671                  0.6003                  0.6558                 0.5465
-test_path              current_error_lsb         0.01088                 0.009229                0.00995                 stopped                 0.01083                 0.01002                 0.009758               0.01029
-test_path              sense_error_lsb           0.00278                 0.002367                0.003326                stopped                 0.00212                 0.002499                0.003035               0.001926
-full_scale             cathodic_a                6.02e-05                6.02e-05                6.013e-05               6.009e-05               6.03e-05                6.019e-05               6.008e-05              6.03e-05
-full_scale             anodic_a                  -6.031e-05              -6.025e-05              -6.018e-05              -6.014e-05              -6.045e-05              -6.026e-05              -6.014e-05             -6.045e-05
-full_scale             cathodic_ua               60.2                    60.2                    60.13                   60.09                   60.3                    60.19                   60.08                  60.3
-full_scale             anodic_ua                 60.31                   60.25                   60.18                   60.14                   60.45                   60.26                   60.14                  60.45
-full_scale             mismatch_pct              0.1785                  0.08213                 0.0767                  0.0757                  0.2537                  0.1112                  0.08588                0.2466
+wakeup                 settled_first             6.02e-05                6.02e-05                6.014e-05               6.012e-05               6.027e-05               6.019e-05               6.011e-05              6.027e-05
+wakeup                 line_final_first          0.9597                  0.8114                  0.9145                  0.9595                  0.8116                  0.8922                  0.9595                 0.8116
+wakeup                 source1_final_first       2.847                   2.44                    2.34                    2.247                   3.04                    2.632                   2.247                  3.04
+wakeup                 cascode1_final_first      2.229                   2.043                   1.826                   1.629                   2.643                   2.111                   1.629                  2.643
+wakeup                 band_first                0.0001054               0.0001085               0.000109                0.0001054               0.0001085               0.0001087               0.0001054              0.0001085
+wakeup                 line_first                0.0001056               0.0001084               0.0001089               0.0001057               0.0001084               0.0001084               0.0001057              0.0001084
+wakeup                 bit1_first                0.0001053               0.0001085               0.0001093               0.0001053               0.0001085               0.0001091               0.0001054              0.0001085
+wakeup                 time_us_first             5.351                   8.51                    8.978                   5.383                   8.517                   8.688                   5.436                  8.514
+wakeup                 line_us_first             5.625                   8.416                   8.855                   5.66                    8.42                    8.437                   5.663                  8.413
+wakeup                 bit1_us_first             5.295                   8.477                   9.34                    5.318                   8.533                   9.102                   5.36                   8.549
+wakeup                 settled_cathodic          6.02e-05                6.02e-05                6.014e-05               6.012e-05               6.027e-05               6.019e-05               6.011e-05              6.027e-05
+wakeup                 line_final_cathodic       0.9597                  0.8114                  0.9145                  0.9595                  0.8116                  0.8922                  0.9595                 0.8116
+wakeup                 source1_final_cathodic    2.847                   2.44                    2.34                    2.247                   3.04                    2.632                   2.247                  3.04
+wakeup                 cascode1_final_cathodic   2.229                   2.043                   1.826                   1.629                   2.643                   2.111                   1.629                  2.643
+wakeup                 band_cathodic             0.009803                0.009802                0.009802                0.009803                0.009802                0.009803                0.009803               0.009802
+wakeup                 line_cathodic             0.009803                0.009802                0.009802                0.009803                0.009802                0.009803                0.009803               0.009802
+wakeup                 bit1_cathodic             0.009804                0.009805                0.009805                0.009804                0.009805                0.009804                0.009804               0.009805
+wakeup                 time_us_cathodic          3.273                   2.343                   2.068                   3.283                   2.337                   3.366                   3.282                  2.324
+wakeup                 line_us_cathodic          3.235                   1.722                   1.979                   3.241                   1.763                   3.251                   3.241                  1.763
+wakeup                 bit1_us_cathodic          3.6                     4.779                   4.721                   3.569                   4.873                   3.907                   3.578                  4.815
+wakeup                 settled_anodic            6.026e-05               6.022e-05               6.017e-05               6.014e-05               6.038e-05               6.023e-05               6.014e-05              6.038e-05
+wakeup                 line_final_anodic         0.9597                  0.8114                  0.9145                  0.9595                  0.8116                  0.8922                  0.9595                 0.8116
+wakeup                 source1_final_anodic      2.847                   2.44                    2.34                    2.247                   3.04                    2.632                   2.247                  3.04
+wakeup                 cascode1_final_anodic     2.229                   2.043                   1.826                   1.629                   2.643                   2.111                   1.629                  2.643
+wakeup                 band_anodic               0.0195                  0.0195                  0.0195                  0.0195                  0.0195                  0.0195                  0.0195                 0.0195
+wakeup                 line_anodic               0.0195                  0.0195                  0.0195                  0.0195                  0.0195                  0.0195                  0.0195                 0.0195
+wakeup                 bit1_anodic               0.0195                  0.0195                  0.0195                  0.0195                  0.0195                  0.0195                  0.0195                 0.0195
+wakeup                 time_us_anodic            3.27                    2.36                    2.08                    3.29                    2.35                    3.37                    3.29                   2.35
+wakeup                 line_us_anodic            3.23                    1.72                    1.98                    3.24                    1.76                    3.25                    3.23                   1.76
+wakeup                 bit1_us_anodic            3.57                    4.79                    4.72                    3.61                    4.86                    3.91                    3.58                   4.85
+wakeup                 settled_code              6.026e-05               6.022e-05               6.017e-05               6.014e-05               6.038e-05               6.023e-05               6.014e-05              6.038e-05
+wakeup                 line_final_code           0.9597                  0.8114                  0.9145                  0.9595                  0.8116                  0.8922                  0.9595                 0.8116
+wakeup                 source1_final_code        2.847                   2.44                    2.34                    2.247                   3.04                    2.632                   2.247                  3.04
+wakeup                 cascode1_final_code       2.229                   2.043                   1.826                   1.629                   2.643                   2.111                   1.629                  2.643
+wakeup                 band_code                 0.0292                  0.0292                  0.0292                  0.0292                  0.0292                  0.0292                  0.0292                 0.0292
+wakeup                 line_code                 0.0292                  0.0292                  0.0292                  0.0292                  0.0292                  0.0292                  0.0292                 0.0292
+wakeup                 bit1_code                 0.0292                  0.02921                 0.02921                 0.0292                  0.02921                 0.0292                  0.0292                 0.02921
+wakeup                 time_us_code              3.97                    2.62                    2.59                    3.93                    2.6                     3.92                    3.94                   2.6
+wakeup                 line_us_code              3.24                    1.72                    1.97                    3.25                    1.76                    3.26                    3.25                   1.76
+wakeup                 bit1_us_code              4.83                    5.06                    5.28                    4.84                    5.11                    4.91                    4.88                   5.11
+wakeup                 time_us                   5.351                   8.51                    8.978                   5.383                   8.517                   8.688                   5.436                  8.514
+test_path              current_step              0.00365..0.01089        0.002209..0.009229      0.001257..0.009985      0.002152..0.00928       0.003708..0.01083       0.002998..0.01004       0.001667..0.009787     0.004157..0.01028
+test_path              sense_step                0.0006167..0.002782     0.0007115..0.002367     0.0006798..0.003326     0.0006298..0.003036     0.0006968..0.002119     0.0006433..0.002501     0.0005046..0.003038    0.000817..0.001925
+test_path              cathodic_pin              1.137                   0.9502                  0.8297                  0.9573                  1.128                   1.044                   0.8379                 1.25
+test_path              anodic_pin                2.464                   2.05                    2.171                   2.043                   2.473                   2.256                   2.162                  2.351
+test_path              vmid_level                1.807                   1.506                   1.507                   1.505                   1.807                   1.656                   1.507                  1.806
+test_path              cathodic_full_scale_v     0.6697                  0.5553                  0.677                   0.5481                  0.6784                  0.6117                  0.6687                 0.556
+test_path              anodic_full_scale_v       0.6572                  0.5444                  0.6639                  0.5373                  0.6663                  0.5999                  0.6558                 0.5459
+test_path              current_error_lsb         0.01089                 0.009229                0.009985                0.00928                 0.01083                 0.01004                 0.009787               0.01028
+test_path              sense_error_lsb           0.002782                0.002367                0.003326                0.003036                0.002119                0.002501                0.003038               0.001925
+full_scale             cathodic_a                6.02e-05                6.02e-05                6.014e-05               6.012e-05               6.027e-05               6.019e-05               6.011e-05              6.027e-05
+full_scale             anodic_a                  -6.026e-05              -6.022e-05              -6.017e-05              -6.014e-05              -6.038e-05              -6.023e-05              -6.014e-05             -6.038e-05
+full_scale             cathodic_ua               60.2                    60.2                    60.14                   60.12                   60.27                   60.19                   60.11                  60.27
+full_scale             anodic_ua                 60.26                   60.22                   60.17                   60.14                   60.38                   60.23                   60.14                  60.38
+full_scale             mismatch_pct              0.1091                  0.04058                 0.036                   0.0359                  0.176                   0.05986                 0.04074                0.173
+full_scale             error_pct                 0.44                    0.3684                  0.2767                  0.2287                  0.6306                  0.3831                  0.228                  0.6312
 block_level_shifter    t_in_rise                 1.001e-06               1.001e-06               1.001e-06               1.001e-06               1.001e-06               1.001e-06               1.001e-06              1.001e-06
 block_level_shifter    t_in_fall                 3.001e-06               3.001e-06               3.001e-06               3.001e-06               3.001e-06               3.001e-06               3.001e-06              3.001e-06
 block_level_shifter    t_out_rise                1.002e-06               1.001e-06               1.002e-06               1.002e-06               1.001e-06               1.001e-06               1.002e-06              1.001e-06
@@ -428,58 +399,58 @@ block_phase_control    delay_anodic_rise_ns      2.126                   2.362  
 block_phase_control    delay_anodic_fall_ns      2.698                   2.785                   3.645                   3.139                   2.359                   2.632                   3.139                  2.358
 block_phase_control    delay_enable_off_ns       2.633                   2.722                   3.564                   3.067                   2.303                   2.57                    3.067                  2.303
 block_output_stage     input_ua                  15                      15                      15                      15                      15                      15                      15                     15
-block_output_stage     cathodic_ua               60.02                   60.01                   60.01                   60.01                   60.03                   60.02                   60.01                  60.03
-block_output_stage     cathodic_gain_error_pct   0.03366                 0.02458                 0.01325                 0.009958                0.04536                 0.02847                 0.009958               0.04536
-block_output_stage     dac_v                     0.7912                  0.645                   0.7412                  0.7912                  0.645                   0.7256                  0.7912                 0.645
+block_output_stage     cathodic_ua               60.01                   60.01                   60                      60                      60.01                   60.01                   60                     60.01
+block_output_stage     cathodic_gain_error_pct   0.01682                 0.01236                 0.006227                0.004673                0.02284                 0.01422                 0.004673               0.02284
+block_output_stage     dac_v                     0.7831                  0.6345                  0.7312                  0.7831                  0.6345                  0.7165                  0.7831                 0.6345
 block_output_stage     ncascode_v                1.136                   1.011                   1.128                   1.136                   1.011                   1.076                   1.136                  1.011
-block_output_stage     anodic_ua                 60.13                   60.07                   60.05                   60.05                   60.18                   60.08                   60.05                  60.18
-block_output_stage     anodic_gain_error_pct     0.2091                  0.1108                  0.0852                  0.09092                 0.2965                  0.14                    0.09092                0.2965
-block_output_stage     mismatch_pct              0.1754                  0.08622                 0.07198                 0.08092                 0.251                   0.1115                  0.08092                0.251
+block_output_stage     anodic_ua                 60.07                   60.03                   60.02                   60.03                   60.12                   60.04                   60.03                  60.12
+block_output_stage     anodic_gain_error_pct     0.1246                  0.05487                 0.04003                 0.04301                 0.1982                  0.07425                 0.04301                0.1982
+block_output_stage     mismatch_pct              0.1078                  0.04249                 0.03382                 0.03835                 0.1753                  0.06009                 0.03835                0.1753
 block_output_stage     pcascode_v                2.434                   1.971                   1.849                   1.834                   2.571                   2.2                     1.834                  2.571
 block_output_stage     bias1_v                   2.612                   2.172                   2.061                   2.012                   2.772                   2.386                   2.012                  2.772
 block_output_stage     input_lsb_na              58.8                    58.8                    58.8                    58.8                    58.81                   58.8                    58.8                   58.81
-block_output_stage     anodic_lsb_na             235.7                   237.8                   236.6                   235.3                   238.5                   236                     235.3                  238.5
+block_output_stage     anodic_lsb_na             235.6                   237                     236.2                   235.3                   237.7                   235.8                   235.3                  237.7
 block_output_stage     input_2lsb_na             117.6                   117.6                   117.6                   117.6                   117.6                   117.6                   117.6                  117.6
-block_output_stage     anodic_2lsb_na            471.4                   474.1                   472                     470.6                   475.5                   471.2                   470.6                  475.5
-block_output_stage     cathodic_2lsb_na          470.5                   473.6                   471.8                   470.5                   473.7                   470.8                   470.5                  473.7
-block_output_stage     cathodic_lsb_na           235.3                   237.4                   236.5                   235.3                   237.4                   235.8                   235.3                  237.4
-block_output_stage     cathodic_drift_pct        0.0806                  0.05668                 0.05405                 0.06369                 0.07222                 0.06921                 0.06369                0.07222
-block_output_stage     anodic_drift_pct          0.005698                0.004785                0.004725                0.00443                 0.006145                0.005303                0.00443                0.006145
-block_output_stage     drift_pct                 0.0806                  0.05668                 0.05405                 0.06369                 0.07222                 0.06921                 0.06369                0.07222
-block_output_stage     cathodic_final            6.002e-05               6.001e-05               6.001e-05               6.001e-05               6.003e-05               6.002e-05               6.001e-05              6.003e-05
-block_output_stage     anodic_final              6.013e-05               6.007e-05               6.005e-05               6.005e-05               6.018e-05               6.008e-05               6.005e-05              6.018e-05
-block_output_stage     anodic_next_final         6.013e-05               6.007e-05               6.005e-05               6.005e-05               6.018e-05               6.008e-05               6.005e-05              6.018e-05
-block_output_stage     cathodic_settled          2.054e-05               2.051e-05               2.054e-05               2.054e-05               2.051e-05               2.053e-05               2.054e-05              2.051e-05
-block_output_stage     anodic_settled            9.059e-05               9.055e-05               9.059e-05               9.059e-05               9.055e-05               9.057e-05               9.059e-05              9.055e-05
-block_output_stage     anodic_next_settled       0.0002106               0.0002105               0.0002106               0.0002106               0.0002105               0.0002106               0.0002106              0.0002105
-block_output_stage     settle_cathodic_us        0.5419                  0.5116                  0.542                   0.5436                  0.5113                  0.5279                  0.5435                 0.5113
-block_output_stage     settle_anodic_us          0.5889                  0.5514                  0.587                   0.5924                  0.5501                  0.5716                  0.5924                 0.5497
-block_output_stage     settle_anodic_next_us     0.6018                  0.5233                  0.576                   0.604                   0.5241                  0.5784                  0.604                  0.5244
-block_output_stage     settle_us                 0.5889                  0.5514                  0.587                   0.5924                  0.5501                  0.5716                  0.5924                 0.5497
-block_output_stage     cathodic_released         7.001e-05               7.001e-05               7.001e-05               7.001e-05               7.001e-05               7.001e-05               7.001e-05              7.001e-05
+block_output_stage     anodic_2lsb_na            471.2                   473.1                   471.7                   470.5                   474.5                   471.1                   470.5                  474.5
+block_output_stage     cathodic_2lsb_na          470.4                   472.7                   471.5                   470.4                   472.7                   470.8                   470.4                  472.7
+block_output_stage     cathodic_lsb_na           235.2                   236.6                   236.1                   235.2                   236.7                   235.7                   235.2                  236.7
+block_output_stage     cathodic_drift_pct        0.04008                 0.02768                 0.02644                 0.03167                 0.03488                 0.03416                 0.03167                0.03488
+block_output_stage     anodic_drift_pct          0.005587                0.004595                0.004654                0.004211                0.005984                0.005082                0.004211               0.005984
+block_output_stage     drift_pct                 0.04008                 0.02768                 0.02644                 0.03167                 0.03488                 0.03416                 0.03167                0.03488
+block_output_stage     cathodic_final            6.001e-05               6.001e-05               6e-05                   6e-05                   6.001e-05               6.001e-05               6e-05                  6.001e-05
+block_output_stage     anodic_final              6.007e-05               6.003e-05               6.002e-05               6.003e-05               6.012e-05               6.004e-05               6.003e-05              6.012e-05
+block_output_stage     anodic_next_final         6.007e-05               6.003e-05               6.002e-05               6.003e-05               6.012e-05               6.004e-05               6.003e-05              6.012e-05
+block_output_stage     cathodic_settled          2.002e-05               2.002e-05               2.002e-05               2.002e-05               2.002e-05               2.002e-05               2.002e-05              2.002e-05
+block_output_stage     anodic_settled            9.001e-05               9.001e-05               9.001e-05               9.001e-05               9.001e-05               9.001e-05               9.001e-05              9.001e-05
+block_output_stage     anodic_next_settled       0.0002101               0.0002101               0.0002101               0.0002101               0.0002101               0.0002101               0.0002101              0.0002101
+block_output_stage     settle_cathodic_us        0.01914                 0.02054                 0.01769                 0.01727                 0.02209                 0.0197                  0.01727                0.02211
+block_output_stage     settle_anodic_us          0.0103                  0.0099                  0.00912                 0.00938                 0.01106                 0.01013                 0.0094                 0.0109
+block_output_stage     settle_anodic_next_us     0.1164                  0.0501                  0.0493                  0.1081                  0.0493                  0.0876                  0.1075                 0.0492
+block_output_stage     settle_us                 0.01914                 0.02054                 0.01769                 0.01727                 0.02209                 0.0197                  0.01727                0.02211
+block_output_stage     cathodic_released         7e-05                   7e-05                   7e-05                   7e-05                   7e-05                   7e-05                   7e-05                  7e-05
 block_output_stage     anodic_released           0.00014                 0.00014                 0.00014                 0.00014                 0.00014                 0.00014                 0.00014                0.00014
-block_output_stage     cathodic_residual         3.362e-15               8.997e-11               1.867e-11               5.159e-15               1.058e-10               1.086e-12               5.159e-15              1.058e-10
-block_output_stage     anodic_residual           3.362e-15               8.997e-11               1.867e-11               5.159e-15               1.058e-10               1.086e-12               5.159e-15              1.058e-10
-block_output_stage     turn_off_cathodic_us      0.00552                 0.00586                 0.00637                 0.00576                 0.00543                 0.00556                 0.00577                0.00553
-block_output_stage     turn_off_anodic_us        0.006                   0.0059                  0.0069                  0.0065                  0.0055                  0.0057                  0.0065                 0.0055
-block_output_stage     off_cathodic_na           3.362e-06               0.08997                 0.01867                 5.159e-06               0.1058                  0.001086                5.159e-06              0.1058
-block_output_stage     off_anodic_na             3.362e-06               0.08997                 0.01867                 5.159e-06               0.1058                  0.001086                5.159e-06              0.1058
-block_output_stage     cathodic_lsb_final        2.353e-07               2.373e-07               2.365e-07               2.353e-07               2.373e-07               2.358e-07               2.353e-07              2.373e-07
-block_output_stage     anodic_lsb_final          2.357e-07               2.378e-07               2.366e-07               2.353e-07               2.385e-07               2.36e-07                2.353e-07              2.385e-07
-block_output_stage     cathodic_lsb_settled      2.154e-05               2.272e-05               2.23e-05                2.154e-05               2.272e-05               2.18e-05                2.154e-05              2.272e-05
-block_output_stage     anodic_lsb_settled        0.0002292               0.0002334               0.0002326               0.0002293               0.0002333               0.0002305               0.0002293              0.0002333
-block_output_stage     anodic_lsb_charge         1.168e-10               1.173e-10               1.168e-10               1.166e-10               1.177e-10               1.167e-10               1.166e-10              1.177e-10
-block_output_stage     settle_cathodic_lsb_us    1.541                   2.715                   2.295                   1.539                   2.721                   1.794                   1.538                  2.721
-block_output_stage     settle_anodic_lsb_us      9.24                    13.39                   12.65                   9.27                    13.33                   10.54                   9.27                   13.33
-block_output_stage     anodic_lsb_charge_pct     -0.9175                 -1.334                  -1.265                  -0.9202                 -1.327                  -1.057                  -0.9206                -1.327
-block_output_stage     supply_off                -7.039e-12              -1.171e-10              -2.988e-11              -6.922e-12              -1.564e-10              -1.032e-11              -6.922e-12             -1.564e-10
-block_output_stage     cathodic_awake            6.002e-05               6.001e-05               6.001e-05               6.001e-05               6.003e-05               6.002e-05               6.001e-05              6.003e-05
-block_output_stage     cathodic_woken            0.001211                0.001211                0.001211                0.001211                0.001211                0.001211                0.001211               0.001211
-block_output_stage     power_down_na             0.007039                0.1171                  0.02988                 0.006922                0.1564                  0.01032                 0.006922               0.1564
-block_output_stage     wake_cathodic_us          0.838                   0.821                   0.844                   0.824                   0.838                   0.827                   0.824                  0.838
-block_output_stage     anodic_awake              6.013e-05               6.007e-05               6.005e-05               6.005e-05               6.018e-05               6.008e-05               6.005e-05              6.018e-05
+block_output_stage     cathodic_residual         3.315e-15               1.287e-12               6.75e-13                2.838e-15               3.081e-12               2.622e-15               2.838e-15              3.081e-12
+block_output_stage     anodic_residual           3.315e-15               1.287e-12               6.75e-13                2.838e-15               3.081e-12               2.622e-15               2.838e-15              3.081e-12
+block_output_stage     turn_off_cathodic_us      0.00048                 0.00043                 0.00049                 0.00048                 0.00044                 0.00046                 0.0005                 0.00043
+block_output_stage     turn_off_anodic_us        0.0005                  0.0004                  0.0005                  0.0005                  0.0004                  0.0004                  0.0005                 0.0004
+block_output_stage     off_cathodic_na           3.315e-06               0.001287                0.000675                2.838e-06               0.003081                2.622e-06               2.838e-06              0.003081
+block_output_stage     off_anodic_na             3.315e-06               0.001287                0.000675                2.838e-06               0.003081                2.622e-06               2.838e-06              0.003081
+block_output_stage     cathodic_lsb_final        2.352e-07               2.367e-07               2.361e-07               2.352e-07               2.367e-07               2.357e-07               2.352e-07              2.367e-07
+block_output_stage     anodic_lsb_final          2.356e-07               2.37e-07                2.362e-07               2.353e-07               2.377e-07               2.358e-07               2.353e-07              2.377e-07
+block_output_stage     cathodic_lsb_settled      2.09e-05                2.265e-05               2.213e-05               2.076e-05               2.283e-05               2.154e-05               2.076e-05              2.283e-05
+block_output_stage     anodic_lsb_settled        0.0002234               0.0002263               0.0002256               0.0002236               0.0002261               0.0002242               0.0002236              0.0002261
+block_output_stage     anodic_lsb_charge         1.175e-10               1.178e-10               1.175e-10               1.173e-10               1.183e-10               1.175e-10               1.173e-10              1.183e-10
+block_output_stage     settle_cathodic_lsb_us    0.8976                  2.644                   2.126                   0.7545                  2.829                   1.534                   0.7548                 2.829
+block_output_stage     settle_anodic_lsb_us      3.431                   6.295                   5.598                   3.613                   6.127                   4.244                   3.609                  6.127
+block_output_stage     anodic_lsb_charge_pct     -0.2316                 -0.576                  -0.5302                 -0.2912                 -0.5152                 -0.3491                 -0.2907                -0.5152
+block_output_stage     supply_off                -7.378e-12              -7.502e-10              -2.708e-11              -6.906e-12              -1.857e-09              -4.451e-11              -6.905e-12             -1.857e-09
+block_output_stage     cathodic_awake            6.001e-05               6.001e-05               6e-05                   6e-05                   6.001e-05               6.001e-05               6e-05                  6.001e-05
+block_output_stage     cathodic_woken            0.001212                0.001211                0.001212                0.001211                0.001212                0.001211                0.001211               0.001212
+block_output_stage     power_down_na             0.007378                0.7502                  0.02708                 0.006906                1.857                   0.04451                 0.006905               1.857
+block_output_stage     wake_cathodic_us          1.52                    1.465                   1.51                    1.487                   1.5                     1.49                    1.487                  1.5
+block_output_stage     anodic_awake              6.007e-05               6.003e-05               6.002e-05               6.003e-05               6.012e-05               6.004e-05               6.003e-05              6.012e-05
 block_output_stage     anodic_woken              0.001211                0.001211                0.001211                0.001211                0.001211                0.001211                0.001211               0.001211
-block_output_stage     wake_anodic_us            0.801                   0.786                   0.811                   0.789                   0.791                   0.793                   0.789                  0.791
+block_output_stage     wake_anodic_us            1.493                   1.429                   1.488                   1.465                   1.462                   1.459                   1.465                  1.462
 block_test_path        ron_0v9_ohm               223                     350.4                   383.5                   321.2                   249.2                   265.2                   290.1                  262.4
 block_test_path        load_0v9_v                0.8447                  0.9567                  0.837                   0.963                   0.837                   0.9014                  0.8447                 0.9567
 block_test_path        ron_1v5_ohm               317.5                   488.1                   672.1                   623                     318.9                   386                     560.9                  324.7
@@ -499,16 +470,16 @@ block_test_path        leak_pin_low_na           1.217e-05               0.0148 
 block_test_path        leak_electrode_high_na    2.265e-05               0.05693                 0.005688                2.043e-05               0.05822                 0.0007261               2.043e-05              0.05822
 block_test_path        leak_pin_high_na          -1.377e-05              -0.01224                -0.001201               -7.994e-06              -0.01254                -0.0001603              -7.994e-06             -0.01254
 block_test_path        leakage_na                4.52e-05                0.07097                 0.005688                2.043e-05               0.1797                  0.003609                2.043e-05              0.1797
-block_generator        idac_ua                   -1.505e-05              -1.505e-05              -1.503e-05              -1.502e-05              -1.507e-05              -1.504e-05              -1.502e-05             -1.507e-05
-block_generator        ua                        -15.05                  -15.05                  -15.03                  -15.02                  -15.07                  -15.04                  -15.02                 -15.07
-block_generator        bc7                       1.494                   1.215                   0.9664                  0.8946                  1.815                   1.344                   0.8946                 1.815
-block_generator        bs7                       2.346                   1.879                   1.756                   1.746                   2.479                   2.111                   1.746                  2.479
+block_generator        idac_ua                   -1.505e-05              -1.505e-05              -1.504e-05              -1.503e-05              -1.506e-05              -1.505e-05              -1.503e-05             -1.506e-05
+block_generator        ua                        -15.05                  -15.05                  -15.04                  -15.03                  -15.06                  -15.05                  -15.03                 -15.06
+block_generator        bc7                       1.494                   1.215                   0.9661                  0.8943                  1.815                   1.344                   0.8943                 1.815
+block_generator        bs7                       2.346                   1.879                   1.756                   1.746                   2.479                   2.11                    1.746                  2.479
 block_generator        bc0                       2.288                   2.114                   1.899                   1.688                   2.714                   2.174                   1.688                  2.714
 block_generator        bs0                       2.881                   2.479                   2.381                   2.281                   3.079                   2.667                   2.281                  3.079
-block_generator        ng                        0.9607                  0.8125                  0.9157                  0.9606                  0.8126                  0.8933                  0.9606                 0.8126
-block_generator        cg                        1.182                   1.063                   1.181                   1.18                    1.065                   1.124                   1.18                   1.065
-block_generator        u7                        0.3263                  0.3482                  0.3468                  0.3167                  0.3575                  0.3338                  0.3167                 0.3575
-block_generator        sw7                       0.3281                  0.3505                  0.3495                  0.3187                  0.3595                  0.3357                  0.3187                 0.3595
-block_generator        iref                      0.9619                  0.8141                  0.9178                  0.9622                  0.8139                  0.8946                  0.9622                 0.8139
-block_generator        ibo0                      1.004e-06               1.004e-06               1.003e-06               1.003e-06               1.005e-06               1.004e-06               1.003e-06              1.005e-06
+block_generator        ng                        0.9597                  0.8114                  0.9145                  0.9595                  0.8116                  0.8922                  0.9595                 0.8116
+block_generator        cg                        1.347                   1.233                   1.362                   1.344                   1.236                   1.289                   1.344                  1.236
+block_generator        u7                        0.4595                  0.4855                  0.4912                  0.4487                  0.4958                  0.4674                  0.4487                 0.4958
+block_generator        sw7                       0.4613                  0.4879                  0.4941                  0.4509                  0.4978                  0.4694                  0.4509                 0.4978
+block_generator        iref                      0.9608                  0.813                   0.9166                  0.9611                  0.8128                  0.8936                  0.9611                 0.8128
+block_generator        ibo0                      1.004e-06               1.003e-06               1.003e-06               1.003e-06               1.004e-06               1.003e-06               1.003e-06              1.004e-06
 =====================  ========================  ======================  ======================  ======================  ======================  ======================  ======================  =====================  ======================

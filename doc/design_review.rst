@@ -238,3 +238,14 @@ worked through again with concrete cases. The table lists what was found.
        Compliance drifts 0.04 % at slow. Each output switch drops 12 mV.
      - ``phase_start``, ``active_power``, ``compliance`` and
        ``power_down_current`` rows; ``block_output_stage`` bench.
+   * - M9
+     - Test mode at the crossing of ff devices with wcs passives. The test
+       pin reads 0.678 V from vmid at code 255 in the cathodic phase, 13 %
+       above 60 uA times the nominal 10 kOhm, because the load resistor sits
+       at 11.0 kOhm while the current is at its fast value.
+     - medium
+     - No change to the channel. The tester procedure's 15 % window on the
+       full-scale reading (R5) keeps 2 % of margin there, and that
+       procedure is not built yet.
+     - osastim crossings, section 3.1; the tester procedure's tests when
+       it is built.

@@ -185,7 +185,13 @@ named, and from the CI run of this commit where a row is named.
    or more and 20 ns control edges each stopped some runs with a time step
    too small. One run takes 4.5 to 5 minutes of CPU at each corner, so the
    90 s target is missed and the linearity rows make up most of the CI's CPU
-   time. COMPARISON_RESULT
+   time. Code 0 opens each phase with a 100 us hold, because the mirror of
+   the previous phase lets its last few nA go only as 1/t, and a 20 us hold
+   there read up to 0.07 LSB apart in two orders of codes. A one-off
+   comparison at the typical corner (design/linearity_holds.py at commit
+   3f79948) ran the bench and the same bench with every code held 20 us.
+   Every code agreed within 0.0053 LSB in both phases, and the runs took
+   266 s and 487 s of CPU.
 
 3. DNL over mismatch
 ====================
