@@ -22,10 +22,18 @@ layout:
 layout-plot: layout
 	klayout -zz -r design/layout/plot_layout.py -rd gds=$(CORE) -rd png=doc/plots/multibias_core.png
 
-# CI's test command: every configuration, whole
+# CI's test command: every configuration, whole, side by side
 test: layout
 	python3 -m pytest -q tests
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	mkdir -p build/logs
+	status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	    signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & \
+	    pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 gmid:
 	python3 design/gmid.py

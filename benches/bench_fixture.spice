@@ -9,10 +9,10 @@
 * impedance and the reference current is not counted as channel current.
 * The mirror stands for a reference outside the channel, so it draws no
 * mismatch (mm_ok=0) and a mismatch run varies the channel alone. Its
-* supply is up from the start, so the diode is never forced at a supply too
-* low to carry its current.
+* current ramps with the supplies, so the first operating point is the
+* trivial one with every node at 0 V.
 .subckt bench_reference iref supply
-iset        diode 0      1u
+iset        diode 0      pwl(0 0 1u 1u)
 xref_diode  diode diode  supply supply sg13_hv_pmos w=2u l=4u mm_ok=0
 xref_copy   iref  diode  supply supply sg13_hv_pmos w=2u l=4u mm_ok=0
 .ends bench_reference

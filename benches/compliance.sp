@@ -11,7 +11,7 @@ compliance bench, full scale against a forced electrode
 * supplies, ramped up in 1 us
 vdd         vdd         0  pwl(0 0 1u {vdd})
 vdd_logic   vdd_logic   0  pwl(0 0 1u {vdd_logic})
-vref_supply vref_supply 0  {vdd}
+vref_supply vref_supply 0  pwl(0 0 1u {vdd})
 vmid        vmid        0  pwl(0 0 1u {vdd/2})
 
 * Code 255. Cathodic from 30 us with the electrode at vdd/2, ramped to

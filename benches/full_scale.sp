@@ -22,15 +22,15 @@ full_scale bench, code 255 in both phases
 * supplies, ramped up in 1 us
 vdd         vdd         0  pwl(0 0 1u {vdd})
 vdd_logic   vdd_logic   0  pwl(0 0 1u {vdd_logic})
-vref_supply vref_supply 0  {vdd}
+vref_supply vref_supply 0  pwl(0 0 1u {vdd})
 vmid        vmid_source 0  pwl(0 0 1u {vdd/2})
 
-* stimulus: wake at 15 us, cathodic 30 to 90 us, anodic 110 to 170 us
+* stimulus: wake at 5 us, cathodic 25 to 55 us, anodic 60 to 90 us
 vcode       code_in     0  {high}
 vtest       test_in     0  0
-venable     enable_in   0  pwl(0 0 15u 0 15.001u {high})
-vcathodic   cathodic_in 0  pwl(0 0 30u 0 30.001u {high} 90u {high} 90.001u 0)
-vanodic     anodic_in   0  pwl(0 0 110u 0 110.001u {high} 170u {high} 170.001u 0)
+venable     enable_in   0  pwl(0 0 5u 0 5.001u {high})
+vcathodic   cathodic_in 0  pwl(0 0 25u 0 25.001u {high} 55u {high} 55.001u 0)
+vanodic     anodic_in   0  pwl(0 0 60u 0 60.001u {high} 90u {high} 90.001u 0)
 
 xdrivers code_in code_in code_in code_in code_in code_in code_in code_in
 + cathodic_in anodic_in enable_in test_in
@@ -47,9 +47,9 @@ xchannel vdd vdd_logic 0 vmid iref electrode test_pin
 .option method=gear reltol=1e-4 itl4=100
 .control
 save i(v.xload.vmeter)
-tran 0.2u 175u
-meas tran cathodic_a avg i(v.xload.vmeter) from=80u to=90u
-meas tran anodic_a avg i(v.xload.vmeter) from=160u to=170u
+tran 0.2u 92u
+meas tran cathodic_a avg i(v.xload.vmeter) from=45u to=55u
+meas tran anodic_a avg i(v.xload.vmeter) from=80u to=90u
 let cathodic_ua = 1e6*cathodic_a
 let anodic_ua = -1e6*anodic_a
 let mismatch_pct = 100*abs(anodic_ua - cathodic_ua)/cathodic_ua

@@ -37,7 +37,7 @@ linearity bench, all 256 codes in both phases
 * supplies, ramped up in 1 us
 vdd         vdd         0  pwl(0 0 1u {vdd})
 vdd_logic   vdd_logic   0  pwl(0 0 1u {vdd_logic})
-vref_supply vref_supply 0  {vdd}
+vref_supply vref_supply 0  pwl(0 0 1u {vdd})
 vmid        vmid_source 0  pwl(0 0 1u {vdd/2})
 
 * code bits and phases, written by the schedule in the control section
@@ -60,6 +60,8 @@ xdrivers code0_in code1_in code2_in code3_in code4_in code5_in code6_in code7_in
 + cathodic anodic enable test 0 bench_drivers
 xreference iref vref_supply bench_reference
 xpower_up bench_power_up until=3u
+vpace       pace        0  0
+rpace       pace        0  1meg
 xload electrode vmid vmid_source 0 bench_electrode
 
 xchannel vdd vdd_logic 0 vmid iref electrode test_pin
@@ -69,12 +71,12 @@ xchannel vdd vdd_logic 0 vmid iref electrode test_pin
 * ---------------------------------------------------------------------------
 * Simulation
 * ---------------------------------------------------------------------------
-* ngspice restarts the kit's OSDI devices from the failed iterate when a
-* step does not converge, so one such step ends the run with a time step too
-* small. The step is therefore kept short. trtol 50 and above let it grow
-* into such a failure during the wake and as a branch turned on, and a step
-* limit of 0.25 us or more did so during the power-up ramp and at code edges.
-.option method=gear reltol=1e-4 itl4=100 trtol=30 klu
+* A step that fails to converge here ends the run with a time step too
+* small. The step is held to 0.1 us, because 0.25 us or more stopped runs
+* at code edges, and vpace puts a breakpoint every 10 ns over the 200 ns
+* after each edge, where a bit that turned on stopped mismatch seeds. Within
+* those limits trtol 300 lets the step grow as the lines settle.
+.option method=gear reltol=1e-4 itl4=100 trtol=300 klu
 
 .control
 save i(v.xload.vmeter)
@@ -149,6 +151,35 @@ let wave[2] = swap + gap
 let wave[4] = swap + gap + edge
 let wave[5] = high
 alter @vanodic[pwl] = wave
+
+* breakpoints every 10 ns over the 200 ns after each edge
+let edges = vector(514)
+let edges[0] = 15u
+let edges[1] = start - 10u
+let index = 1
+while index < 512
+  let slot = index + 1
+  if index > 256
+    let slot = index + 2
+  end
+  let edges[slot] = begin[index]
+  let index = index + 1
+end
+let edges[258] = swap + gap
+let pace = vector(20560)
+let count = 0
+let index = 0
+while index < 514
+  let step = 1
+  while step < 21
+    let pace[count] = edges[index] + step*10n
+    let pace[count + 1] = step % 2
+    let count = count + 2
+    let step = step + 1
+  end
+  let index = index + 1
+end
+alter @vpace[pwl] = pace
 
 tran 0.1u $&time 0 0.1u
 

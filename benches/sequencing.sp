@@ -14,7 +14,7 @@ sequencing bench, supply order and loss of the logic supply
 * cathodic at 140 us, code 255. The logic supply falls to zero from 300 us
 * to 310 us while every input is still driven high.
 vdd         vdd         0  pwl(0 0 10u {vdd})
-vref_supply vref_supply 0  {vdd}
+vref_supply vref_supply 0  pwl(0 0 1u {vdd})
 vmid        vmid_source 0  pwl(0 0 10u {vdd/2})
 vdd_logic   vdd_logic   0  pwl(0 0 100u 0 110u {vdd_logic} 300u {vdd_logic} 310u 0)
 
@@ -29,7 +29,7 @@ xdrivers code_in code_in code_in code_in code_in code_in code_in code_in
 + code0 code1 code2 code3 code4 code5 code6 code7
 + cathodic anodic enable test 0 bench_drivers
 xreference iref vref_supply bench_reference
-xpower_up bench_power_up until=12u
+xpower_up bench_power_up until=4u
 xload electrode vmid vmid_source 0 bench_electrode
 
 xchannel vdd vdd_logic 0 vmid iref electrode test_pin

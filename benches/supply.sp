@@ -21,7 +21,7 @@ supply bench, active power and power-down current
 * supplies, ramped up in 1 us
 vdd         vdd         0  pwl(0 0 1u {vdd})
 vdd_logic   vdd_logic   0  pwl(0 0 1u {vdd_logic})
-vref_supply vref_supply 0  {vdd}
+vref_supply vref_supply 0  pwl(0 0 1u {vdd})
 vmid        vmid_source 0  pwl(0 0 1u {vdd/2})
 
 * stimulus

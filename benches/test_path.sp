@@ -12,7 +12,7 @@ test_path bench, test-pin reading against normal output
 * mode. The other is in test mode with no electrode and a tester on its pin.
 vdd         vdd         0  pwl(0 0 1u {vdd})
 vdd_logic   vdd_logic   0  pwl(0 0 1u {vdd_logic})
-vref_supply vref_supply 0  {vdd}
+vref_supply vref_supply 0  pwl(0 0 1u {vdd})
 vmid        vmid_source 0  pwl(0 0 1u {vdd/2})
 
 * Codes 15, 31, ... 255 (bits 0 to 3 high, bits 4 to 7 a binary count),
