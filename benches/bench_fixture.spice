@@ -58,12 +58,12 @@ xvmid       vmid      vmid_source vss rppd w=10u l=3.6u b=0 mm_ok=0
 .ends bench_electrode
 
 * ---------------------------------------------------------------------------
-* Power-up steps
+* Short steps through a supply event
 * ---------------------------------------------------------------------------
-* Breakpoints every few ns hold the time step short while the supplies come
-* up and every device is off. A longer step there that failed to converge
-* stalled the run with a time step too small.
-.subckt bench_power_up params: until=3u
-vpace       pace  0      pulse(0 1 0 4n 4n 2n 10n {until/10n})
+* Breakpoints every few ns, for a time until from a time from, hold the
+* time step short while a supply ramps and devices are off. A longer step
+* there that failed to converge stalled the run with a time step too small.
+.subckt bench_steps params: from=0 until=3u
+vpace       pace  0      pulse(0 1 {from} 4n 4n 2n 10n {until/10n})
 rpace       pace  0      1meg
-.ends bench_power_up
+.ends bench_steps

@@ -29,7 +29,7 @@ xdrivers code_in code_in code_in code_in code_in code_in code_in code_in
 + code0 code1 code2 code3 code4 code5 code6 code7
 + cathodic anodic enable test 0 bench_drivers
 xreference iref vref_supply bench_reference
-xpower_up bench_power_up until=3u
+xsteps_up bench_steps until=3u
 
 * forced electrode
 vforce      force       0  pwl(0 0 1u {vdd/2} 60u {vdd/2} 260u 0.7 280u 0.7 290u {vdd/2}

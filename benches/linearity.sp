@@ -59,7 +59,7 @@ xdrivers code0_in code1_in code2_in code3_in code4_in code5_in code6_in code7_in
 + code0 code1 code2 code3 code4 code5 code6 code7
 + cathodic anodic enable test 0 bench_drivers
 xreference iref vref_supply bench_reference
-xpower_up bench_power_up until=3u
+xsteps_up bench_steps until=3u
 vpace       pace        0  0
 rpace       pace        0  1meg
 xload electrode vmid vmid_source 0 bench_electrode

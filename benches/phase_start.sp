@@ -44,7 +44,7 @@ xdrivers code_clear code_set code_clear code_set code_set code_clear code_set co
 + code0 code1 code2 code3 code4 code5 code6 code7
 + cathodic anodic enable test 0 bench_drivers
 xreference iref vref_supply bench_reference
-xpower_up bench_power_up until=3u
+xsteps_up bench_steps until=3u
 xload electrode vmid vmid_source 0 bench_electrode
 
 xchannel vdd vdd_logic 0 vmid iref electrode test_pin

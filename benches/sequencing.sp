@@ -29,7 +29,9 @@ xdrivers code_in code_in code_in code_in code_in code_in code_in code_in
 + code0 code1 code2 code3 code4 code5 code6 code7
 + cathodic anodic enable test 0 bench_drivers
 xreference iref vref_supply bench_reference
-xpower_up bench_power_up until=4u
+xsteps_up     bench_steps until=12u
+xsteps_logic  bench_steps from=100u until=12u
+xsteps_lost   bench_steps from=300u until=12u
 xload electrode vmid vmid_source 0 bench_electrode
 
 xchannel vdd vdd_logic 0 vmid iref electrode test_pin

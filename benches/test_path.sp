@@ -41,7 +41,7 @@ xdrivers code_low code_low code_low code_low code4_in code5_in code6_in code7_in
 + code0 code1 code2 code3 code4 code5 code6 code7
 + cathodic anodic enable test 0 bench_drivers
 xreference iref vref_supply bench_reference
-xpower_up bench_power_up until=3u
+xsteps_up bench_steps until=3u
 xload electrode vmid vmid_source 0 bench_electrode
 xchannel vdd vdd_logic 0 vmid iref electrode test_pin
 + code0 code1 code2 code3 code4 code5 code6 code7

@@ -165,11 +165,14 @@ named, and from the CI run of this commit where a row is named.
    wcs passives, at 0.34 us). With the breakpoints, each of those six decks
    ran past the ramp, also with the 10 us ramp, and the typical pulse run
    gave the same charge error as before (0.417 %). The sequencing bench
-   keeps its 10 us ramp, the event it judges, with breakpoints over its
-   first 12 us. The bench reference's supply is up from the start, so its
-   diode is never forced at a supply too low to carry 1 uA. A floor
-   conductance of 1 POhm on every node (rshunt) was tried first and did
-   not hold the crossings.
+   keeps its 10 us ramps, the events it judges, with breakpoints over each
+   of them. With breakpoints over its first ramp alone, its slow run
+   stopped as vdd_logic fell at 303 us. The bench reference's current and
+   supply ramp with the others, so the first operating point is the
+   trivial one. With its supply up from the start, signoff noted that
+   every bench's first operating point needed ngspice's transient
+   fallback. A floor conductance of 1 POhm on every node (rshunt) was
+   tried first and did not hold the crossings.
 
 2.13 Linearity bench time
    The linearity bench held each code for 20 us in a binary count. Its time
@@ -183,15 +186,20 @@ named, and from the CI run of this commit where a row is named.
    own current pulls its line back after the gate charge. The step is held
    to 0.1 us with trtol 30. A trtol of 50 or more, a step limit of 0.25 us
    or more and 20 ns control edges each stopped some runs with a time step
-   too small. One run takes 4.5 to 5 minutes of CPU at each corner, so the
-   90 s target is missed and the linearity rows make up most of the CI's CPU
-   time. Code 0 opens each phase with a 100 us hold, because the mirror of
-   the previous phase lets its last few nA go only as 1/t, and a 20 us hold
-   there read up to 0.07 LSB apart in two orders of codes. A one-off
-   comparison at the typical corner (design/linearity_holds.py at commit
-   3f79948) ran the bench and the same bench with every code held 20 us.
-   Every code agreed within 0.0053 LSB in both phases, and the runs took
-   266 s and 487 s of CPU.
+   too small. Breakpoints every 10 ns over the 200 ns after each edge then
+   let trtol rise to 300 without a stop: with them all 20 seeds and the
+   nominal run went through at the typical corner, where two seeds of the
+   first CI run on this bench had stopped (``signoff sim`` of the bench on
+   commit d688a3e with the breakpoints added). One run takes 4.5 to 5.5
+   minutes of CPU at each corner, so the 90 s target is missed and the
+   linearity rows make up most of the CI's CPU time. Code 0 opens each
+   phase with a 100 us hold, because the mirror of the previous phase lets
+   its last few nA go only as 1/t, and a 20 us hold there read up to
+   0.07 LSB apart in two orders of codes. A one-off comparison at the
+   typical corner (design/linearity_holds.py at commit 0ef0562) ran the
+   bench and the same bench with every code held 20 us. Every code agreed
+   within 0.0054 LSB in both phases, and the runs took 261 s and 517 s of
+   CPU.
 
 3. DNL over mismatch
 ====================
