@@ -173,8 +173,11 @@ README, unless a bench run is named.
      - Nine linearity seeds and the slow test-path run stopped with a time
        step too small at a channel input.
      - high
-     - The bench drivers are plain 1 kOhm resistors. The kit's rppd stalled
-       Newton at an input held near 0 V (osastim failures, note 2.10).
+     - The bench drivers are plain 1 kOhm resistors, because the kit's rppd
+       stalled Newton at an input held near 0 V. The supplies ramp in 1 us
+       with the time step held short through each ramp, and the linearity
+       bench holds it short after each edge (osastim failures, notes 2.10,
+       2.12 and 2.13).
      - Every seed and corner prints its figures in CI.
    * - M4
      - DNL at 127 to 128 over eleven seeds from -2.56 to +0.50 LSB, sigma
