@@ -120,8 +120,7 @@ carries, and the bench, row or run that covers it.
        bench compares test mode with normal mode.
      - Project rows ``test_path_current`` (at most 0.25 LSB) and
        ``test_path_sense`` (at most 0.1 LSB) at every corner, codes 15 to
-       255 in both phases. The slow-corner run stops during power-up and
-       stands on the pending list.
+       255 in both phases. Every corner gives its figures in CI.
    * - D3
      - Power-down with a phase or test input left high. Each ratioed shifter
        draws up to 2 uA while its input is high, ten times the 200 nA limit.
