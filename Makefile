@@ -5,8 +5,9 @@
 CONFIGS := signoff/osastim.toml signoff/multibias_core.toml
 PULSE   := build/signoff/osastim.sim.pulse/spec/pulse/typical/pulse.dat
 CORE    := build/gds/multibias_core.gds
+MODEL   := build/models/osastim_channel.osdi
 
-.PHONY: all pulse layout layout-plot test gmid mismatch crossings clean
+.PHONY: all pulse layout layout-plot model test gmid mismatch crossings clean
 
 all: layout pulse
 
@@ -19,11 +20,18 @@ pulse: layout
 layout:
 	python3 design/layout/multibias_core.py $(CORE)
 
+# behavioural model, compiled for ngspice
+model: $(MODEL)
+
+$(MODEL): models/osastim_channel.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+
 layout-plot: layout
 	klayout -zz -r design/layout/plot_layout.py -rd gds=$(CORE) -rd png=doc/plots/multibias_core.png
 
 # CI's test command: every configuration, whole, side by side
-test: layout
+test: layout model
 	python3 -m pytest -q tests
 	mkdir -p build/logs
 	status=0; pids=""; \
