@@ -42,7 +42,7 @@ xchannel vdd vdd_logic 0 vmid iref electrode test_pin
 
 .option method=gear reltol=1e-5 itl4=100
 .control
-save i(vmeter)
+save i(vmeter) v(electrode)
 tran 0.2u 545u
 
 let current = abs(i(vmeter))
@@ -67,5 +67,11 @@ echo "anodic_ua = $&anodic_ua"
 echo "cathodic_drift_pct = $&cathodic_pct"
 echo "anodic_drift_pct = $&anodic_pct"
 echo "drift_pct = $&drift_pct"
+
+* curve for the datasheet
+let electrode = v(electrode)
+set wr_singlescale
+set wr_vecnames
+wrdata compliance.dat current electrode
 .endc
 .end

@@ -100,5 +100,10 @@ foreach wake first cathodic anodic code
   let worst = (worst + value + abs(worst - value))/2
 end
 echo "time_us = $&worst"
+
+* curves for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata wakeup.dat current line v(mark_first) v(mark_cathodic)
 .endc
 .end
