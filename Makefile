@@ -7,7 +7,7 @@ PULSE   := build/signoff/osastim.sim.pulse/spec/pulse/typical/pulse.dat
 CORE    := build/gds/multibias_core.gds
 MODEL   := build/models/osastim_channel.osdi
 
-.PHONY: all pulse layout layout-plot model test gmid mismatch crossings clean
+.PHONY: all pulse layout layout-plot model record record-compare test gmid mismatch crossings clean
 
 all: layout pulse
 
@@ -49,6 +49,14 @@ gmid:
 # mismatch budget by block, 20 seeds a block
 mismatch:
 	python3 design/mismatch.py
+
+# model card and INL record of the record seed, outside CI
+record:
+	python3 design/model_record.py
+
+# the record against the transistor linearity bench at the same seed, outside CI
+record-compare:
+	python3 design/model_compare.py
 
 # short benches at the crossings of the ranges, outside CI
 crossings: layout
