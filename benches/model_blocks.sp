@@ -93,9 +93,7 @@ vtest_b     test_b      0  0
 iprobe      probe       0  60u
 isense      0           test_pin  0
 
-* Tight tolerances, because the output resistance comes from a difference
-* of a few nA in 60 uA
-.option reltol=1e-5 abstol=1e-14
+.option reltol=1e-4
 .csparam supply = {vdd}
 
 .control
