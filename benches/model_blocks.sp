@@ -100,8 +100,10 @@ isense      0           test_pin  0
 * ---------------------------------------------------------------------------
 * Branch currents
 * ---------------------------------------------------------------------------
-* Two passes: the first holds the DAC at the stage input's voltage at the
-* design's 15 uA, the second at the voltage of the summed branches.
+* The first pass holds the DAC at the stage input's voltage at the design's
+* 15 uA, and the second at its voltage at the summed branches. Every vector
+* that outlives an op is made before the first op, in the constant plot,
+* because one made after it belongs to that op's plot alone.
 let pass = 0
 let total = 0
 let held = 0
@@ -190,7 +192,7 @@ alter @vmid[dc] = middle
 * ---------------------------------------------------------------------------
 * Test load and gates
 * ---------------------------------------------------------------------------
-* The probe sinks the cathodic current and sources the anodic one; the
+* The probe sinks the cathodic current and sources the anodic one. The
 * sense gate is read with 1 uA into the test pin.
 foreach phase cathodic anodic
   strcmp other $phase anodic
@@ -205,7 +207,6 @@ foreach phase cathodic anodic
   let gate_drop = v(xtest.load) - v(probe)
   echo "R {$phase}_load_drop $&load_drop"
   echo "R {$phase}_gate_drop $&gate_drop"
-  let load_v = v(xtest.load)
   alter @isense[dc] = 1u
   op
   let sense_drop = v(test_pin) - v(xtest.load)
