@@ -12,7 +12,7 @@ MODEL   := build/models/osastim_channel.osdi
 all: layout pulse
 
 # main function at the typical corner, on the drawn core
-pulse: layout
+pulse: layout model
 	signoff sim signoff/osastim.toml pulse --corner typical --samples 0
 	python3 design/plot_pulse.py $(PULSE) doc/plots/pulse.png
 
@@ -51,7 +51,7 @@ mismatch:
 	python3 design/mismatch.py
 
 # short benches at the crossings of the ranges, outside CI
-crossings: layout
+crossings: layout model
 	python3 design/crossings.py
 
 clean:
