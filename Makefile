@@ -12,7 +12,7 @@ MODEL   := build/models/osastim_channel.osdi
 all: layout pulse
 
 # main function at the typical corner, on the drawn core
-pulse: layout
+pulse: layout model
 	signoff sim signoff/osastim.toml pulse --corner typical --samples 0
 	python3 design/plot_pulse.py $(PULSE) doc/plots/pulse.png
 
@@ -59,7 +59,7 @@ record-compare:
 	python3 design/model_compare.py
 
 # short benches at the crossings of the ranges, outside CI
-crossings: layout
+crossings: layout model
 	python3 design/crossings.py
 
 clean:
