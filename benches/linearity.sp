@@ -73,9 +73,12 @@ xchannel vdd vdd_logic 0 vmid iref electrode test_pin
 * ---------------------------------------------------------------------------
 * A step that fails to converge here ends the run with a time step too
 * small. The step is held to 0.1 us, because 0.25 us or more stopped runs
-* at code edges, and vpace puts a breakpoint every 10 ns over the 200 ns
-* after each edge, where a bit that turned on stopped mismatch seeds. Within
-* those limits trtol 300 lets the step grow as the lines settle.
+* at code edges, and vpace puts breakpoints 1, 2, 4 ... 256 ns after each
+* edge, where a bit that turned on stopped mismatch seeds. Each breakpoint
+* cuts the next step to a tenth of the interval that follows it, so an
+* even 10 ns grid cost far more time points (79,500 in all at the typical
+* corner, against 51,600). Within those limits trtol 300 lets the step grow
+* as the lines settle.
 .option method=gear reltol=1e-4 itl4=100 trtol=300 klu
 
 .control
@@ -152,7 +155,7 @@ let wave[4] = swap + gap + edge
 let wave[5] = high
 alter @vanodic[pwl] = wave
 
-* breakpoints every 10 ns over the 200 ns after each edge
+* breakpoints at doubling intervals after each edge
 let edges = vector(514)
 let edges[0] = 15u
 let edges[1] = start - 10u
@@ -166,13 +169,13 @@ while index < 512
   let index = index + 1
 end
 let edges[258] = swap + gap
-let pace = vector(20560)
+let pace = vector(9252)
 let count = 0
 let index = 0
 while index < 514
   let step = 1
-  while step < 21
-    let pace[count] = edges[index] + step*10n
+  while step < 10
+    let pace[count] = edges[index] + 2^(step - 1)*1n
     let pace[count + 1] = step % 2
     let count = count + 2
     let step = step + 1
