@@ -7,7 +7,7 @@ PULSE   := build/signoff/osastim.sim.pulse/spec/pulse/typical/pulse.dat
 CORE    := build/gds/multibias_core.gds
 MODEL   := build/models/osastim_channel.osdi
 
-.PHONY: all pulse layout layout-plot model record record-compare test gmid mismatch crossings clean
+.PHONY: all pulse plots layout layout-plot model record record-compare test gmid mismatch crossings clean
 
 all: layout pulse
 
@@ -15,6 +15,13 @@ all: layout pulse
 pulse: layout model
 	signoff sim signoff/osastim.toml pulse --corner typical --samples 0
 	python3 design/plot_pulse.py $(PULSE) doc/plots/pulse.png
+
+# datasheet curves from the run folders of the last make test
+RUNS := build/signoff/osastim/spec
+plots:
+	PYTHONPATH=. python3 design/plot_curves.py linearity $(RUNS)/linearity/typical/linearity.dat doc/plots/linearity.png
+	PYTHONPATH=. python3 design/plot_curves.py wakeup $(RUNS)/wakeup/typical/wakeup.dat doc/plots/wakeup.png
+	PYTHONPATH=. python3 design/plot_curves.py compliance $(RUNS)/compliance/slow/compliance.dat doc/plots/compliance.png
 
 # drawn multibias core, and its picture
 layout:

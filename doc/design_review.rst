@@ -59,10 +59,10 @@ carries, and the bench, row or run that covers it.
        3.3 V rating of the process specification.
      - medium
      - Every full-swing hv device uses at least the rated length (0.6 um
-       NMOS, 0.5 um PMOS). The supply range stands and the overstress is to
-       be stated in the datasheet.
-     - The pulse bench prints ``hv_gate_max_v`` at every corner. The
-       datasheet is not written yet and is on the pending list.
+       NMOS, 0.5 um PMOS). The supply range stands and the overstress is
+       stated in the datasheet, section 6.
+     - The pulse bench prints ``hv_gate_max_v`` at every corner (3.75 V at
+       fast in the CI run of commit 5fab7ee).
    * - R5
      - Test mode with an electrode attached. Half the current flows into the
        electrode, and INL, DNL and mismatch, being ratios, still pass. A load
@@ -71,10 +71,10 @@ carries, and the bench, row or run that covers it.
      - The tester procedure checks each phase's code-255 reading against
        60 uA times the nominal load within 15% and fails on any non-finite
        result. The sequencer alternates phases at each code.
-     - The linearity arithmetic already refuses a flat or reversed ramp and
-       any non-finite value (tests in ``tests/test_linearity.py``). The
-       tester procedure's tests with ramps scaled by 0.5 and 2 and a flat
-       ramp come with the procedure, which is pending.
+     - The tester procedure refuses a code-255 reading outside the window,
+       a flat or reversed ramp and any non-finite reading, with tests on
+       ramps scaled by 0.5 and 2, swapped phases and flat ramps
+       (``tests/test_tester.py``).
    * - R6
      - Twenty mismatch seeds at the typical corner. Counting all eight pairs
        and the width spread, the sigma at 127 to 128 is about 0.45 to 0.6 LSB
@@ -205,7 +205,7 @@ README, unless a bench run is named.
      - The linearity bench took 6 to 13 minutes a run, so CI would pass 30
        minutes with every seed running.
      - medium
-     - A faster linearity bench (osastim failures, note 2.13). The README
+     - A faster linearity bench (osastim failures, notes 2.13 and 2.14). The README
        gives the CI run's wall and CPU times.
      - CI wall and CPU time in the README.
 
@@ -247,7 +247,62 @@ worked through again with concrete cases. The table lists what was found.
        at 11.0 kOhm while the current is at its fast value.
      - medium
      - No change to the channel. The tester procedure's 15 % window on the
-       full-scale reading (R5) keeps 2 % of margin there, and that
-       procedure is not built yet.
-     - osastim crossings, section 3.1; the tester procedure's tests when
-       it is built.
+       full-scale reading (R5) keeps 2 % of margin there.
+     - osastim crossings, section 3.1; the window's tests in
+       ``tests/test_tester.py``.
+
+4. Findings while building the model, sequencer and tester
+==========================================================
+
+The model, the sequencer and the tester were worked through with their
+benches. The table lists the cases found and what covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - No.
+     - Case
+     - Severity
+     - Result
+     - Covered by
+   * - S1
+     - A model card of one mismatch seed is only a record of that seed if
+       the transistor channel with the same seed draws the same devices.
+       The kit draws mismatch with agauss in netlist order.
+     - medium
+     - Devices with mm_ok=0 draw nothing, so the block deck and the
+       linearity deck draw the same offsets for the generator and core
+       devices at one seed (checked on six devices). The record agrees
+       with the transistor curve within 0.0116 LSB of INL.
+     - ``design/model_compare.py`` at commit ef8e7a7, outside CI.
+   * - S2
+     - The sequencer bench's clock through an adc bridge moved clock edges
+       by up to 9 ns, and the dwell checks failed on a correct sequencer.
+     - low
+     - The clock is a digital oscillator inside the co-simulation.
+     - ``sequencer_failures`` row; the planted gap fault gives 1283
+       failures.
+   * - S3
+     - The tester bench at reltol 1e-4 read 0.05 LSB of INL difference
+       from integration error alone, a fifth of the stretch row.
+     - low
+     - The tester bench runs at reltol 1e-6 with a 0.1 us step limit.
+     - ``tester_inl`` stretch row, 0.00046 LSB at typical.
+   * - S4
+     - A model whose parameters are fitted to the transistors cannot catch
+       a slip in the blocks it characterises by its full-scale row alone,
+       because model and transistors move together.
+     - medium
+     - The planted model fault is a slip in the top-level wiring of a gate
+       switch, which the block characterisation does not see.
+     - ``model_full_scale`` row under
+       ``tests/faults/gate_switch_bit3_swapped.patch`` (3.24 % at every
+       corner).
+   * - S5
+     - The sequencer's dwell and sample point are judged only around the
+       model, which settles at once after a code change.
+     - medium
+     - The 20 us dwell leaves 4.5 us over the linearity bench's longest
+       hold after a code edge (14.5 us). Not simulated on transistors.
+     - Pending list (sequencer_dwell).

@@ -201,6 +201,34 @@ named, and from the CI run of this commit where a row is named.
    within 0.0054 LSB in both phases, and the runs took 261 s and 517 s of
    CPU.
 
+2.14 CI CPU time
+   The CI run of commit 5fab7ee took 166 minutes of CPU against the 100
+   aimed at, 110 of them in the 23 linearity runs. A rerun of its typical
+   linearity deck with ngspice's rusage showed 79,500 time points at 2.5
+   Newton iterations each, and 85 % of the time in device evaluation. Most
+   points came from the breakpoints every 10 ns after each edge, because
+   ngspice cuts the step after a breakpoint to a tenth of the interval
+   that follows it. Three changes were tried on single decks.
+
+   1. A step limit of 0.5 us instead of 0.1 us, with the 10 ns grid, with
+      breakpoints at doubling intervals and with none. All three stopped
+      with a time step too small at a channel input (code0 at 17 us, during
+      the wake, or code2 at 551 us). Not kept.
+   2. Breakpoints 1, 2, 4 ... 256 ns after each edge, with the 0.1 us step
+      limit kept. The typical deck took 188 s instead of 271 s with 51,600
+      time points, and read every code within 0.0017 LSB of the 10 ns grid.
+      Kept. With it the nominal run and all 20 mismatch seeds
+      at the typical corner went through (``signoff sim`` of commit
+      042fc53's linearity bench with 20 samples, 4180 s of CPU for the 21
+      runs), and the largest DNL magnitude over the seeds stayed at 0.535
+      LSB.
+   3. The supply-event breakpoints of the other benches (bench_steps) every
+      20 ns instead of four in every 10 ns. The slow sequencing deck stopped
+      with a time step too small at the cathodic input as vdd_logic fell at
+      303 us. Not kept.
+
+   CI_RESULT
+
 3. DNL over mismatch
 ====================
 

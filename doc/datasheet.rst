@@ -1,0 +1,360 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst   osastim channel datasheet
+.. ---------------------------------------------------------------------------
+
+===========================================
+osastim 8-bit biphasic stimulator channel
+===========================================
+
+1. Description
+==============
+
+osastim is an 8-bit biphasic current stimulator channel for implantable
+neural stimulators on IHP SG13G2. It sinks a cathodic and sources an anodic
+current of up to 60 uA, 235 nA a step, into an electrode of 10 kOhm returned
+to VDD/2. The channel is powered down between pulses, wakes within 10 us,
+and a production tester reads its whole transfer curve through one analog
+test pin.
+
+The amplitude is set by a multibias DAC. Eight identical, fully cascoded
+sg13_hv PMOS branches are each biased from the gate of a diode-connected
+twin in a shared generator. The generator is a cascoded binary-weighted NMOS
+current DAC that forces 2^k/17 uA into twin k, so the binary weighting lives
+in the bias voltages and not in device size. A complementary switch moves
+each branch gate between its bias line and VDD. An NMOS cascode mirror of
+gain 4 sinks the cathodic phase, and outside that phase its current feeds a
+PMOS mirror of gain 1, which sources the anodic phase. Both mirrors stay
+biased while the channel is enabled, and a phase only steers a settled
+current onto the electrode. Cross-coupled sg13_hv level shifters raise the
+1.2 V code bits, and ratioed shifters, which are off without the 1.2 V
+supply, raise enable, cathodic, anodic and test.
+
+The block diagram below shows the signal path.
+
+::
+
+   code[7:0] cathodic anodic enable test          1.2 V inputs
+        |            |
+   [level_shifter x8]  [control_shifter x4]
+        |            |
+        |      [phase_control]                    one phase at a time, only when enabled
+        v            |
+   [gate_switch x8] <-- bias_source[7:0]
+        | gate[7:0]      ^                                  +--> electrode (10 kOhm to vmid)
+        v                |                                  |
+   [multibias_core, drawn] --dac--> [output_stage] ---------+--> [test_path] --> test_pin
+        ^ bias_cascode[7:0]                                        10 kOhm rppd load
+        |
+   [multibias_generator]  iref 1 uA, held gate line, 255-unit binary DAC
+
+2. Pins
+=======
+
+The channel's pins are listed below, in the order of the top-level
+subcircuit ``osastim_channel`` and of the behavioural model.
+
+=========== ====== ========= ==================================================
+Pin         Type   Domain    Function
+=========== ====== ========= ==================================================
+vdd         supply 3.3 V     channel supply, 3.0 to 3.6 V
+vdd_logic   supply 1.2 V     logic supply of the input stages
+vss         supply           ground
+vmid        input  analog    electrode return, VDD/2, supplied by the chip
+iref        input  analog    reference current, 1 uA into the channel
+electrode   output analog    stimulation output
+test_pin    output analog    test-load voltage in test mode, one input of the chip's test mux
+code[7:0]   input  1.2 V     amplitude, 235 nA a step
+cathodic    input  1.2 V     cathodic phase, asserted high
+anodic      input  1.2 V     anodic phase, asserted high
+enable      input  1.2 V     channel awake when high, powered down when low
+test        input  1.2 V     output to the on-chip test load when high
+=========== ====== ========= ==================================================
+
+3. Operating conditions
+=======================
+
+The channel is specified over the conditions below. The three sign-off
+corners lie at their ends.
+
+=================== ====================== ================================
+Condition           Range                  Corners
+=================== ====================== ================================
+vdd                 3.0 to 3.6 V           3.3 V typical, 3.0 V slow, 3.6 V fast
+vdd_logic           1.08 to 1.32 V         1.2, 1.08, 1.32 V
+temperature         0 to 70 C              27, 0, 70 C
+process             tt, ss, ff             resistors and capacitors wcs at slow, bcs at fast
+electrode           10 kOhm to VDD/2
+reference           1 uA
+=================== ====================== ================================
+
+A pulse is a sequence of input states. enable rises at least 20 us before
+the cathodic phase, cathodic is held for the phase width, both phases stay
+low for an interphase gap, anodic is held for the same width, and enable
+falls. The code may change only while both phases are low. With both
+phases high the interlock blocks both.
+
+4. Electrical characteristics
+=============================
+
+The table below gives every limit of the specification with its figure at
+each corner. The figures come from the CI run of commit 5fab7ee
+(``signoff run signoff/osastim.toml`` in ``bash .ci/run`` on a fresh clone).
+Full scale and phase mismatch are simulated with the multibias core taken
+from its extracted layout, every other figure from the schematic with
+estimated wire loads, all with nominal devices unless seeds are named.
+
+========================== ============= ====== ========= ========= ========= ==========
+Parameter                  Limit         Unit   Typical   Slow      Fast      Source
+========================== ============= ====== ========= ========= ========= ==========
+Full scale, cathodic       57 to 63      uA     60.194    60.113    60.275    extracted
+Full scale, anodic         57 to 63      uA     60.230    60.138    60.379    extracted
+Phase mismatch             at most 2     %      0.060     0.041     0.173     extracted
+DNL, most negative         at least -0.9 LSB    -0.101    -0.114    -0.087    schematic
+INL, largest magnitude                   LSB    0.058     0.073     0.066     schematic
+Compliance drift           at most 2     %      0.043     0.039     0.045     schematic
+Wake-up to 1 %             at most 20    us     8.91      9.11      8.89      schematic
+Power-down current         at most 200   nA     0.44      0.027     22.8      schematic
+Active power, full scale   at most 0.8   mW     0.520     0.471     0.570     schematic
+Charge error of a phase    at most 5     %      0.41      0.25      0.69      schematic
+Phase-start peak           at most 110   %      100.29    100.25    100.38    schematic
+========================== ============= ====== ========= ========= ========= ==========
+
+The specification judges compliance at the slow corner, power-down current
+at the fast corner and active power at the typical corner. The other
+corners' figures are printed beside them. Compliance is the largest change
+of full scale as the forced electrode moves from VDD/2 to within 0.7 V of
+the rail that the phase drives toward. The power-down current is the sum of
+the vdd and vdd_logic currents. At the fast corner 20.3 nA of it flows in
+vdd_logic, through the thin-oxide input inverters of the code shifters.
+
+The kit's mismatch was drawn on every device of the channel in 20 fixed
+seeds at the typical corner, in the same run. The table below gives the
+range over the seeds.
+
+=============================== ============= ====== ================== ==========
+Parameter                       Limit         Unit   20 seeds           Source
+=============================== ============= ====== ================== ==========
+Full scale, cathodic            57 to 63      uA     59.17 to 61.20     extracted
+Full scale, anodic              57 to 63      uA     59.03 to 61.44     extracted
+Phase mismatch                  at most 2     %      0.018 to 0.922     extracted
+DNL, largest magnitude          at most 1     LSB    0.187 to 0.535     schematic
+=============================== ============= ====== ================== ==========
+
+The DNL over mismatch is a stretch row of the specification. It is met.
+
+5. Typical curves
+=================
+
+The curves below come from the run folders of a CI run (``make plots``
+after ``make test``, ``make pulse`` for the pulse). The transfer curve is
+from the typical corner with nominal devices.
+
+.. image:: plots/linearity.png
+
+The biphasic pulse shows two pulses at codes 255 and 90, 500 us a phase.
+
+.. image:: plots/pulse.png
+
+The wake-up plot shows the first wake after power-up and a wake after
+9.5 ms of power-down, at code 255.
+
+.. image:: plots/wakeup.png
+
+The compliance plot shows the full-scale current of each phase as the
+forced electrode moves toward the rail that the phase drives.
+
+.. image:: plots/compliance.png
+
+6. Power-down and wake-up
+=========================
+
+With enable low the reference is gated, the generator's gate line is held
+by its opened diode link, each generator branch is cut and the output stage
+is clamped off. The phase and test shifters are allowed by the enable
+shifter, so inputs left high draw no current. A wake after 9.5 ms of
+power-down settles within 1.4 to 2.4 us. The first wake after power-up,
+when every line charges from its rail, takes 8.9 to 9.1 us, and a wake
+after a code change made in power-down takes 2.4 to 2.6 us (wakeup bench,
+CI run of commit 5fab7ee). The 20 us lead of section 3 covers every case.
+
+When vdd rises with vdd_logic absent, and when vdd_logic is lost during a
+cathodic phase at code 255, the electrode current 20 us later is at most
+0.0061 nA (sequencing bench, same run).
+
+The process specification rates hv gates at 3.3 V. Full-swing gates see
+the whole supply, so at 3.6 V they are overstressed. The largest gate
+voltage of any full-swing hv device is 3.46 V at typical, 3.16 V at slow and
+3.75 V at fast (pulse bench, same run). Every full-swing hv device uses at
+least the rated length (0.6 um NMOS, 0.5 um PMOS), and the specification's
+supply range stands.
+
+When a phase ends the electrode current rises for about 20 ns, by up to
+13.9 % at code 90 at the fast corner, before it falls to zero. The spike
+carries under 0.1 pC (phase_start bench, same run).
+
+7. Test mode and tester procedure
+=================================
+
+In test mode the load gate connects the output to an on-chip 10 kOhm rppd
+load (9.96 kOhm at typical) returned to vmid, and the sense gate passes the
+load voltage to the test pin. The test pin reads the load current to within
+0.0103 LSB and the load voltage to within 0.0030 LSB at every corner
+(test_path bench, CI run of commit 5fab7ee). An electrode left attached
+takes half the current, which the tester procedure detects.
+
+7.1 Test sequencer
+------------------
+
+``rtl/sequencer.sv`` steps every code in both phases onto the test load.
+It runs on a 1 MHz clock at 1.2 V, and every output comes straight from a
+register. Its ports are listed below.
+
+=========== ===== ==========================================================
+Port        Dir   Function
+=========== ===== ==========================================================
+clk         in    1 MHz clock
+rst_n       in    reset, asserted low, asynchronous, released through two synchroniser stages
+start       in    a rising edge starts a sweep while the sequencer is idle
+code[7:0]   out   DAC code, changes only while both phases are low, 0 at the end
+cathodic    out   cathodic phase request
+anodic      out   anodic phase request, never high with cathodic
+enable      out   raised with test at the start, lowered after the last phase
+test        out   test mode, with enable
+sample      out   high in the last cycle of each dwell, when the tester reads the pin
+done        out   rises as the channel powers down, held until the next start or reset
+=========== ===== ==========================================================
+
+The timing below is set by the parameters LEAD, DWELL and GAP, in clock
+cycles. A start edge passes two synchroniser stages, so enable rises 2 to
+3 cycles after it.
+
+====================================== ====== ========= ================================
+Interval                               Cycles At 1 MHz  Reason
+====================================== ====== ========= ================================
+enable and test to the first phase     30     30 us     over the 20 us wake-up limit
+each phase (DWELL)                     20     20 us     equal for both phases
+both phases low between phases (GAP)   2      2 us      the interlock is combinational
+sample window                          1      19 to 20 us after the phase starts
+last phase to power-down and done      2      2 us
+whole sweep, enable to done            11,294 11.294 ms
+====================================== ====== ========= ================================
+
+The channel settles within 14.5 us after a code edge in the linearity
+bench, so the sample falls 4.5 us later. The dwell is simulated around the
+behavioural model only (section 8).
+
+The sequencer was checked three ways (``signoff sim`` of each bench at
+commit d1f3bd8). A d_cosim bench runs the Verilator build of the RTL around
+the behavioural model and its test load, and checks all 512 steps with no
+failure: each test-pin reading against the model card and against the
+nominal ramp, every code in both phases once and in order, no overlap of
+the phases, a gap between them, no code change during a phase, equal
+dwells, the lead, and power-down at the end. An Icarus reset test finds no
+unknown output bit, during reset or after it. The stock ORFS flow on
+sg13g2_stdcell routes it with no violation (29 flip-flops, 3054 um2), with
+a worst setup slack of 798.4 ns and a worst hold slack of 0.145 ns over the
+slow and fast libraries with a 5 % derate.
+
+7.2 Tester procedure
+--------------------
+
+``python3 -m tester READINGS`` reads the test-pin voltages from a CSV file.
+The first line is ``phase,code,volts``, and each further line holds a phase
+(``cathodic`` or ``anodic``), a code from 0 to 255 and the voltage in V, for
+example ``anodic,17,1.6903``. Lines may come in any order, and all 512
+readings must appear exactly once.
+
+Each reading is taken as its distance from the same phase's code-0
+reading, below vmid for cathodic and above it for anodic. The ramp must
+rise in magnitude, and the code-255 reading must lie within 15 % of 60 uA
+times the nominal load (0.5976 V). DNL and INL are computed for each phase
+on the end-point line, and the mismatch compares the anodic with the
+cathodic full scale. The exit codes are listed below.
+
+==== ===============================================================
+Exit Meaning
+==== ===============================================================
+0    PASS: worst DNL of either phase at least -0.9 LSB, mismatch at most 2 %
+1    FAIL: a limit is not met
+2    refused, no verdict: a missing, repeated, garbled or non-finite reading, a flat or reversed ramp (swapped phases give one), a full scale outside the 15 % window (an electrode left attached), an unreadable file
+==== ===============================================================
+
+The tester bench runs the behavioural model with the record seed's card
+through the sequence, once in test mode with no electrode and once into a
+10 kOhm electrode with an ammeter. The procedure's INL from the test-pin
+readings agrees with the INL of the output current within 0.00046 LSB at
+the typical corner (``signoff sim`` at commit d1f3bd8), against the stretch
+row's 0.25 LSB.
+
+8. Behavioural model
+====================
+
+``models/osastim_channel.va`` is compiled with OpenVAF and has the pins of
+section 2. The code selects eight branch currents (weight0 to weight7),
+scaled by the reference current, and the gain of each mirror scales their
+sum. Each phase has an output resistance and a headroom term, the wake-up is
+a first-order state with the constant tau_wake, and the test load and its
+gates are resistors switched by test. The model bench characterises every
+parameter from block simulations at the corner it runs at, then runs the
+full-scale deck on the model and on the transistor channel. The table below
+gives the parameters at the typical corner (``signoff sim`` at commit
+d1f3bd8).
+
+==================== ===================================================== ============
+Parameter            Characterisation                                       Typical
+==================== ===================================================== ============
+weight0..weight7     generator, core and gate switches, each branch read   59.0 nA to 7526 nA
+                     alone at the output stage's input voltage
+vref_nominal         generator reference input at 1 uA                      0.893 V
+gain_cathodic        output stage at the DAC's full scale, 10 kOhm load     4.0015
+gain_anodic          as above                                               4.0031
+rout_cathodic        electrode forced +-50 mV                               45.0 MOhm
+rout_anodic          as above                                               301.7 MOhm
+tau_wake             first wake after power-up, 1 % time / ln 100           1.948 us
+rload, ron_load,     test path at +-60 uA                                   9.961 kOhm, 415 Ohm,
+ron_sense                                                                   2035 Ohm
+==================== ===================================================== ============
+
+The model's full scale agrees with the transistor channel (extracted core)
+within 0.00017 % at typical, 0.00033 % at slow and 0.0017 % at fast, against
+the specification's 1 % (model bench at each corner at commit ef8e7a7).
+
+``models/osastim_record.inc`` is the model card of the record seed,
+generated by ``design/model_record.py`` at the typical corner with the
+kit's mismatch on the generator and core at seed 7. It carries the
+256-code INL and DNL record that follows from its branch weights: a largest
+INL of 0.774 LSB and a largest DNL of 1.110 LSB, at the mid-code step. That
+seed is a larger draw than any of the 20 seeds of section 4. The sequencer
+and tester benches run on this card. A one-off comparison outside CI
+(``design/model_compare.py`` at commit ef8e7a7) ran the transistor
+linearity bench with the same seed, after checking that both decks draw
+the same threshold and mobility offsets for the generator and core
+devices. The record agrees with the transistor curve within 0.0116 LSB of
+INL and 0.0105 LSB of DNL in both phases.
+
+9. Layout
+=========
+
+The multibias core is drawn by ``design/layout/multibias_core.py`` from the
+kit's PCells: the eight twins and eight branches interleaved, twin k beside
+branch k, in an order that cancels a linear gradient, with dummies at the
+ends, and every cascode in its own n-well tied to its source. It covers
+7981 um2. Its configuration ends SIGNOFF PASS with zero DRC errors and an
+LVS match (CI run of commit 5fab7ee).
+
+.. image:: plots/multibias_core.png
+
+10. Open items
+==============
+
+The items below stand on the pending list.
+
+- The 4-bit gain prescaler and the per-channel offset DAC of the
+  specification's later work are not designed.
+- The linearity bench reads each code from a transient at reltol 1e-4, not
+  from a dc sweep, because no dc sweep of the whole channel converged.
+- CI takes more than the 100 minutes of CPU time aimed at.
+- The sequencer's dwell is simulated around the model only, not on the
+  transistor channel.
+- The generator's diode link and reference switch open and close together
+  on enable. The planned order, link first out and last in, is not built.

@@ -100,8 +100,14 @@ The table below lists the other targets.
 | `make mismatch` | the mismatch budget of `doc/mismatch.rst`, 20 seeds a block |
 | `make crossings` | every block's bench at the crossings of `doc/crossings.rst`, outside CI |
 | `make gmid` | gm/ID tables of the hv devices in `build/gmid/` |
+| `make model` | compiles `models/osastim_channel.va` with OpenVAF into `build/models/` |
+| `make record` | regenerates `models/osastim_record.inc`, the model card of the record seed |
+| `make record-compare` | compares that record with the transistor linearity bench at the same seed, outside CI |
+| `make plots` | writes the datasheet's curves from the run folders of the last `make test` |
 
-On a fresh machine, `bash .ci/run` installs the packages the project uses (make and patch from Debian, and pytest, matplotlib and gdstk from PyPI), prints the pending list and runs `make test`. The machine must provide ngspice 45 with the IHP SG13G2 kit in `$PDK_ROOT`, a Python with the klayout module in `$PYTHON_EXE` for the kit's PCells, and the `signoff` command.
+A production tester reads the test pin while the sequencer (`rtl/sequencer.sv`) steps every code in both phases, and then runs `python3 -m tester READINGS` on the readings. The datasheet (`doc/datasheet.rst`, section 7) gives the sequencer's ports and timing, the CSV format and the exit codes.
+
+On a fresh machine, `bash .ci/run` installs the packages the project uses (make and patch from Debian, and the Python packages of `requirements.txt` from PyPI), prints the pending list and runs `make test`. The machine must provide ngspice 45 with the IHP SG13G2 kit in `$PDK_ROOT`, OpenVAF, Verilator, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`, a Python with the klayout module in `$PYTHON_EXE` for the kit's PCells, and the `signoff` command.
 
 ## 4. Sign-off
 
@@ -109,7 +115,7 @@ On a fresh machine, `bash .ci/run` installs the packages the project uses (make 
 
 Two configurations are signed off. `signoff/osastim.toml` holds every row of the specification and of the project on the whole channel, with the core taken from its layout. `signoff/multibias_core.toml` holds the drawn core alone, with its DRC, LVS and one full-scale row on the channel built around the extracted core.
 
-Two planted faults are caught in CI. `tests/faults/anodic_gain_three.patch` drops one output unit of the PMOS mirror, which the anodic full-scale row catches. `tests/faults/core_cascode_well_vdd.patch` ties every branch cascode's n-well to vdd in the layout script, which LVS catches.
+Four planted faults are caught in CI. `tests/faults/anodic_gain_three.patch` drops one output unit of the PMOS mirror, which the anodic full-scale row catches. `tests/faults/gate_switch_bit3_swapped.patch` exchanges the controls of bit 3's gate switch at the top level, so that branch stays off at code 255. The transistor full scale falls to 58.3 uA, still inside the full-scale rows, and the model's characterisation of the blocks does not see the top level's wiring, so the model row (model_full_scale) catches it. `tests/faults/core_cascode_well_vdd.patch` ties every branch cascode's n-well to vdd in the layout script, which LVS catches. `tests/faults/sequencer_no_gap.patch` removes the gap between the phases in the sequencer, which its d_cosim bench catches.
 
 In that run `bash .ci/run` took 1365 s of wall time on 8 cores and 166 minutes of CPU time (9909 s user and 60 s system). The longest single run was the sequencing bench at the slow corner, at 317 s, and the 23 linearity runs took 110 of those minutes, between 4.6 and 5.1 minutes each (times from the run folders). The CPU time is over the 100 minutes that the project aims at, and stands on the pending list.
 
@@ -123,7 +129,10 @@ The table below lists where things are.
 | `benches/` | sign-off benches, plain ngspice decks that include the top level, and their fixture |
 | `design/layout/` | the core's layout script, its PCell helper and its picture |
 | `design/` | block benches (`design/blocks.toml`), crossings (`design/crossings.toml`), mismatch budget, gm/ID sweep, the linearity hold comparison and the pulse plot |
-| `tester/` | linearity arithmetic shared by the benches and the tester procedure |
+| `models/` | the Verilog-A model of the channel and the generated model card of the record seed |
+| `rtl/` | the test sequencer and its co-simulation wrapper |
+| `flow/` | the sequencer's OpenROAD flow script, configuration and constraints |
+| `tester/` | the tester procedure (`python3 -m tester`) and the linearity arithmetic that the benches share |
 | `tests/` | pytest tests, test cases and the planted faults |
 | `signoff/` | the locked limits, both configurations and the pending list |
-| `doc/` | design review, failures, mismatch budget, crossings and plots |
+| `doc/` | datasheet, design review, failures, mismatch budget, crossings and plots |
