@@ -145,8 +145,9 @@ The DNL over mismatch is a stretch row of the specification. It is met.
 5. Typical curves
 =================
 
-The curves below come from the run folders of a CI run (``make plots``
-after ``make test``, ``make pulse`` for the pulse). The transfer curve is
+The curves below come from the run folders of the CI run of commit
+c25efee (``make plots`` after ``make test``). The pulse comes from
+``make pulse``. The transfer curve is
 from the typical corner with nominal devices.
 
 .. image:: plots/linearity.png
@@ -156,7 +157,8 @@ The biphasic pulse shows two pulses at codes 255 and 90, 500 us a phase.
 .. image:: plots/pulse.png
 
 The wake-up plot shows the first wake after power-up and a wake after
-9.5 ms of power-down, at code 255.
+9.5 ms of power-down, at code 255, each with cathodic asserted together
+with enable.
 
 .. image:: plots/wakeup.png
 
@@ -176,6 +178,10 @@ power-down settles within 1.4 to 2.4 us. The first wake after power-up,
 when every line charges from its rail, takes 8.9 to 9.1 us, and a wake
 after a code change made in power-down takes 2.4 to 2.6 us (wakeup bench,
 CI run of commit 5fab7ee). The 20 us lead of section 3 covers every case.
+The phase must not be asserted before that lead has passed. A wake with
+cathodic already high overshoots to 143 uA at typical and 163 uA at fast
+about 1.4 us after enable, with up to 32 pC of excess charge (wakeup bench
+curves, CI run of commit c25efee). The cause is not analysed yet.
 
 When vdd rises with vdd_logic absent, and when vdd_logic is lost during a
 cathodic phase at code 255, the electrode current 20 us later is at most
@@ -353,7 +359,9 @@ The items below stand on the pending list.
   specification's later work are not designed.
 - The linearity bench reads each code from a transient at reltol 1e-4, not
   from a dc sweep, because no dc sweep of the whole channel converged.
-- CI takes more than the 100 minutes of CPU time aimed at.
+- CI takes more than the 100 minutes of CPU time aimed at (142 minutes in
+  the CI run of commit c25efee).
+- A wake with a phase already asserted overshoots (section 6).
 - The sequencer's dwell is simulated around the model only, not on the
   transistor channel.
 - The generator's diode link and reference switch open and close together

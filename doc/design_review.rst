@@ -306,3 +306,13 @@ benches. The table lists the cases found and what covers them.
      - The 20 us dwell leaves 4.5 us over the linearity bench's longest
        hold after a code edge (14.5 us). Not simulated on transistors.
      - Pending list (sequencer_dwell).
+   * - S6
+     - Wake with cathodic already asserted, code 255. The electrode current
+       overshoots to 143 uA at typical and 163 uA at fast about 1.4 us
+       after enable, with up to 32 pC of excess charge. The wakeup row
+       reads only the time to the 1 % band.
+     - medium
+     - Not fixed and the cause not analysed. The specified operation raises
+       enable at least 20 us before a phase, and the datasheet says so.
+     - Wakeup bench curves (``make plots``); pending list
+       (wake_overshoot).

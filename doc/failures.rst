@@ -62,6 +62,17 @@ named, and from the CI run of this commit where a row is named.
    bench's reference mirror had drawn mismatch too, although it stands for
    a reference outside the channel. It now takes mm_ok=0.
 
+1.8 Current overshoot on a wake with a phase already asserted
+   The wake-up curves of the CI run of commit c25efee show that a wake with
+   cathodic held high while enable rises overshoots: the electrode current
+   peaks at 143 uA at typical 1.4 us after enable (163 uA at fast) after
+   9.5 ms of power-down, and at 114 to 123 uA about 5 us after enable on
+   the first wake, with 13 to 32 pC of excess charge. The wakeup row reads
+   only the time to the 1 % band, so it passed. The cause was not analysed
+   and the channel is unchanged. In the specified operation enable rises
+   at least 20 us before a phase, and then the phase-start row holds at
+   100.4 %. The overshoot stands on the pending list (wake_overshoot).
+
 2. Benches
 ==========
 
@@ -227,7 +238,10 @@ named, and from the CI run of this commit where a row is named.
       with a time step too small at the cathodic input as vdd_logic fell at
       303 us. Not kept.
 
-   CI_RESULT
+   The CI run of commit c25efee, with change 2, took 1162 s of wall time
+   and 142 minutes of CPU, of which the 23 linearity runs took 82 minutes
+   (times from the run folders). The CPU time stays over the 100 minutes
+   aimed at and on the pending list.
 
 3. DNL over mismatch
 ====================
