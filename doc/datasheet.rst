@@ -255,7 +255,7 @@ the behavioural model and its test load, and checks all 512 steps with no
 failure: each test-pin reading against the model card and against the
 nominal ramp, every code in both phases once and in order, no overlap of
 the phases, a gap between them, no code change during a phase, equal
-dwells, the lead, and power-down at the end. An Icarus reset test finds no
+dwells, a lead of over 20 us, and power-down at the end. An Icarus reset test finds no
 unknown output bit, during reset or after it. The stock ORFS flow on
 sg13g2_stdcell routes it with no violation (29 flip-flops, 3054 um2), with
 a worst setup slack of 798.4 ns and a worst hold slack of 0.145 ns over the
