@@ -146,8 +146,8 @@ The DNL over mismatch is a stretch row of the specification. It is met.
 =================
 
 The curves below come from the run folders of the CI run of commit
-c25efee (``make plots`` after ``make test``). The pulse comes from
-``make pulse``. The transfer curve is
+c25efee (``make plots`` after ``make test``). The pulse plot was made by
+``make pulse`` on the sources of commit f9c469d. The transfer curve is
 from the typical corner with nominal devices.
 
 .. image:: plots/linearity.png
@@ -346,7 +346,9 @@ kit's PCells: the eight twins and eight branches interleaved, twin k beside
 branch k, in an order that cancels a linear gradient, with dummies at the
 ends, and every cascode in its own n-well tied to its source. It covers
 7981 um2. Its configuration ends SIGNOFF PASS with zero DRC errors and an
-LVS match (CI run of commit 5fab7ee).
+LVS match (CI run of commit 5fab7ee). The picture below was made by
+``make layout-plot`` on the sources of commit f9c469d, and is the same file
+as the one made at commit 5a54605.
 
 .. image:: plots/multibias_core.png
 
