@@ -281,14 +281,15 @@ benches. The table lists the cases found and what covers them.
        by up to 9 ns, and the dwell checks failed on a correct sequencer.
      - low
      - The clock is a digital oscillator inside the co-simulation.
-     - ``sequencer_failures`` row; the planted gap fault gives 1283
-       failures.
+     - ``sequencer_failures`` row; the planted gap fault gave 1283
+       failures (``signoff sim`` of the patched copy of commit be1d53b).
    * - S3
      - The tester bench at reltol 1e-4 read 0.05 LSB of INL difference
        from integration error alone, a fifth of the stretch row.
      - low
      - The tester bench runs at reltol 1e-6 with a 0.1 us step limit.
-     - ``tester_inl`` stretch row, 0.00046 LSB at typical.
+     - ``tester_inl`` stretch row, 0.00046 LSB at typical in the CI run of
+       commit c25efee.
    * - S4
      - A model whose parameters are fitted to the transistors cannot catch
        a slip in the blocks it characterises by its full-scale row alone,

@@ -243,6 +243,21 @@ named, and from the CI run of this commit where a row is named.
    (times from the run folders). The CPU time stays over the 100 minutes
    aimed at and on the pending list.
 
+2.15 Clock edges through an adc bridge
+   The first sequencer bench fed the clock from an analog source through an
+   adc bridge into the co-simulation. Its edges moved by up to 9 ns against
+   the analog time points, and the dwell checks failed on a correct
+   sequencer. The clock is now a digital oscillator inside the event
+   simulation (benches/sequencer.sp), and the bench gave no failure in
+   ``signoff sim`` at commit d1f3bd8.
+
+2.16 Tester bench at reltol 1e-4
+   At reltol 1e-4 the tester bench, run before commit 8eb0b37, read 0.05
+   LSB of difference between the
+   two INLs from integration error alone, on a model card whose weights
+   are exactly binary. The bench runs at reltol 1e-6 with a 0.1 us step
+   limit, and gave 0.00046 LSB at typical in the CI run of commit c25efee.
+
 3. DNL over mismatch
 ====================
 
