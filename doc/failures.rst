@@ -253,9 +253,8 @@ named, and from the CI run of this commit where a row is named.
 
 2.16 Tester bench at reltol 1e-4
    At reltol 1e-4 the tester bench, run before commit 8eb0b37, read 0.05
-   LSB of difference between the
-   two INLs from integration error alone, on a model card whose weights
-   are exactly binary. The bench runs at reltol 1e-6 with a 0.1 us step
+   LSB of difference between the two INLs from integration error alone, on
+   a model card whose weights are exactly binary. The bench runs at reltol 1e-6 with a 0.1 us step
    limit, and gave 0.00046 LSB at typical in the CI run of commit c25efee.
 
 3. DNL over mismatch
