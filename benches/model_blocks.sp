@@ -44,7 +44,7 @@ xselect7 bias_source7 gate7 bit7 bit7_b vdd 0 gate_switch
 * Fed by an ideal source at the DAC's full-scale current and biased by the
 * generator. The electrode goes through vmeter and rload to vmid.
 xoutput dac electrode cathodic_on cathodic_on_b anodic_on anodic_on_b
-+ bias_output0 bias_output1 enable enable_b vdd 0 output_stage
++ bias_output0 bias_output1 enable enable_b vdd vmid 0 output_stage
 
 * ---------------------------------------------------------------------------
 * Test path

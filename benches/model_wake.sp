@@ -43,7 +43,7 @@ xselect6 bias_source6 gate6 vdd 0 vdd 0 gate_switch
 xselect7 bias_source7 gate7 vdd 0 vdd 0 gate_switch
 
 xoutput dac electrode enable enable_b 0 vdd
-+ bias_output0 bias_output1 enable enable_b vdd 0 output_stage
++ bias_output0 bias_output1 enable enable_b vdd vmid 0 output_stage
 
 * ---------------------------------------------------------------------------
 * Supplies, reference, enable and electrode

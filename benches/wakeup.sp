@@ -71,8 +71,10 @@ let line = v(xchannel.xgenerator.unit_gate)
 let source1 = v(xchannel.bias_source1)
 let cascode1 = v(xchannel.bias_cascode1)
 
-* settled values over the last 20 us of each wake's 200 us phase
+* settled values over the last 20 us of each wake's 200 us phase, and the
+* largest current of each wake against its settled value
 let worst = 0
+let highest = 0
 foreach wake first cathodic anodic code
   let start = v(mark_$wake)[0]
   let settle_from = start + 180e-6
@@ -87,6 +89,7 @@ foreach wake first cathodic anodic code
   meas tran band_$wake when error_$wake=0.01 cross=last from=$&start to=$&stop
   meas tran line_$wake when line_error_$wake=1m cross=last from=$&start to=$&stop
   meas tran bit1_$wake when bit1_error_$wake=2m cross=last from=$&start to=$&stop
+  meas tran peak_$wake max current from=$&start to=$&stop
   let time_$wake = 1e6*(band_$wake - start)
   let line_us_$wake = 1e6*(line_$wake - start)
   let bit1_us_$wake = 1e6*(bit1_$wake - start)
@@ -96,10 +99,14 @@ foreach wake first cathodic anodic code
   echo "line_us_$wake = $&value"
   let value = bit1_us_$wake
   echo "bit1_us_$wake = $&value"
+  let value = 100*peak_$wake/settled_$wake
+  echo "peak_pct_$wake = $&value"
+  let highest = (highest + value + abs(highest - value))/2
   let value = time_$wake
   let worst = (worst + value + abs(worst - value))/2
 end
 echo "time_us = $&worst"
+echo "peak_pct = $&highest"
 
 * curves for the datasheet
 set wr_singlescale

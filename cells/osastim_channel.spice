@@ -56,7 +56,7 @@ xselect7 bias_source7 gate7 bit7 bit7_b vdd vss gate_switch
 * ---------------------------------------------------------------------------
 * Output and test
 * ---------------------------------------------------------------------------
-xoutput dac electrode cat_on cat_on_b ano_on ano_on_b bias_output0 bias_output1 en en_b vdd vss output_stage
+xoutput dac electrode cat_on cat_on_b ano_on ano_on_b bias_output0 bias_output1 en en_b vdd vmid vss output_stage
 xtest   electrode vmid test_pin tst tst_b vdd vss test_path
 
 * ---------------------------------------------------------------------------

@@ -3,7 +3,7 @@
 * ---------------------------------------------------------------------------
 
 .subckt output_stage dac electrode cathodic_on cathodic_on_b anodic_on anodic_on_b
-+ bias_output0 bias_output1 enable enable_b vdd vss
++ bias_output0 bias_output1 enable enable_b vdd vmid vss
 
 * The mirrors run whenever the channel is enabled, and a phase only steers
 * a settled output current between the electrode and a dump node. No bias
@@ -12,18 +12,28 @@
 * phase, so the two phases differ only by the PMOS mirror's mismatch.
 * cathodic_on_b and anodic_on load nothing. They keep every control pair
 * whole at the port list.
+*
+* In power-down both cascode bias lines are cut from their diodes and held
+* at vmid, on the side where the mirror inputs conduct: the NMOS cascode
+* line above its working level and the PMOS one below it. A wake then finds
+* each mirror input open, so the DAC current sets its diode at once and no
+* output gate is left charged high while a cascode bias line builds up.
+* Clamped to the rails instead, the wake of a channel with a phase already
+* asserted reached 2.4 times full scale (failures document, section 1.8).
 
 * ---------------------------------------------------------------------------
 * Cascode biases
 * ---------------------------------------------------------------------------
 
 * PMOS cascode bias
-xpcas_diode     bias_output0  bias_output0  vdd           vdd           sg13_hv_pmos w=1u    l=3u    ng=1    $ 0.22 V on PMOS bottoms
+xpcas_diode     bias_output0  bias_output0  pcas_top      vdd           sg13_hv_pmos w=1u    l=3u    ng=1    $ 0.22 V on PMOS bottoms
+xpcas_link      pcas_top      enable_b      vdd           vdd           sg13_hv_pmos w=2u    l=0.5u  ng=1    $ cuts the diode in power-down, 3 mV at 1 uA
 
 * NMOS cascode bias
 xncas_diode_p   bias_output1  bias_output1  vdd           vdd           sg13_hv_pmos w=4u    l=4u    ng=1    $ long L copies the sink
 xncas_copy_p    ncascode      bias_output1  vdd           vdd           sg13_hv_pmos w=4u    l=4u    ng=1    $ matches its diode
-xncas_diode     ncascode      ncascode      vss           vss           sg13_hv_nmos w=1u    l=10u   ng=1    $ 0.27 V on NMOS bottoms
+xncas_diode     ncascode      ncascode      ncas_foot     vss           sg13_hv_nmos w=1u    l=10u   ng=1    $ 0.27 V on NMOS bottoms
+xncas_link      ncas_foot     enable        vss           vss           sg13_hv_nmos w=1u    l=0.6u  ng=1    $ cuts the diode in power-down, 2 mV at 1 uA
 
 * ---------------------------------------------------------------------------
 * NMOS input and sink, gain 4
@@ -79,8 +89,8 @@ xsource_dump    source_drain  anodic_on_b   vss           vss           sg13_hv_
 * Power-down clamps
 * ---------------------------------------------------------------------------
 
-xncas_off       ncascode      enable_b      vss           vss           sg13_hv_nmos w=1u    l=0.6u  ng=1    $ shortest full-swing clamp
-xpcas_off       bias_output0  enable        vdd           vdd           sg13_hv_pmos w=2u    l=0.5u  ng=1    $ shortest full-swing clamp
+xncas_hold      ncascode      enable_b      vmid          vss           sg13_hv_nmos w=1u    l=0.6u  ng=1    $ vmid, 0.6 V above the line's 1.1 V
+xpcas_hold      bias_output0  enable_b      vmid          vss           sg13_hv_nmos w=1u    l=0.6u  ng=1    $ vmid, 0.5 V below the line's 2.2 V
 xncas_p_off     bias_output1  enable        vdd           vdd           sg13_hv_pmos w=2u    l=0.5u  ng=1    $ shortest full-swing clamp
 xpmirror_off    pmirror       enable        vdd           vdd           sg13_hv_pmos w=2u    l=0.5u  ng=1    $ shortest full-swing clamp
 

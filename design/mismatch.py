@@ -164,7 +164,7 @@ vanodic     anodic_on     0 0
 vanodic_b   anodic_on_b   0 0
 venable     enable        0 {VDD}
 venable_b   enable_b      0 0
-xdut dac electrode cathodic_on cathodic_on_b anodic_on anodic_on_b bo0 bo1 enable enable_b vdd 0 output_stage
+xdut dac electrode cathodic_on cathodic_on_b anodic_on anodic_on_b bo0 bo1 enable enable_b vdd supply 0 output_stage
 vmeter   middle electrode 0
 rload    middle supply    10k
 vmid     supply 0         {VDD / 2}

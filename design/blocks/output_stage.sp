@@ -58,7 +58,7 @@ xren_b   en_b_drive  enable_b      0 rppd w=1u l=3.8u b=0
 * ---------------------------------------------------------------------------
 
 xdut dac electrode cathodic_on cathodic_on_b anodic_on anodic_on_b
-+ bias0 bias1 enable enable_b vdd 0 output_stage
++ bias0 bias1 enable enable_b vdd vmid 0 output_stage
 
 * ---------------------------------------------------------------------------
 * Electrode load and forcing source
