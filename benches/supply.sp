@@ -52,7 +52,8 @@ vmark_down2 mark_down2 0 {t_down2}
 .option method=gear reltol=1e-4 itl4=100
 .control
 save i(vdd) i(vdd_logic) v(vdd) v(vdd_logic) v(mark_down1) v(mark_down2)
-tran 1u 19.7m
+* steps of up to 10 us through the quiet power-downs
+tran 1u 19.7m 0 10u
 
 * active power from both channel supplies
 let power = -i(vdd)*v(vdd) - i(vdd_logic)*v(vdd_logic)

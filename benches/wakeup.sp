@@ -64,7 +64,8 @@ vmark_code     mark_code     0 {t_code}
 .control
 save i(v.xload.vmeter) v(xchannel.xgenerator.unit_gate) v(xchannel.bias_source1) v(xchannel.bias_cascode1)
 save v(mark_first) v(mark_cathodic) v(mark_anodic) v(mark_code)
-tran 1u 29.41m
+* steps of up to 10 us through the quiet power-downs
+tran 1u 29.41m 0 10u
 
 let current = abs(i(v.xload.vmeter))
 let line = v(xchannel.xgenerator.unit_gate)
