@@ -65,6 +65,8 @@ xtest   electrode vmid test_pin tst tst_b vdd vss test_path
 * The core's own lines come from its extracted layout. What is left is
 * estimated from the floorplan.
 cwire_dac      dac           vss 50f     $ core to output stage
+cwire_pbias    bias_output0  vss 50f     $ generator to output stage
+cwire_nbias    bias_output1  vss 50f     $ generator to output stage
 * inputs routed from the controller
 cwire_in_code0     code0     vss 50f
 cwire_in_code1     code1     vss 50f

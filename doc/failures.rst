@@ -63,15 +63,27 @@ named, and from the CI run of this commit where a row is named.
    a reference outside the channel. It now takes mm_ok=0.
 
 1.8 Current overshoot on a wake with a phase already asserted
-   The wake-up curves of the CI run of commit c25efee show that a wake with
-   cathodic held high while enable rises overshoots: the electrode current
-   peaks at 143 uA at typical 1.4 us after enable (163 uA at fast) after
-   9.5 ms of power-down, and at 114 to 123 uA about 5 us after enable on
-   the first wake, with 13 to 32 pC of excess charge. The wakeup row reads
-   only the time to the 1 % band, so it passed. The cause was not analysed
-   and the channel is unchanged. In the specified operation enable rises
-   at least 20 us before a phase, and then the phase-start row holds at
-   100.4 %. The overshoot stands on the pending list (wake_overshoot).
+   The wake-up curves of the CI run of commit c25efee showed that a wake
+   with a phase held high while enable rose overshot. After 9.5 ms of
+   power-down the electrode current peaked at 143 uA at typical and 163 to
+   167 uA at fast about 1.3 us after enable, and on the first wake at 114
+   to 123 uA about 5 us after enable. The wakeup row read only the time to
+   the 1 % band, so it passed. In power-down the output stage clamped
+   ncascode to vss and the PMOS cascode line to vdd. On a wake the DAC
+   current arrived within 0.2 us, but the input cascode stayed off until
+   its 1 uA had recharged ncascode, so the dac node, the gate of every
+   sink bottom, charged up to 3.3 V. Once ncascode passed threshold the
+   sink cascodes opened onto bottoms driven far above their 0.72 V until
+   the input diode pulled dac back. The PMOS mirror did the same in the
+   anodic phase. Each cascode line is now cut from its diode in power-down
+   and held at vmid, above the NMOS line's working level (1.1 V) and below
+   the PMOS line's (2.2 V), so both mirror inputs conduct from the first
+   instant of a wake. Holding ncascode at vdd instead also removed the
+   overshoot, but its fall of 2.2 V at the wake coupled the still floating
+   dac node down to -0.5 V on the first wake (one-off deck at typical).
+   The wakeup bench now prints the peak of each wake against its settled
+   current, held by the project row wakeup_peak (at most 110 %), which
+   reads PEAKFIGURES in the CI run of commit CIRUN.
 
 2. Benches
 ==========
