@@ -19,7 +19,7 @@
 * each mirror input open, so the DAC current sets its diode at once and no
 * output gate is left charged high while a cascode bias line builds up.
 * Clamped to the rails instead, the wake of a channel with a phase already
-* asserted reached 2.4 times full scale (failures document, section 1.8).
+* asserted reached up to 2.8 times full scale (failures document, section 1.8).
 
 * ---------------------------------------------------------------------------
 * Cascode biases
