@@ -483,3 +483,35 @@ block_generator        sw7                       0.4613                  0.4879 
 block_generator        iref                      0.9608                  0.813                   0.9166                  0.9611                  0.8128                  0.8936                  0.9611                 0.8128
 block_generator        ibo0                      1.004e-06               1.003e-06               1.003e-06               1.003e-06               1.004e-06               1.003e-06               1.003e-06              1.004e-06
 =====================  ========================  ======================  ======================  ======================  ======================  ======================  ======================  =====================  ======================
+
+5. Output stage with held bias lines
+====================================
+
+The output stage's cascode bias lines are held at vmid in power-down since
+commit aa3ca66 (osastim failures, note 1.8), and the generator's two output
+bias lines carry estimated wire loads since commit aa95e18. The wakeup
+bench and the output stage's block bench were run again at the five
+crossings on the sources of commit 37b8c05 (``signoff sim
+design/crossings.toml BENCH --corner CROSSING --samples 0``). Sections 3
+and 4 keep the figures of the earlier run. Both benches ran to their end
+at every crossing, and the table below gives their main figures.
+
+=================  =========  ==========  ===========  ===========  ========  ============  ==========
+Crossing           Wake-up    Wake peak   Gain error   Mismatch     Drift     Leakage       Stage wake
+                   (us)       (%)         (%)          (%)          (%)       (nA)          (us)
+=================  =========  ==========  ===========  ===========  ========  ============  ==========
+slow_cold_high     9.07       100.005     0.123        0.107        0.040     0.0073        0.15, 0.19
+fast_hot_low       8.88       100.005     0.054        0.042        0.027     0.26          0.18, 0.21
+slow_hot_low       9.30       100.006     0.039        0.033        0.026     0.054         0.16, 0.20
+slow_bcs_passives  9.10       100.005     0.043        0.038        0.031     0.0070        0.14, 0.17
+fast_wcs_passives  8.88       100.004     0.196        0.173        0.035     0.43          0.21, 0.26
+=================  =========  ==========  ===========  ===========  ========  ============  ==========
+
+Wake-up and wake peak are the rows of the wakeup bench. Gain error is the
+larger of the two phases' errors against 4, drift is the compliance drift,
+leakage is the stage's power-down current, and the stage wake is the time
+to 1 % in the cathodic and the anodic phase. The slowest wake is again
+at slow_hot_low, 9.30 us against the specification's 20 us, and no wake
+rises above its settled current. With its bias lines held the stage alone
+wakes in 0.14 to 0.26 us, against 1.43 to 1.52 us before, and leaks at
+most 0.43 nA, against 1.9 nA.

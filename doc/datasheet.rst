@@ -96,8 +96,8 @@ phases high the interlock blocks both.
 4. Electrical characteristics
 =============================
 
-The table below gives every limit of the specification with its figure at
-each corner. The figures come from the CI run of commit 5fab7ee
+The table below gives every limit of the specification, and the project's
+two peak rows, with the figure at each corner. The figures come from the CI run of commit 37b8c05
 (``signoff run signoff/osastim.toml`` in ``bash .ci/run`` on a fresh clone).
 Full scale and phase mismatch are simulated with the multibias core taken
 from its extracted layout, every other figure from the schematic with
@@ -108,15 +108,16 @@ Parameter                  Limit         Unit   Typical   Slow      Fast      So
 ========================== ============= ====== ========= ========= ========= ==========
 Full scale, cathodic       57 to 63      uA     60.194    60.113    60.275    extracted
 Full scale, anodic         57 to 63      uA     60.230    60.138    60.379    extracted
-Phase mismatch             at most 2     %      0.060     0.041     0.173     extracted
-DNL, most negative         at least -0.9 LSB    -0.101    -0.114    -0.087    schematic
-INL, largest magnitude                   LSB    0.058     0.073     0.066     schematic
+Phase mismatch             at most 2     %      0.059     0.040     0.171     extracted
+DNL, most negative         at least -0.9 LSB    -0.101    -0.117    -0.092    schematic
+INL, largest magnitude                   LSB    0.059     0.076     0.070     schematic
 Compliance drift           at most 2     %      0.043     0.039     0.045     schematic
 Wake-up to 1 %             at most 20    us     8.91      9.11      8.89      schematic
-Power-down current         at most 200   nA     0.44      0.027     22.8      schematic
+Power-down current         at most 200   nA     0.55      0.15      21.7      schematic
 Active power, full scale   at most 0.8   mW     0.520     0.471     0.570     schematic
 Charge error of a phase    at most 5     %      0.41      0.25      0.69      schematic
-Phase-start peak           at most 110   %      100.29    100.25    100.38    schematic
+Phase-start peak           at most 110   %      100.29    100.25    100.35    schematic
+Wake peak                  at most 110   %      100.01    100.01    100.01    schematic
 ========================== ============= ====== ========= ========= ========= ==========
 
 The specification judges compliance at the slow corner, power-down current
@@ -134,10 +135,10 @@ range over the seeds.
 =============================== ============= ====== ================== ==========
 Parameter                       Limit         Unit   20 seeds           Source
 =============================== ============= ====== ================== ==========
-Full scale, cathodic            57 to 63      uA     59.17 to 61.20     extracted
-Full scale, anodic              57 to 63      uA     59.03 to 61.44     extracted
-Phase mismatch                  at most 2     %      0.018 to 0.922     extracted
-DNL, largest magnitude          at most 1     LSB    0.187 to 0.535     schematic
+Full scale, cathodic            57 to 63      uA     59.15 to 61.57     extracted
+Full scale, anodic              57 to 63      uA     59.20 to 61.41     extracted
+Phase mismatch                  at most 2     %      0.000 to 0.754     extracted
+DNL, largest magnitude          at most 1     LSB    0.185 to 0.537     schematic
 =============================== ============= ====== ================== ==========
 
 The DNL over mismatch is a stretch row of the specification. It is met.
@@ -146,8 +147,8 @@ The DNL over mismatch is a stretch row of the specification. It is met.
 =================
 
 The curves below come from the run folders of the CI run of commit
-c25efee (``make plots`` after ``make test``). The pulse plot was made by
-``make pulse`` on the sources of commit f9c469d. The transfer curve is
+37b8c05 (``make plots`` after ``make test``). The pulse plot was made by
+``make pulse`` in the same clone. The transfer curve is
 from the typical corner with nominal devices.
 
 .. image:: plots/linearity.png
@@ -158,7 +159,8 @@ The biphasic pulse shows two pulses at codes 255 and 90, 500 us a phase.
 
 The wake-up plot shows the first wake after power-up and a wake after
 9.5 ms of power-down, at code 255, each with cathodic asserted together
-with enable.
+with enable. Neither rises above its settled current after the first few
+nanoseconds (section 6).
 
 .. image:: plots/wakeup.png
 
@@ -171,17 +173,23 @@ forced electrode moves toward the rail that the phase drives.
 =========================
 
 With enable low the reference is gated, the generator's gate line is held
-by its opened diode link, each generator branch is cut and the output stage
-is clamped off. The phase and test shifters are allowed by the enable
-shifter, so inputs left high draw no current. A wake after 9.5 ms of
-power-down settles within 1.4 to 2.4 us. The first wake after power-up,
-when every line charges from its rail, takes 8.9 to 9.1 us, and a wake
-after a code change made in power-down takes 2.4 to 2.6 us (wakeup bench,
-CI run of commit 5fab7ee). The 20 us lead of section 3 covers every case.
-The phase must not be asserted before that lead has passed. A wake with
-cathodic already high overshoots to 143 uA at typical and 163 uA at fast
-about 1.4 us after enable, with up to 32 pC of excess charge (wakeup bench
-curves, CI run of commit c25efee). The cause is not analysed yet.
+by its opened diode link and each generator branch is cut. The output
+stage's two cascode bias lines are cut from their diodes and held at vmid,
+above the NMOS line's working level and below the PMOS line's, so each
+mirror input conducts as soon as the DAC current returns. The phase and
+test shifters are allowed by the enable shifter, so inputs left high draw
+no current.
+
+A wake after 9.5 ms of power-down settles within 1.5 to 2.6 us. The first
+wake after power-up, when every line charges from its rail, takes 8.9 to
+9.1 us, and a wake after a code change made in power-down takes 2.4 to
+3.9 us (wakeup bench, CI run of commit 37b8c05). The 20 us lead of section
+3 covers every case. In each of these wakes the phase is asserted together
+with enable, and the electrode current never exceeds its settled value by
+more than 0.01 % (row wakeup_peak, at most 110 %). Within 10 ns of the
+enable edge a spike of up to 13.9 uA at typical and 16.9 uA at fast
+reaches the electrode, carrying under 0.2 pC (wakeup bench data, same
+run).
 
 When vdd rises with vdd_logic absent, and when vdd_logic is lost during a
 cathodic phase at code 255, the electrode current 20 us later is at most
@@ -205,7 +213,7 @@ In test mode the load gate connects the output to an on-chip 10 kOhm rppd
 load (9.96 kOhm at typical) returned to vmid, and the sense gate passes the
 load voltage to the test pin. The test pin reads the load current to within
 0.0103 LSB and the load voltage to within 0.0030 LSB at every corner
-(test_path bench, CI run of commit 5fab7ee). An electrode left attached
+(test_path bench, CI run of commit 37b8c05). An electrode left attached
 takes half the current, which the tester procedure detects.
 
 7.1 Test sequencer
@@ -288,8 +296,8 @@ Exit Meaning
 The tester bench runs the behavioural model with the record seed's card
 through the sequence, once in test mode with no electrode and once into a
 10 kOhm electrode with an ammeter. The procedure's INL from the test-pin
-readings agrees with the INL of the output current within 0.00046 LSB at
-the typical corner (``signoff sim`` at commit d1f3bd8), against the stretch
+readings agrees with the INL of the output current within 0.00047 LSB at
+the typical corner (CI run of commit 37b8c05), against the stretch
 row's 0.25 LSB.
 
 8. Behavioural model
@@ -303,8 +311,7 @@ a first-order state with the constant tau_wake, and the test load and its
 gates are resistors switched by test. The model bench characterises every
 parameter from block simulations at the corner it runs at, then runs the
 full-scale deck on the model and on the transistor channel. The table below
-gives the parameters at the typical corner (``signoff sim`` at commit
-d1f3bd8).
+gives the parameters at the typical corner (CI run of commit 37b8c05).
 
 ==================== ===================================================== ============
 Parameter            Characterisation                                       Typical
@@ -314,16 +321,17 @@ weight0..weight7     generator, core and gate switches, each branch read   59.0 
 vref_nominal         generator reference input at 1 uA                      0.893 V
 gain_cathodic        output stage at the DAC's full scale, 10 kOhm load     4.0015
 gain_anodic          as above                                               4.0031
-rout_cathodic        electrode forced +-50 mV                               45.0 MOhm
-rout_anodic          as above                                               301.7 MOhm
-tau_wake             first wake after power-up, 1 % time / ln 100           1.948 us
+rout_cathodic        electrode forced +-50 mV                               45.5 MOhm
+rout_anodic          as above                                               316.4 MOhm
+tau_wake             first wake after power-up, 1 % time / ln 100           1.947 us
 rload, ron_load,     test path at +-60 uA                                   9.961 kOhm, 415 Ohm,
 ron_sense                                                                   2035 Ohm
 ==================== ===================================================== ============
 
 The model's full scale agrees with the transistor channel (extracted core)
-within 0.00017 % at typical, 0.00033 % at slow and 0.0017 % at fast, against
-the specification's 1 % (model bench at each corner at commit ef8e7a7).
+in all six printed digits at typical (60.1942 uA cathodic, 60.2298 uA
+anodic), and within 0.0005 % at slow and 0.0017 % at fast, against the
+specification's 1 % (model bench at each corner, CI run of commit 37b8c05).
 
 ``models/osastim_record.inc`` is the model card of the record seed,
 generated by ``design/model_record.py`` at the typical corner with the
@@ -346,7 +354,7 @@ kit's PCells: the eight twins and eight branches interleaved, twin k beside
 branch k, in an order that cancels a linear gradient, with dummies at the
 ends, and every cascode in its own n-well tied to its source. It covers
 7981 um2. Its configuration ends SIGNOFF PASS with zero DRC errors and an
-LVS match (CI run of commit 5fab7ee). The picture below was made by
+LVS match (CI run of commit 37b8c05). The picture below was made by
 ``make layout-plot`` on the sources of commit f9c469d, and is the same file
 as the one made at commit 5a54605.
 
@@ -361,9 +369,9 @@ The items below stand on the pending list.
   specification's later work are not designed.
 - The linearity bench reads each code from a transient at reltol 1e-4, not
   from a dc sweep, because no dc sweep of the whole channel converged.
-- CI takes more than the 100 minutes of CPU time aimed at (142 minutes in
-  the CI run of commit c25efee).
-- A wake with a phase already asserted overshoots (section 6).
+- CI takes more than the 100 minutes of CPU time aimed at (126 minutes in
+  the CI run of commit aba9d2e, 168 minutes in that of commit 37b8c05,
+  where every bench took 18 to 38 % longer a run).
 - The sequencer's dwell is simulated around the model only, not on the
   transistor channel.
 - The generator's diode link and reference switch open and close together

@@ -308,12 +308,13 @@ benches. The table lists the cases found and what covers them.
        hold after a code edge (14.5 us). Not simulated on transistors.
      - Pending list (sequencer_dwell).
    * - S6
-     - Wake with cathodic already asserted, code 255. The electrode current
-       overshoots to 143 uA at typical and 163 uA at fast about 1.4 us
-       after enable, with up to 32 pC of excess charge. The wakeup row
-       reads only the time to the 1 % band.
-     - medium
-     - Not fixed and the cause not analysed. The specified operation raises
-       enable at least 20 us before a phase, and the datasheet says so.
-     - Wakeup bench curves (``make plots``); pending list
-       (wake_overshoot).
+     - Wake with a phase already asserted, code 255. The electrode current
+       overshot to 143 uA at typical and 163 uA at fast about 1.4 us after
+       enable (wakeup bench curves, CI run of commit c25efee). The wakeup
+       row read only the time to the 1 % band.
+     - high
+     - Fixed. The output stage's cascode bias lines are cut from their
+       diodes and held at vmid in power-down, so both mirror inputs conduct
+       from the start of a wake (failures document, section 1.8).
+     - ``wakeup_peak`` row at every corner, at most 100.01 % in the CI run
+       of commit 37b8c05.

@@ -83,7 +83,7 @@ named, and from the CI run of this commit where a row is named.
    dac node down to -0.5 V on the first wake (one-off deck at typical).
    The wakeup bench now prints the peak of each wake against its settled
    current, held by the project row wakeup_peak (at most 110 %), which
-   reads PEAKFIGURES in the CI run of commit CIRUN.
+   reads at most 100.01 % at every corner in the CI run of commit 37b8c05.
 
 2. Benches
 ==========
@@ -252,8 +252,29 @@ named, and from the CI run of this commit where a row is named.
 
    The CI run of commit c25efee, with change 2, took 1162 s of wall time
    and 142 minutes of CPU, of which the 23 linearity runs took 82 minutes
-   (times from the run folders). The CPU time stays over the 100 minutes
-   aimed at and on the pending list.
+   (times from the run folders). Two more changes followed.
+
+   4. A step limit of 10 us instead of the print step of 1 us in the
+      wakeup and supply benches, whose power-downs last 9.5 ms each. The
+      slow wakeup deck took 75 s instead of 231 s with 9,800 time points
+      instead of 36,200, and read every wake within 0.01 us. Kept. In the
+      CI run of commit aba9d2e the two benches took 312 s for their six
+      runs, against 807 s in that of commit c25efee.
+   5. Breakpoints 1, 4, 16, 64 and 256 ns after each edge with a step
+      limit of 0.2 us in the linearity bench. Twenty-two of its 23 runs
+      stopped with a time step too small at a channel input, at the wake
+      (17 us), at code steps, or at the first anodic step (``signoff sim``
+      of the bench on commit aa95e18 with the change). Not kept.
+
+   The CI run of commit aba9d2e, with change 4, took 1047 s of wall time
+   and 126 minutes of CPU, but three linearity seeds stopped early there
+   (section 2.17). The CI run of commit 37b8c05, with every seed through,
+   took 1384 s and 168 minutes, of which the 23 linearity runs took 103
+   minutes. Every bench took 18 to 38 % longer a run than in the run of
+   commit aba9d2e, the compliance runs included, whose channel differs
+   from that run's only by two 50 fF wire loads. The machine's load moves
+   the figure by about that much (times from the run folders). The CPU
+   time stays over the 100 minutes aimed at and on the pending list.
 
 2.15 Clock edges through an adc bridge
    The first sequencer bench fed the clock from an analog source through an
@@ -268,6 +289,23 @@ named, and from the CI run of this commit where a row is named.
    LSB of difference between the two INLs from integration error alone, on
    a model card whose weights are exactly binary. The bench runs at reltol 1e-6 with a 0.1 us step
    limit, and gave 0.00046 LSB at typical in the CI run of commit c25efee.
+
+2.17 Mismatch seeds stopping at the first anodic step
+   After the output stage's cascode lines were held at vmid (section 1.8),
+   the CI run of commit aba9d2e stopped three of the 20 linearity seeds (6,
+   9 and 13) with a time step too small 200 ns after the first anodic code
+   step. That step goes from code 0 to code 128 after 100 us at code 0, so
+   the PMOS mirror starts from no current. The nominal runs went through.
+   The two bias lines from the generator to the output stage carried no
+   wire load, unlike the top level's other routed lines. With an estimated
+   50 fF on each, seed 6 ran through the step (a one-off deck of the seed
+   stopped at 976.5 us), and the linearity bench then ran its three
+   corners and all 20 seeds through (``signoff sim`` of the bench on
+   commit aa95e18, largest DNL magnitude 0.185 to 0.537 LSB over the
+   seeds). A trtol of 100 or a step limit of 0.05 us also let seed 6
+   through, at about 23 % more time, and with the diode links moved to the
+   drain side seeds 9 and 13 went through but seed 6 still stopped. None
+   of the three was kept.
 
 3. DNL over mismatch
 ====================

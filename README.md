@@ -26,7 +26,7 @@ The twins and branches are drawn by a gdstk script from the kit's PCells, each b
 
 ## 2. Results
 
-Every figure below comes from one `signoff run signoff/osastim.toml`, made by `bash .ci/run` in a fresh clone of commit c25efee. The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 0 C) and fast (ff, 3.6 V, 70 C). The rows on full scale and phase mismatch, and their rows over 20 seeds, are simulated with the multibias core taken from its extracted layout. Every other block, and every other row, is simulated from its schematic with estimated wire loads. signoff's own table for this configuration marks every row "met on the schematic", those on the extracted core included.
+Every figure below comes from one `signoff run signoff/osastim.toml`, made by `bash .ci/run` in a fresh clone of commit 37b8c05. The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 0 C) and fast (ff, 3.6 V, 70 C). The rows on full scale and phase mismatch, and their rows over 20 seeds, are simulated with the multibias core taken from its extracted layout. Every other block, and every other row, is simulated from its schematic with estimated wire loads. signoff's own table for this configuration marks every row "met on the schematic", those on the extracted core included.
 
 The table below gives every row of the specification and of the project, with the figure at each corner.
 
@@ -34,32 +34,33 @@ The table below gives every row of the specification and of the project, with th
 |---|---|---|---|---|---|---|
 | full_scale_cathodic | >= 57, <= 63 | uA | 60.194 | 60.113 | 60.275 | met, extracted core |
 | full_scale_anodic | >= 57, <= 63 | uA | 60.230 | 60.138 | 60.379 | met, extracted core |
-| dnl | >= -0.9 | LSB | -0.101 | -0.117 | -0.090 | met |
-| phase_mismatch | <= 2 | % | 0.060 | 0.041 | 0.173 | met, extracted core |
+| dnl | >= -0.9 | LSB | -0.101 | -0.117 | -0.092 | met |
+| phase_mismatch | <= 2 | % | 0.059 | 0.040 | 0.171 | met, extracted core |
 | compliance | <= 2 | % |  | 0.039 |  | met |
 | wakeup | <= 20 | us | 8.91 | 9.11 | 8.89 | met |
-| power_down_current | <= 200 | nA |  |  | 22.8 | met |
+| power_down_current | <= 200 | nA |  |  | 21.7 | met |
 | active_power | <= 0.8 | mW | 0.520 |  |  | met |
-| dnl_mismatch (stretch) | <= 1 | LSB | 0.187 to 0.535 over 20 seeds |  |  | met |
-| tester_inl (stretch) | <= 0.25 | LSB | 0.00046 | 0.00044 | 0.00039 | met, model |
+| dnl_mismatch (stretch) | <= 1 | LSB | 0.185 to 0.537 over 20 seeds |  |  | met |
+| tester_inl (stretch) | <= 0.25 | LSB | 0.00047 | 0.00047 | 0.00039 | met, model |
 | function_typical | <= 5 | % | 0.408 |  |  | met |
 | function | <= 5 | % | 0.408 | 0.250 | 0.692 | met |
-| model_full_scale | <= 1 | % | 0.00017 | 0.00033 | 0.0017 | met, model against extracted core |
+| model_full_scale | <= 1 | % | 0 | 0.0005 | 0.0017 | met, model against extracted core |
 | sequencer_failures | <= 0 |  | 0 |  |  | met, around the model |
 | sequencer_steps | >= 512 |  | 512 |  |  | met, around the model |
 | sequencer_reset | <= 0 |  | 0 |  |  | met, Icarus |
 | sequencer_route | <= 0 |  | 0 |  |  | met, stock ORFS flow |
 | sequencer_setup | >= 0 | ns | 798.4 |  |  | met, slow and fast libraries, 5 % derate |
 | sequencer_hold | >= 0 | ns | 0.145 |  |  | met, slow and fast libraries, 5 % derate |
-| sequencing | <= 10 | nA | 0.0000075 | 0.0000035 | 0.0061 | met |
+| sequencing | <= 10 | nA | 0.0000043 | 0.0000060 | 0.0061 | met |
 | test_path_current | <= 0.25 | LSB | 0.0100 | 0.0098 | 0.0103 | met |
 | test_path_sense | <= 0.1 | LSB | 0.0025 | 0.0030 | 0.0019 | met |
-| phase_mismatch_seeds | <= 2 | % | 0.018 to 0.922 over 20 seeds |  |  | met, extracted core |
-| full_scale_cathodic_seeds | >= 57, <= 63 | uA | 59.17 to 61.20 over 20 seeds |  |  | met, extracted core |
-| full_scale_anodic_seeds | >= 57, <= 63 | uA | 59.03 to 61.44 over 20 seeds |  |  | met, extracted core |
-| phase_start | <= 110 | % | 100.29 | 100.25 | 100.38 | met |
+| phase_mismatch_seeds | <= 2 | % | 0.000 to 0.754 over 20 seeds |  |  | met, extracted core |
+| full_scale_cathodic_seeds | >= 57, <= 63 | uA | 59.15 to 61.57 over 20 seeds |  |  | met, extracted core |
+| full_scale_anodic_seeds | >= 57, <= 63 | uA | 59.20 to 61.41 over 20 seeds |  |  | met, extracted core |
+| wakeup_peak | <= 110 | % | 100.01 | 100.01 | 100.01 | met |
+| phase_start | <= 110 | % | 100.29 | 100.25 | 100.35 | met |
 | compliance_every_corner (stretch) | <= 2 | % | 0.043 | 0.039 | 0.045 | met |
-| power_down_every_corner (stretch) | <= 200 | nA | 0.44 | 0.027 | 22.8 | met |
+| power_down_every_corner (stretch) | <= 200 | nA | 0.55 | 0.15 | 21.7 | met |
 | active_power_every_corner (stretch) | <= 0.8 | mW | 0.520 | 0.471 | 0.570 | met |
 
 The benches print further figures beside the rows. The table below lists them for the same run.
@@ -68,17 +69,17 @@ The benches print further figures beside the rows. The table below lists them fo
 |---|---|---|---|---|
 | bit-7 generator unit headroom, VDS - Vdsat (V) | linearity | 0.188 | 0.178 | 0.199 |
 | bit-7 generator cascode headroom, VDS - Vdsat (V) | linearity | 0.736 | 0.311 | 1.164 |
-| INL, largest magnitude (LSB) | linearity | 0.058 | 0.076 | 0.069 |
+| INL, largest magnitude (LSB) | linearity | 0.059 | 0.076 | 0.070 |
 | first wake after power-up (us) | wakeup | 8.91 | 9.11 | 8.89 |
-| wake after 9.5 ms, cathodic / anodic (us) | wakeup | 1.72 / 1.72 | 1.54 / 1.44 | 2.32 / 2.35 |
-| wake after a code change in power-down (us) | wakeup | 2.37 | 2.42 | 2.60 |
-| power-down current, vdd / vdd_logic (nA) | supply | 0.074 / 0.364 | 0.024 / 0.0035 | 2.50 / 20.3 |
+| wake after 9.5 ms, cathodic / anodic (us) | wakeup | 1.70 / 1.72 | 1.46 / 1.47 | 2.55 / 2.51 |
+| wake after a code change in power-down (us) | wakeup | 2.40 | 2.46 | 3.93 |
+| power-down current, vdd / vdd_logic (nA) | supply | 0.184 / 0.364 | 0.146 / 0.0035 | 1.35 / 20.3 |
 | active power, cathodic / anodic phase (mW) | supply | 0.123 / 0.520 | 0.110 / 0.471 | 0.135 / 0.570 |
-| electrode current after vdd rises without vdd_logic / after vdd_logic is lost (nA) | sequencing | 0.0000075 / 0.0000075 | 0.0000035 / 0.0000035 | 0.0061 / 0.0061 |
+| electrode current after vdd rises without vdd_logic / after vdd_logic is lost (nA) | sequencing | 0.0000028 / 0.0000043 | 0.0000049 / 0.0000060 | 0.0061 / 0.0061 |
 | largest gate voltage on a full-swing net (V) | pulse | 3.46 | 3.16 | 3.75 |
 | largest electrode current within 20 us after a phase ends, against the settled current (%) | phase_start | 109.1 | 106.1 | 113.9 |
 
-The power-down figure is the sum of the vdd and vdd_logic currents, with every input low. With the phase and test inputs left high it is the same within 0.001 nA. At the fast corner the full-swing gates see up to 3.75 V, which is over the 3.3 V VGS rating of the process specification. Every full-swing hv device uses at least the rated length (0.6 um NMOS, 0.5 um PMOS), and the specification's supply range stands. When a phase ends the electrode current rises for about 20 ns, by up to 13.9 % at code 90 at the fast corner, before it falls to zero. That spike carries under 0.1 pC and is not judged by the phase-start row, which reads the start of each phase. A wake with cathodic already asserted overshoots to 143 uA at typical and 163 uA at fast about 1.4 us after enable (the wakeup bench's curves in the same run). The cause is not analysed, the specified operation raises enable 20 us before a phase, and the item stands on the pending list.
+The power-down figure is the sum of the vdd and vdd_logic currents, with every input low. With the phase and test inputs left high it is the same within 0.001 nA. At the fast corner the full-swing gates see up to 3.75 V, which is over the 3.3 V VGS rating of the process specification. Every full-swing hv device uses at least the rated length (0.6 um NMOS, 0.5 um PMOS), and the specification's supply range stands. When a phase ends the electrode current rises for about 20 ns, by up to 13.9 % at code 90 at the fast corner, before it falls to zero. That spike carries under 0.1 pC and is not judged by the phase-start row, which reads the start of each phase. In power-down the output stage holds both cascode bias lines at vmid, so a wake with its phase already asserted settles without overshoot (wakeup_peak). Before, such a wake reached 143 uA at typical and 163 uA at fast (the wakeup bench's curves in the CI run of commit c25efee).
 
 The core's own configuration, `signoff/multibias_core.toml`, ended SIGNOFF PASS in the same run: zero DRC errors, an LVS match, and its full-scale row (error_pct, at most 5 %) at 0.384 % (typical), 0.229 % (slow) and 0.631 % (fast) on the extracted core. Its planted layout fault was caught.
 
@@ -117,7 +118,7 @@ Two configurations are signed off. `signoff/osastim.toml` holds every row of the
 
 Four planted faults are caught in CI. `tests/faults/anodic_gain_three.patch` drops one output unit of the PMOS mirror, which the anodic full-scale row catches. `tests/faults/gate_switch_bit3_swapped.patch` exchanges the controls of bit 3's gate switch at the top level, so that branch stays off at code 255. The transistor full scale falls to 58.3 uA, still inside the full-scale rows, and the model's characterisation of the blocks does not see the top level's wiring, so the model row (model_full_scale) catches it. `tests/faults/core_cascode_well_vdd.patch` ties every branch cascode's n-well to vdd in the layout script, which LVS catches. `tests/faults/sequencer_no_gap.patch` removes the gap between the phases in the sequencer, which its d_cosim bench catches.
 
-In that run `bash .ci/run` took 1162 s of wall time on 8 cores and 142 minutes of CPU time (8457 s user and 62 s system). The longest single run was the sequencing bench at the slow corner, at 312 s, and the 23 linearity runs took 82 of those minutes, at most 226 s each (times from the run folders). The CPU time is over the 100 minutes that the project aims at, and stands on the pending list. Both configurations ended SIGNOFF PASS, and all four planted faults were caught.
+In that run `bash .ci/run` took 1384 s of wall time on 8 cores and 168 minutes of CPU time (10016 s user and 75 s system). The longest single run was the sequencing bench at the slow corner, at 412 s, and the 23 linearity runs took 103 of those minutes, at most 300 s each (times from the run folders). The CI run of commit aba9d2e, before the two wire loads and the regenerated model card, took 126 minutes, with every bench 15 to 28 % quicker a run, but three linearity seeds stopped early there. The CPU time is over the 100 minutes that the project aims at, and stands on the pending list. Both configurations ended SIGNOFF PASS, and all four planted faults were caught.
 
 ## 5. Files
 
