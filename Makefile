@@ -7,7 +7,7 @@ PULSE   := build/signoff/osastim.sim.pulse/spec/pulse/typical/pulse.dat
 CORE    := build/gds/multibias_core.gds
 MODEL   := build/models/osastim_channel.osdi
 
-.PHONY: all pulse plots layout layout-plot model record record-compare test gmid mismatch crossings clean
+.PHONY: all pulse plots layout layout-plot model record record-compare dwell test gmid mismatch crossings clean
 
 all: layout pulse
 
@@ -64,6 +64,11 @@ record:
 # the record against the transistor linearity bench at the same seed, outside CI
 record-compare:
 	python3 design/model_compare.py
+
+# the sequencer's timing on the transistor channel, outside CI
+CORNER ?= typical
+dwell: layout model
+	signoff sim design/dwell.toml dwell --corner $(CORNER) --samples 0 --out build/dwell/$(CORNER)
 
 # short benches at the crossings of the ranges, outside CI
 crossings: layout model
