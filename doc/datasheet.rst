@@ -242,20 +242,39 @@ The timing below is set by the parameters LEAD, DWELL and GAP, in clock
 cycles. A start edge passes two synchroniser stages, so enable rises 2 to
 3 cycles after it.
 
-====================================== ====== ========= ================================
-Interval                               Cycles At 1 MHz  Reason
-====================================== ====== ========= ================================
-enable and test to the first phase     30     30 us     over the 20 us wake-up limit
-each phase (DWELL)                     20     20 us     equal for both phases
-both phases low between phases (GAP)   2      2 us      the interlock is combinational
+====================================== ====== =========== ================================
+Interval                               Cycles At 1 MHz    Reason
+====================================== ====== =========== ================================
+enable and test to the first phase     30     30 us       over the 20 us wake-up limit
+each phase (DWELL)                     20     20 us       equal for both phases
+both phases low between phases (GAP)   2      2 us        the interlock is combinational
 sample window                          1      19 to 20 us after the phase starts
 last phase to power-down and done      2      2 us
 whole sweep, enable to done            11,294 11.294 ms
-====================================== ====== ========= ================================
+====================================== ====== =========== ================================
 
 The channel settles within 14.5 us after a code edge in the linearity
-bench, so the sample falls 4.5 us later. The dwell is simulated around the
-behavioural model only (section 8).
+bench, so the sample falls 4.5 us later. ``make dwell`` runs the transistor
+channel in test mode through the sequencer's timing at one corner, outside
+CI (``design/dwell.sp``), reads the test pin 0.5 us before the end of each
+phase and 2 us before that, and runs the tester procedure on the readings.
+The table below gives the runs that went through, on the sources of commit
+7092d9f. The fast run with the committed deck stopped with a time step too
+small at the end of an anodic phase, so the fast figures come from the
+same deck with the linearity bench's trtol of 300.
+
+=============================== ========= ========= =========
+Figure                          Typical   Slow      Fast
+=============================== ========= ========= =========
+procedure verdict               PASS      PASS      PASS
+DNL, most negative (LSB)        -0.100    -0.114    -0.086
+INL, largest magnitude (LSB)    0.059     0.074     0.080
+phase mismatch (%)              0.060     0.041     0.168
+change over the last 2 us (LSB) 0.0004    0.0004    0.019
+=============================== ========= ========= =========
+
+The DNL agrees with the linearity bench's -0.101, -0.117 and -0.092 LSB
+(section 4) within 0.006 LSB.
 
 The sequencer was checked three ways (``signoff sim`` of each bench at
 commit d1f3bd8). A d_cosim bench runs the Verilator build of the RTL around
@@ -369,10 +388,10 @@ The items below stand on the pending list.
   specification's later work are not designed.
 - The linearity bench reads each code from a transient at reltol 1e-4, not
   from a dc sweep, because no dc sweep of the whole channel converged.
-- CI takes more than the 100 minutes of CPU time aimed at (126 minutes in
-  the CI run of commit aba9d2e, 168 minutes in that of commit 37b8c05,
-  where every bench took 18 to 38 % longer a run).
-- The sequencer's dwell is simulated around the model only, not on the
-  transistor channel.
+- CI takes more than the 100 minutes of CPU time aimed at (137 minutes in
+  the CI run of commit 7092d9f, and 126 to 168 minutes in earlier runs of
+  the same benches on a more or less loaded machine).
+- ``make dwell`` stops at the fast corner with its committed trtol of 100
+  (section 7.1).
 - The generator's diode link and reference switch open and close together
   on enable. The planned order, link first out and last in, is not built.

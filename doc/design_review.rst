@@ -305,8 +305,11 @@ benches. The table lists the cases found and what covers them.
        model, which settles at once after a code change.
      - medium
      - The 20 us dwell leaves 4.5 us over the linearity bench's longest
-       hold after a code edge (14.5 us). Not simulated on transistors.
-     - Pending list (sequencer_dwell).
+       hold after a code edge (14.5 us). ``make dwell`` runs the
+       sequencer's timing on the transistor channel, outside CI.
+     - ``make dwell`` on commit 7092d9f: procedure PASS and readings within
+       0.019 LSB of their value 2 us earlier at every corner (fast with
+       trtol 300); pending list (sequencer_dwell).
    * - S6
      - Wake with a phase already asserted, code 255. The electrode current
        overshot to 143 uA at typical and 163 uA at fast about 1.4 us after

@@ -273,8 +273,11 @@ named, and from the CI run of this commit where a row is named.
    minutes. Every bench took 18 to 38 % longer a run than in the run of
    commit aba9d2e, the compliance runs included, whose channel differs
    from that run's only by two 50 fF wire loads. The machine's load moves
-   the figure by about that much (times from the run folders). The CPU
-   time stays over the 100 minutes aimed at and on the pending list.
+   the figure by about that much (times from the run folders). The CI run
+   of commit 7092d9f, which adds a test and an outside bench and gives the
+   same figures, took 1138 s and 137 minutes, 82 of them in the linearity
+   runs. The CPU time stays over the 100 minutes aimed at and on the
+   pending list.
 
 2.15 Clock edges through an adc bridge
    The first sequencer bench fed the clock from an analog source through an
@@ -306,6 +309,18 @@ named, and from the CI run of this commit where a row is named.
    through, at about 23 % more time, and with the diode links moved to the
    drain side seeds 9 and 13 went through but seed 6 still stopped. None
    of the three was kept.
+
+2.18 Dwell bench stopping at the end of an anodic phase
+   The dwell bench (``design/dwell.sp``, ``make dwell``) runs all 256 codes
+   in both phases on the transistor channel, 512 phase edges in all. With
+   the linearity bench's trtol of 300 its typical run stopped with a time
+   step too small 10 ns after the end of code 161's anodic phase
+   (7.166 ms), while the slow and fast runs went through. With trtol 100
+   the typical and slow runs went through and the fast run stopped the
+   same way after code 153's anodic phase (6.814 ms). A one-off copy of
+   the fast deck with a step limit of 0.05 us as well stopped after code
+   105's (4.702 ms). The deck keeps trtol 100, and its fast run stays a
+   listed miss on the pending list (sequencer_dwell).
 
 3. DNL over mismatch
 ====================

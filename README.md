@@ -119,7 +119,7 @@ Two configurations are signed off. `signoff/osastim.toml` holds every row of the
 
 Four planted faults are caught in CI. `tests/faults/anodic_gain_three.patch` drops one output unit of the PMOS mirror, which the anodic full-scale row catches. `tests/faults/gate_switch_bit3_swapped.patch` exchanges the controls of bit 3's gate switch at the top level, so that branch stays off at code 255. The transistor full scale falls to 58.3 uA, still inside the full-scale rows, and the model's characterisation of the blocks does not see the top level's wiring, so the model row (model_full_scale) catches it. `tests/faults/core_cascode_well_vdd.patch` ties every branch cascode's n-well to vdd in the layout script, which LVS catches. `tests/faults/sequencer_no_gap.patch` removes the gap between the phases in the sequencer, which its d_cosim bench catches.
 
-In that run `bash .ci/run` took 1384 s of wall time on 8 cores and 168 minutes of CPU time (10016 s user and 75 s system). The longest single run was the sequencing bench at the slow corner, at 412 s, and the 23 linearity runs took 103 of those minutes, at most 300 s each (times from the run folders). The CI run of commit aba9d2e, before the two wire loads and the regenerated model card, took 126 minutes, with every bench 15 to 28 % quicker a run, but three linearity seeds stopped early there. The CPU time is over the 100 minutes that the project aims at, and stands on the pending list. Both configurations ended SIGNOFF PASS, and all four planted faults were caught.
+In that run `bash .ci/run` took 1384 s of wall time on 8 cores and 168 minutes of CPU time (10016 s user and 75 s system), with every bench 18 to 38 % slower a run than in the CI run of commit aba9d2e. The CI run of commit 7092d9f, which adds a unit test and a bench outside CI, gave the same figures in 1138 s of wall time and 137 minutes of CPU time (8128 s user and 63 s system). There the longest single run was the sequencing bench at the slow corner, at 328 s, and the 23 linearity runs took 82 of those minutes, at most 237 s each (times from the run folders). The CPU time is over the 100 minutes that the project aims at, and stands on the pending list. Both configurations ended SIGNOFF PASS in both runs, and all four planted faults were caught.
 
 ## 5. Files
 
