@@ -22,30 +22,30 @@ class BenchError(Exception):
 # Deck table
 # ---------------------------------------------------------------------------
 
-def read_table(path):
+def read_table(path, names=COLUMNS):
     try:
         lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
     except (OSError, UnicodeDecodeError) as error:
         raise BenchError(f"cannot read {path}: {error}") from None
     if not lines:
         raise BenchError(f"{path} is empty")
-    if tuple(lines[0]) != COLUMNS:
-        raise BenchError(f"{path}: header is '{' '.join(lines[0])}', expected '{' '.join(COLUMNS)}'")
+    if tuple(lines[0]) != names:
+        raise BenchError(f"{path}: header is '{' '.join(lines[0])}', expected '{' '.join(names)}'")
     rows = lines[1:]
     if len(rows) != linearity.CODES:
         raise BenchError(f"{path} has {len(rows)} rows, expected {linearity.CODES}")
 
-    columns = {name: [] for name in COLUMNS[1:]}
+    columns = {name: [] for name in names[1:]}
     for code, fields in enumerate(rows):
         try:
             numbers = [float(field) for field in fields]
         except ValueError:
             raise BenchError(f"{path}: row of code {code} is garbled: {' '.join(fields)}") from None
-        if len(numbers) != len(COLUMNS) or numbers[0] != code:
+        if len(numbers) != len(names) or numbers[0] != code:
             raise BenchError(f"{path}: row of code {code} reads {' '.join(fields)}")
         if not all(math.isfinite(number) and abs(number) < UNREAD for number in numbers):
             raise BenchError(f"{path}: code {code} has a failed or non-finite measure")
-        for name, number in zip(COLUMNS[1:], numbers[1:]):
+        for name, number in zip(names[1:], numbers[1:]):
             columns[name].append(number)
     return columns
 

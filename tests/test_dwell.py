@@ -60,7 +60,7 @@ def test_worst_phase_is_taken_in_both_orders():
 def test_flat_ramp_fails():
     table = columns()
     table["anodic_v"] = [MIDDLE] * dwell.CODES
-    with pytest.raises(dwell.DwellError):
+    with pytest.raises(dwell.BenchError):
         dwell.settling_lsb(table)
 
 
@@ -71,21 +71,21 @@ def test_flat_ramp_fails():
 def test_table_reads_back(tmp_path):
     table = columns(anodic_step=(5, 0.1))
     write(tmp_path / "dwell.dat", table)
-    assert dwell.read_table(tmp_path / "dwell.dat") == table
+    assert dwell.read_table(tmp_path / "dwell.dat", dwell.COLUMNS) == table
 
 
 def test_missing_rows_fail(tmp_path):
     write(tmp_path / "dwell.dat", columns(), rows=255)
-    with pytest.raises(dwell.DwellError, match="255 rows"):
-        dwell.read_table(tmp_path / "dwell.dat")
+    with pytest.raises(dwell.BenchError, match="255 rows"):
+        dwell.read_table(tmp_path / "dwell.dat", dwell.COLUMNS)
 
 
 def test_failed_measure_fails(tmp_path):
     table = columns()
     table["cathodic_v"][17] = 1e30
     write(tmp_path / "dwell.dat", table)
-    with pytest.raises(dwell.DwellError, match="code 17"):
-        dwell.read_table(tmp_path / "dwell.dat")
+    with pytest.raises(dwell.BenchError, match="code 17"):
+        dwell.read_table(tmp_path / "dwell.dat", dwell.COLUMNS)
 
 
 def test_garbled_row_fails(tmp_path):
@@ -96,10 +96,10 @@ def test_garbled_row_fails(tmp_path):
     fields[2] = fields[2][:3] + "x" + fields[2][4:]
     lines[10] = " ".join(fields)
     path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(dwell.DwellError, match="code 9"):
-        dwell.read_table(path)
+    with pytest.raises(dwell.BenchError, match="code 9"):
+        dwell.read_table(path, dwell.COLUMNS)
 
 
 def test_missing_file_fails(tmp_path):
-    with pytest.raises(dwell.DwellError, match="cannot read"):
-        dwell.read_table(tmp_path / "dwell.dat")
+    with pytest.raises(dwell.BenchError, match="cannot read"):
+        dwell.read_table(tmp_path / "dwell.dat", dwell.COLUMNS)
