@@ -80,7 +80,9 @@ named, and from the CI run of this commit where a row is named.
    the PMOS line's (2.2 V), so both mirror inputs conduct from the first
    instant of a wake. Holding ncascode at vdd instead also removed the
    overshoot, but its fall of 2.2 V at the wake coupled the still floating
-   dac node down to -0.5 V on the first wake (one-off deck at typical).
+   dac node down to -0.5 V on the first wake (a one-off copy of the
+   typical wakeup deck of the CI run of commit c25efee, with the stage
+   changed).
    The wakeup bench now prints the peak of each wake against its settled
    current, held by the project row wakeup_peak (at most 110 %), which
    reads at most 100.01 % at every corner in the CI run of commit 37b8c05.
@@ -256,8 +258,9 @@ named, and from the CI run of this commit where a row is named.
 
    4. A step limit of 10 us instead of the print step of 1 us in the
       wakeup and supply benches, whose power-downs last 9.5 ms each. The
-      slow wakeup deck took 75 s instead of 231 s with 9,800 time points
-      instead of 36,200, and read every wake within 0.01 us. Kept. In the
+      slow wakeup deck, on the cells of commit aa3ca66, took 75 s instead
+      of 231 s with 9,800 time points instead of 36,200, and read every
+      wake within 0.01 us (one-off copies of the deck). Kept. In the
       CI run of commit aba9d2e the two benches took 312 s for their six
       runs, against 807 s in that of commit c25efee.
    5. Breakpoints 1, 4, 16, 64 and 256 ns after each edge with a step
@@ -301,8 +304,8 @@ named, and from the CI run of this commit where a row is named.
    the PMOS mirror starts from no current. The nominal runs went through.
    The two bias lines from the generator to the output stage carried no
    wire load, unlike the top level's other routed lines. With an estimated
-   50 fF on each, seed 6 ran through the step (a one-off deck of the seed
-   stopped at 976.5 us), and the linearity bench then ran its three
+   50 fF on each, seed 6 ran through the step (a one-off copy of that
+   run's seed-6 deck, stopped at 976.5 us), and the linearity bench then ran its three
    corners and all 20 seeds through (``signoff sim`` of the bench on
    commit aa95e18, largest DNL magnitude 0.185 to 0.537 LSB over the
    seeds). A trtol of 100 or a step limit of 0.05 us also let seed 6
@@ -313,7 +316,8 @@ named, and from the CI run of this commit where a row is named.
 2.18 Dwell bench stopping at the end of an anodic phase
    The dwell bench (``design/dwell.sp``, ``make dwell``) runs all 256 codes
    in both phases on the transistor channel, 512 phase edges in all. With
-   the linearity bench's trtol of 300 its typical run stopped with a time
+   the linearity bench's trtol of 300 (``make dwell`` on the sources of
+   commit 7092d9f, trtol aside) its typical run stopped with a time
    step too small 10 ns after the end of code 161's anodic phase
    (7.166 ms), while the slow and fast runs went through. With trtol 100
    the typical and slow runs went through and the fast run stopped the
