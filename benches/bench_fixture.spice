@@ -17,6 +17,13 @@ xref_diode  diode diode  supply supply sg13_hv_pmos w=2u l=4u mm_ok=0
 xref_copy   iref  diode  supply supply sg13_hv_pmos w=2u l=4u mm_ok=0
 .ends bench_reference
 
+* The same mirror at its full current from the start, for operating points
+.subckt bench_reference_static iref supply
+iset        diode 0      1u
+xref_diode  diode diode  supply supply sg13_hv_pmos w=2u l=4u mm_ok=0
+xref_copy   iref  diode  supply supply sg13_hv_pmos w=2u l=4u mm_ok=0
+.ends bench_reference_static
+
 * ---------------------------------------------------------------------------
 * Input drivers
 * ---------------------------------------------------------------------------
@@ -43,6 +50,20 @@ rdrive_anodic    anodic    anodic_in    1k
 rdrive_enable    enable    enable_in    1k
 rdrive_test      test      test_in      1k
 .ends bench_drivers
+
+* Gain and offset inputs, from the same controller
+.subckt bench_settings
++ gain0_in gain1_in gain2_in gain3_in offset0_in offset1_in offset2_in offset3_in
++ gain0 gain1 gain2 gain3 offset0 offset1 offset2 offset3
+rdrive_gain0     gain0     gain0_in     1k
+rdrive_gain1     gain1     gain1_in     1k
+rdrive_gain2     gain2     gain2_in     1k
+rdrive_gain3     gain3     gain3_in     1k
+rdrive_offset0   offset0   offset0_in   1k
+rdrive_offset1   offset1   offset1_in   1k
+rdrive_offset2   offset2   offset2_in   1k
+rdrive_offset3   offset3   offset3_in   1k
+.ends bench_settings
 
 * ---------------------------------------------------------------------------
 * Electrode and vmid

@@ -28,6 +28,12 @@ xdrivers code_in code_in code_in code_in code_in code_in code_in code_in
 + cathodic_in anodic_in enable_in test_in
 + code0 code1 code2 code3 code4 code5 code6 code7
 + cathodic anodic enable test 0 bench_drivers
+
+* gain 15, offset 0
+vgain       gain_in     0  {high}
+voffset     offset_in   0  0
+xsettings gain_in gain_in gain_in gain_in offset_in offset_in offset_in offset_in
++ gain0 gain1 gain2 gain3 offset0 offset1 offset2 offset3 bench_settings
 xreference iref vref_supply bench_reference
 xsteps_up bench_steps until=3u
 
@@ -38,7 +44,8 @@ vmeter      force       electrode 0
 
 xchannel vdd vdd_logic 0 vmid iref electrode test_pin
 + code0 code1 code2 code3 code4 code5 code6 code7
-+ cathodic anodic enable test osastim_channel
++ cathodic anodic enable test
++ gain0 gain1 gain2 gain3 offset0 offset1 offset2 offset3 osastim_channel
 
 .option method=gear reltol=1e-5 itl4=100
 .control

@@ -14,6 +14,8 @@ full_scale bench, code 255 in both phases
 .include ../cells/multibias_generator.spice
 .include ../cells/multibias_core.spice
 .include ../cells/output_stage.spice
+.include ../cells/gain_prescaler.spice
+.include ../cells/offset_dac.spice
 .include ../cells/test_path.spice
 .include bench_fixture.spice
 
@@ -36,13 +38,20 @@ xdrivers code_in code_in code_in code_in code_in code_in code_in code_in
 + cathodic_in anodic_in enable_in test_in
 + code0 code1 code2 code3 code4 code5 code6 code7
 + cathodic anodic enable test 0 bench_drivers
+
+* gain 15, offset 0
+vgain       gain_in     0  {high}
+voffset     offset_in   0  0
+xsettings gain_in gain_in gain_in gain_in offset_in offset_in offset_in offset_in
++ gain0 gain1 gain2 gain3 offset0 offset1 offset2 offset3 bench_settings
 xreference iref vref_supply bench_reference
 xsteps_up bench_steps until=3u
 xload electrode vmid vmid_source 0 bench_electrode
 
 xchannel vdd vdd_logic 0 vmid iref electrode test_pin
 + code0 code1 code2 code3 code4 code5 code6 code7
-+ cathodic anodic enable test osastim_channel
++ cathodic anodic enable test
++ gain0 gain1 gain2 gain3 offset0 offset1 offset2 offset3 osastim_channel
 
 .option method=gear reltol=1e-4 itl4=100
 .control

@@ -40,24 +40,34 @@ xdrivers code_low code_low code_low code_low code4_in code5_in code6_in code7_in
 + cathodic_in anodic_in enable_in test_low
 + code0 code1 code2 code3 code4 code5 code6 code7
 + cathodic anodic enable test 0 bench_drivers
+
+* gain 15, offset 0
+vgain       gain_in     0  {high}
+voffset     offset_in   0  0
+xsettings gain_in gain_in gain_in gain_in offset_in offset_in offset_in offset_in
++ gain0 gain1 gain2 gain3 offset0 offset1 offset2 offset3 bench_settings
 xreference iref vref_supply bench_reference
 xsteps_up bench_steps until=3u
 xload electrode vmid vmid_source 0 bench_electrode
 xchannel vdd vdd_logic 0 vmid iref electrode test_pin
 + code0 code1 code2 code3 code4 code5 code6 code7
-+ cathodic anodic enable test osastim_channel
++ cathodic anodic enable test
++ gain0 gain1 gain2 gain3 offset0 offset1 offset2 offset3 osastim_channel
 
 * test mode, load current read at its own vmid
 xdrivers_test code_low code_low code_low code_low code4_in code5_in code6_in code7_in
 + cathodic_in anodic_in enable_in test_high
 + tcode0 tcode1 tcode2 tcode3 tcode4 tcode5 tcode6 tcode7
 + tcathodic tanodic tenable ttest 0 bench_drivers
+xsettings_test gain_in gain_in gain_in gain_in offset_in offset_in offset_in offset_in
++ tgain0 tgain1 tgain2 tgain3 toffset0 toffset1 toffset2 toffset3 bench_settings
 xreference_test tiref vref_supply bench_reference
 vmeter_test vmid_test tvmid 0
 xvmid_test  vmid_test vmid_source 0 rppd w=10u l=3.6u b=0 mm_ok=0
 xchannel_test vdd vdd_logic 0 tvmid tiref telectrode ttest_pin
 + tcode0 tcode1 tcode2 tcode3 tcode4 tcode5 tcode6 tcode7
-+ tcathodic tanodic tenable ttest osastim_channel
++ tcathodic tanodic tenable ttest
++ tgain0 tgain1 tgain2 tgain3 toffset0 toffset1 toffset2 toffset3 osastim_channel
 
 * tester input on the pin, a high-impedance voltmeter and not part of the chip
 ctester     ttest_pin   0  10p

@@ -46,13 +46,20 @@ xdrivers code_in code_in code_in code_in code_in code_in code_in code_in
 + cathodic_in anodic_in enable_in test_in
 + code0 code1 code2 code3 code4 code5 code6 code7
 + cathodic anodic enable test 0 bench_drivers
+
+* gain 15, offset 0
+vgain       gain_in     0  {high}
+voffset     offset_in   0  0
+xsettings gain_in gain_in gain_in gain_in offset_in offset_in offset_in offset_in
++ gain0 gain1 gain2 gain3 offset0 offset1 offset2 offset3 bench_settings
 xreference iref vref_supply bench_reference
 xsteps_up bench_steps until=3u
 xload electrode vmid vmid_source 0 bench_electrode
 
 xchannel vdd vdd_logic 0 vmid iref electrode test_pin
 + code0 code1 code2 code3 code4 code5 code6 code7
-+ cathodic anodic enable test osastim_channel
++ cathodic anodic enable test
++ gain0 gain1 gain2 gain3 offset0 offset1 offset2 offset3 osastim_channel
 
 * Wake times come from the breakpoints
 vmark_first    mark_first    0 {t_first}

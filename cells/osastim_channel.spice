@@ -5,6 +5,7 @@
 .subckt osastim_channel vdd vdd_logic vss vmid iref electrode test_pin
 + code0 code1 code2 code3 code4 code5 code6 code7
 + cathodic anodic enable test
++ gain0 gain1 gain2 gain3 offset0 offset1 offset2 offset3
 
 * ---------------------------------------------------------------------------
 * Control shifters
@@ -31,6 +32,18 @@ xshift_code6 code6 bit6 bit6_b vdd vdd_logic vss level_shifter
 xshift_code7 code7 bit7 bit7_b vdd vdd_logic vss level_shifter
 
 * ---------------------------------------------------------------------------
+* Gain and offset shifters
+* ---------------------------------------------------------------------------
+xshift_gain0   gain0   gain_bit0   gain_bit0_b   vdd vdd_logic vss level_shifter
+xshift_gain1   gain1   gain_bit1   gain_bit1_b   vdd vdd_logic vss level_shifter
+xshift_gain2   gain2   gain_bit2   gain_bit2_b   vdd vdd_logic vss level_shifter
+xshift_gain3   gain3   gain_bit3   gain_bit3_b   vdd vdd_logic vss level_shifter
+xshift_offset0 offset0 offset_bit0 offset_bit0_b vdd vdd_logic vss level_shifter
+xshift_offset1 offset1 offset_bit1 offset_bit1_b vdd vdd_logic vss level_shifter
+xshift_offset2 offset2 offset_bit2 offset_bit2_b vdd vdd_logic vss level_shifter
+xshift_offset3 offset3 offset_bit3 offset_bit3_b vdd vdd_logic vss level_shifter
+
+* ---------------------------------------------------------------------------
 * Multibias DAC
 * ---------------------------------------------------------------------------
 xgenerator iref en en_b
@@ -54,10 +67,25 @@ xselect6 bias_source6 gate6 bit6 bit6_b vdd vss gate_switch
 xselect7 bias_source7 gate7 bit7 bit7_b vdd vss gate_switch
 
 * ---------------------------------------------------------------------------
+* Offset DAC, on lines 2 to 5
+* ---------------------------------------------------------------------------
+xoffset bias_cascode2 bias_cascode3 bias_cascode4 bias_cascode5
++ offset_gate0 offset_gate1 offset_gate2 offset_gate3 dac vdd offset_dac
+
+xoffset_select0 bias_source2 offset_gate0 offset_bit0 offset_bit0_b vdd vss gate_switch
+xoffset_select1 bias_source3 offset_gate1 offset_bit1 offset_bit1_b vdd vss gate_switch
+xoffset_select2 bias_source4 offset_gate2 offset_bit2 offset_bit2_b vdd vss gate_switch
+xoffset_select3 bias_source5 offset_gate3 offset_bit3 offset_bit3_b vdd vss gate_switch
+
+* ---------------------------------------------------------------------------
 * Output and test
 * ---------------------------------------------------------------------------
-xoutput dac electrode cat_on cat_on_b ano_on ano_on_b bias_output0 bias_output1 en en_b vdd vmid vss output_stage
+xoutput dac ncascode sink_drain electrode cat_on cat_on_b ano_on ano_on_b bias_output0 bias_output1 en en_b vdd vmid vss output_stage
 xtest   electrode vmid test_pin tst tst_b vdd vss test_path
+
+xprescaler dac ncascode sink_drain
++ gain_bit0 gain_bit1 gain_bit2 gain_bit3 gain_bit0_b gain_bit1_b gain_bit2_b gain_bit3_b
++ vdd vss gain_prescaler
 
 * ---------------------------------------------------------------------------
 * Estimated wire loads
@@ -67,6 +95,17 @@ xtest   electrode vmid test_pin tst tst_b vdd vss test_path
 cwire_dac      dac           vss 50f     $ core to output stage
 cwire_pbias    bias_output0  vss 50f     $ generator to output stage
 cwire_nbias    bias_output1  vss 50f     $ generator to output stage
+cwire_ncas     ncascode      vss 50f     $ output stage to prescaler
+cwire_sink     sink_drain    vss 50f     $ output stage to prescaler
+* core lines 2 to 5 routed on to the offset DAC and its switches
+cwire_source2  bias_source2  vss 30f
+cwire_source3  bias_source3  vss 30f
+cwire_source4  bias_source4  vss 30f
+cwire_source5  bias_source5  vss 30f
+cwire_cas2     bias_cascode2 vss 30f
+cwire_cas3     bias_cascode3 vss 30f
+cwire_cas4     bias_cascode4 vss 30f
+cwire_cas5     bias_cascode5 vss 30f
 * inputs routed from the controller
 cwire_in_code0     code0     vss 50f
 cwire_in_code1     code1     vss 50f
@@ -80,6 +119,14 @@ cwire_in_cathodic  cathodic  vss 50f
 cwire_in_anodic    anodic    vss 50f
 cwire_in_enable    enable    vss 50f
 cwire_in_test      test      vss 50f
+cwire_in_gain0     gain0     vss 50f
+cwire_in_gain1     gain1     vss 50f
+cwire_in_gain2     gain2     vss 50f
+cwire_in_gain3     gain3     vss 50f
+cwire_in_offset0   offset0   vss 50f
+cwire_in_offset1   offset1   vss 50f
+cwire_in_offset2   offset2   vss 50f
+cwire_in_offset3   offset3   vss 50f
 cwire_pad      electrode     vss 1p      $ electrode pad, its protection and route
 cwire_test     test_pin      vss 200f
 

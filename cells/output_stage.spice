@@ -2,7 +2,7 @@
 * output_stage.spice   gain-of-four cascode mirrors to the electrode
 * ---------------------------------------------------------------------------
 
-.subckt output_stage dac electrode cathodic_on cathodic_on_b anodic_on anodic_on_b
+.subckt output_stage dac ncascode sink_drain electrode cathodic_on cathodic_on_b anodic_on anodic_on_b
 + bias_output0 bias_output1 enable enable_b vdd vmid vss
 
 * The mirrors run whenever the channel is enabled, and a phase only steers
@@ -39,19 +39,25 @@ xncas_link      ncas_foot     enable        vss           vss           sg13_hv_
 * NMOS input and sink, gain 4
 * ---------------------------------------------------------------------------
 
-* Every NMOS unit is 45u/3u at 15 uA: W/L 15 keeps Vdsat near 0.16 V at the
-* slow corner for compliance, and 3 um halves the mismatch of 2 um units.
-xin_bottom      input_mid     dac           vss           vss           sg13_hv_nmos w=45u   l=3u    ng=6    $ W/L 15, Vdsat 0.16 V at slow
-xin_cascode     dac           ncascode      input_mid     vss           sg13_hv_nmos w=45u   l=3u    ng=6    $ long, low DIBL
+* Every NMOS unit is 22.5u/6u at 3.75 uA, bottom and cascode alike. Four
+* units form the input and sixteen the output, one of them here and always
+* on, the other fifteen switched in groups by the gain prescaler on
+* sink_drain. W/L 3.75 at a quarter of the current keeps the built current
+* density, so Vdsat stays near 0.16 V at the slow corner for compliance,
+* and 135 um2 a unit holds the one-unit full scale of gain 0 to about 0.7 %
+* sigma.
+xin_bottom1     input_mid     dac           vss           vss           sg13_hv_nmos w=22.5u l=6u    ng=3    $ W/L 3.75, Vdsat 0.16 V at slow
+xin_bottom2     input_mid     dac           vss           vss           sg13_hv_nmos w=22.5u l=6u    ng=3    $ unit NMOS bottom
+xin_bottom3     input_mid     dac           vss           vss           sg13_hv_nmos w=22.5u l=6u    ng=3    $ unit NMOS bottom
+xin_bottom4     input_mid     dac           vss           vss           sg13_hv_nmos w=22.5u l=6u    ng=3    $ unit NMOS bottom
+xin_cas1        dac           ncascode      input_mid     vss           sg13_hv_nmos w=22.5u l=6u    ng=3    $ long, low DIBL
+xin_cas2        dac           ncascode      input_mid     vss           sg13_hv_nmos w=22.5u l=6u    ng=3    $ unit NMOS cascode
+xin_cas3        dac           ncascode      input_mid     vss           sg13_hv_nmos w=22.5u l=6u    ng=3    $ unit NMOS cascode
+xin_cas4        dac           ncascode      input_mid     vss           sg13_hv_nmos w=22.5u l=6u    ng=3    $ unit NMOS cascode
 
-xsink_bottom1   sink_mid      dac           vss           vss           sg13_hv_nmos w=45u   l=3u    ng=6    $ unit NMOS bottom
-xsink_bottom2   sink_mid      dac           vss           vss           sg13_hv_nmos w=45u   l=3u    ng=6    $ unit NMOS bottom
-xsink_bottom3   sink_mid      dac           vss           vss           sg13_hv_nmos w=45u   l=3u    ng=6    $ unit NMOS bottom
-xsink_bottom4   sink_mid      dac           vss           vss           sg13_hv_nmos w=45u   l=3u    ng=6    $ unit NMOS bottom
-xsink_cas1      sink_drain    ncascode      sink_mid      vss           sg13_hv_nmos w=45u   l=3u    ng=6    $ unit NMOS cascode
-xsink_cas2      sink_drain    ncascode      sink_mid      vss           sg13_hv_nmos w=45u   l=3u    ng=6    $ unit NMOS cascode
-xsink_cas3      sink_drain    ncascode      sink_mid      vss           sg13_hv_nmos w=45u   l=3u    ng=6    $ unit NMOS cascode
-xsink_cas4      sink_drain    ncascode      sink_mid      vss           sg13_hv_nmos w=45u   l=3u    ng=6    $ unit NMOS cascode
+* always-on output unit, which sets full scale at gain 0
+xsink_bottom    sink_mid      dac           vss           vss           sg13_hv_nmos w=22.5u l=6u    ng=3    $ unit NMOS bottom
+xsink_cas       sink_drain    ncascode      sink_mid      vss           sg13_hv_nmos w=22.5u l=6u    ng=3    $ unit NMOS cascode
 
 * sink steering
 xsink_out       sink_drain    cathodic_on   electrode     vss           sg13_hv_nmos w=10u   l=0.6u  ng=2    $ 200 ohm, 12 mV at 60 uA
