@@ -22,6 +22,8 @@ plots:
 	PYTHONPATH=. python3 design/plot_curves.py linearity $(RUNS)/linearity/typical/linearity.dat doc/plots/linearity.png
 	PYTHONPATH=. python3 design/plot_curves.py wakeup $(RUNS)/wakeup/typical/wakeup.dat doc/plots/wakeup.png
 	PYTHONPATH=. python3 design/plot_curves.py compliance $(RUNS)/compliance/slow/compliance.dat doc/plots/compliance.png
+	PYTHONPATH=. python3 design/plot_curves.py gain $(RUNS)/gain/typical/run.log doc/plots/gain.png
+	PYTHONPATH=. python3 design/plot_curves.py offset $(RUNS)/offset/typical/run.log doc/plots/offset.png
 
 # drawn multibias core, and its picture
 layout:

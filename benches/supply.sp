@@ -9,10 +9,12 @@ supply bench, active power and power-down current
 .param high = {vdd_logic}
 .param edge = 1n
 
-* Code 255. Cathodic 40 to 240 us, anodic 260 to 460 us, then 9.5 ms of
-* power-down with every input low. A second anodic phase follows, and enable
-* drops at its end while anodic stays high and cathodic and test rise, for
-* another 9.5 ms of power-down.
+* Code 255 at gain 15. Cathodic 40 to 240 us, anodic 260 to 460 us at
+* offset 0, then 9.5 ms of power-down with every control input low. Offset
+* 15 is set 5 us before a second wake, whose anodic phase runs at the
+* largest setting. Enable drops at its end while anodic stays high and
+* cathodic and test rise, for another 9.5 ms of power-down with all sixteen
+* code, gain and offset inputs high.
 .param t_down1 = 480u
 .param t_wake2 = {t_down1 + 9.5m}
 .param t_down2 = {t_wake2 + 220u}
@@ -39,9 +41,9 @@ xdrivers code_in code_in code_in code_in code_in code_in code_in code_in
 + code0 code1 code2 code3 code4 code5 code6 code7
 + cathodic anodic enable test 0 bench_drivers
 
-* gain 15, offset 0
+* gain 15, offset 0 and then 15
 vgain       gain_in     0  {high}
-voffset     offset_in   0  0
+voffset     offset_in   0  pwl(0 0 {t_wake2-5u} 0 {t_wake2-5u+edge} {high})
 xsettings gain_in gain_in gain_in gain_in offset_in offset_in offset_in offset_in
 + gain0 gain1 gain2 gain3 offset0 offset1 offset2 offset3 bench_settings
 xreference iref vref_supply bench_reference
@@ -73,8 +75,16 @@ echo "cathodic_mw = $&cathodic_mw"
 echo "anodic_mw = $&anodic_mw"
 echo "active_mw = $&active_mw"
 
-* power-down from both channel supplies, last 1 ms of each 9.5 ms
-let down1_end = v(mark_down1)[0] + 9.5e-3
+* active power at the largest setting, anodic at offset 15
+let largest_from = v(mark_down2)[0] - 180e-6
+let largest_to = v(mark_down2)[0]
+meas tran largest_w avg power from=$&largest_from to=$&largest_to
+let largest_mw = 1e3*largest_w
+echo "largest_mw = $&largest_mw"
+
+* power-down from both channel supplies, last 1 ms of each 9.5 ms, the
+* first ending ahead of the offset change
+let down1_end = v(mark_down1)[0] + 9.5e-3 - 10e-6
 let down1_from = down1_end - 1e-3
 let down2_end = v(mark_down2)[0] + 9.5e-3
 let down2_from = down2_end - 1e-3

@@ -1,4 +1,4 @@
-wakeup bench, four wakes at code 255
+wakeup bench, six wakes at code 255
 * ---------------------------------------------------------------------------
 * wakeup.sp   wake-up time after power-up and power-down
 * ---------------------------------------------------------------------------
@@ -13,11 +13,16 @@ wakeup bench, four wakes at code 255
 *   cathodic   after 9.5 ms of power-down
 *   anodic     after 9.5 ms of power-down
 *   code       after 9.5 ms of power-down at code 0, code 255 set 5 us ahead, anodic
+*   zero       after 9.5 ms of power-down at gain 0, anodic
+*   setting    after 9.5 ms of power-down at gain 0 and offset 0, gain 15
+*              and offset 15 set 5 us ahead, anodic
 .param t_first = 100u
 .param t_cathodic = {t_first + 200u + 9.5m}
 .param t_anodic = {t_cathodic + 200u + 9.5m}
 .param t_code = {t_anodic + 200u + 9.5m}
-.param t_end = {t_code + 200u}
+.param t_zero = {t_code + 200u + 9.5m}
+.param t_setting = {t_zero + 200u + 9.5m}
+.param t_end = {t_setting + 200u}
 .param edge = 1n
 
 * supplies, ramped up in 1 us
@@ -33,13 +38,17 @@ venable     enable_in   0  pwl(0 0
 + {t_first} 0 {t_first+edge} {high} {t_first+200u} {high} {t_first+200u+edge} 0
 + {t_cathodic} 0 {t_cathodic+edge} {high} {t_cathodic+200u} {high} {t_cathodic+200u+edge} 0
 + {t_anodic} 0 {t_anodic+edge} {high} {t_anodic+200u} {high} {t_anodic+200u+edge} 0
-+ {t_code} 0 {t_code+edge} {high})
++ {t_code} 0 {t_code+edge} {high} {t_code+200u} {high} {t_code+200u+edge} 0
++ {t_zero} 0 {t_zero+edge} {high} {t_zero+200u} {high} {t_zero+200u+edge} 0
++ {t_setting} 0 {t_setting+edge} {high})
 vcathodic   cathodic_in 0  pwl(0 0
 + {t_first} 0 {t_first+edge} {high} {t_first+200u} {high} {t_first+200u+edge} 0
 + {t_cathodic} 0 {t_cathodic+edge} {high} {t_cathodic+200u} {high} {t_cathodic+200u+edge} 0)
 vanodic     anodic_in   0  pwl(0 0
 + {t_anodic} 0 {t_anodic+edge} {high} {t_anodic+200u} {high} {t_anodic+200u+edge} 0
-+ {t_code} 0 {t_code+edge} {high})
++ {t_code} 0 {t_code+edge} {high} {t_code+200u} {high} {t_code+200u+edge} 0
++ {t_zero} 0 {t_zero+edge} {high} {t_zero+200u} {high} {t_zero+200u+edge} 0
++ {t_setting} 0 {t_setting+edge} {high})
 vtest       test_in     0  0
 
 xdrivers code_in code_in code_in code_in code_in code_in code_in code_in
@@ -47,9 +56,11 @@ xdrivers code_in code_in code_in code_in code_in code_in code_in code_in
 + code0 code1 code2 code3 code4 code5 code6 code7
 + cathodic anodic enable test 0 bench_drivers
 
-* gain 15, offset 0
-vgain       gain_in     0  {high}
-voffset     offset_in   0  0
+* gain 15 and offset 0, gain 0 after the code wake, gain 15 and offset 15
+* before the last
+vgain       gain_in     0  pwl(0 {high} {t_code+201u} {high} {t_code+201u+edge} 0
++                              {t_setting-5u} 0 {t_setting-5u+edge} {high})
+voffset     offset_in   0  pwl(0 0 {t_setting-5u} 0 {t_setting-5u+edge} {high})
 xsettings gain_in gain_in gain_in gain_in offset_in offset_in offset_in offset_in
 + gain0 gain1 gain2 gain3 offset0 offset1 offset2 offset3 bench_settings
 xreference iref vref_supply bench_reference
@@ -66,13 +77,15 @@ vmark_first    mark_first    0 {t_first}
 vmark_cathodic mark_cathodic 0 {t_cathodic}
 vmark_anodic   mark_anodic   0 {t_anodic}
 vmark_code     mark_code     0 {t_code}
+vmark_zero     mark_zero     0 {t_zero}
+vmark_setting  mark_setting  0 {t_setting}
 
 .option method=gear reltol=1e-4 itl4=100
 .control
 save i(v.xload.vmeter) v(xchannel.xgenerator.unit_gate) v(xchannel.bias_source1) v(xchannel.bias_cascode1)
-save v(mark_first) v(mark_cathodic) v(mark_anodic) v(mark_code)
+save v(mark_first) v(mark_cathodic) v(mark_anodic) v(mark_code) v(mark_zero) v(mark_setting)
 * steps of up to 10 us through the quiet power-downs
-tran 1u 29.41m 0 10u
+tran 1u 48.81m 0 10u
 
 let current = abs(i(v.xload.vmeter))
 let line = v(xchannel.xgenerator.unit_gate)
@@ -83,7 +96,7 @@ let cascode1 = v(xchannel.bias_cascode1)
 * largest current of each wake against its settled value
 let worst = 0
 let highest = 0
-foreach wake first cathodic anodic code
+foreach wake first cathodic anodic code zero setting
   let start = v(mark_$wake)[0]
   let settle_from = start + 180e-6
   let stop = start + 200e-6

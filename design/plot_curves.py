@@ -99,7 +99,54 @@ def plot_compliance(data, output):
     figure.savefig(output)
 
 
-PLOTS = {"linearity": plot_linearity, "wakeup": plot_wakeup, "compliance": plot_compliance}
+# ---------------------------------------------------------------------------
+# Gain and offset, from the operating points in a bench's log
+# ---------------------------------------------------------------------------
+
+def read_points(log, setting):
+    """Lines 'SETTING value phase 0|1 current amps ...' of the gain or offset bench."""
+    points = {0: {}, 1: {}}
+    with open(log) as handle:
+        for number, line in enumerate(handle, start=1):
+            fields = line.split()
+            if not fields or fields[0] != setting:
+                continue
+            if len(fields) < 6 or fields[2] != "phase" or fields[4] != "current":
+                raise ValueError(f"{log}:{number}: unparsed line '{line.strip()}'")
+            points[int(fields[3])][int(fields[1])] = float(fields[5])
+    if not points[0] or points[0].keys() != points[1].keys():
+        raise ValueError(f"{log}: no '{setting}' points for both phases")
+    return points
+
+
+def plot_settings(log, output, setting, ideal, xlabel, ylabel, title):
+    points = read_points(log, setting)
+    values = sorted(points[0])
+    figure, axis = plt.subplots(figsize=(7, 3), dpi=100)
+    axis.plot(values, [1e6 * ideal(value) for value in values], color="grey", linewidth=0.8, label="ideal")
+    for phase, name, marker in ((0, "cathodic", "o"), (1, "anodic", "x")):
+        axis.plot(values, [1e6 * points[phase][value] for value in values], marker, label=name)
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title)
+    axis.legend()
+    axis.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
+def plot_gain(log, output):
+    plot_settings(log, output, "gain", lambda gain: (gain + 1) / 16 * 60e-6,
+                  "gain setting G", "full-scale current (uA)", "Full scale against gain, code 255, typical corner")
+
+
+def plot_offset(log, output):
+    plot_settings(log, output, "offset", lambda offset: 4 * offset * 60e-6 / 255,
+                  "offset setting O", "current at code 0 (uA)", "Offset steps at gain 15, typical corner")
+
+
+PLOTS = {"linearity": plot_linearity, "wakeup": plot_wakeup, "compliance": plot_compliance,
+         "gain": plot_gain, "offset": plot_offset}
 
 
 def main(argv):
