@@ -18,16 +18,21 @@ SOURCE  = ROOT / "models" / "osastim_channel.va"
 BLOCKS     = BENCHES / "model_blocks.sp"
 WAKE       = BENCHES / "model_wake.sp"
 FULL_SCALE = BENCHES / "full_scale.sp"
+SETTINGS   = BENCHES / "model_settings.sp"
 
 MODEL       = "osastim_corner"
 BITS        = 8
-PORTS       = 19
+GAIN_BITS   = 4
+OFFSET_BITS = 4
+OFFSET_LINE = 2        # core line of offset bit 0
+PORTS       = 27
 IREF_A      = 1e-6     # reference current of the block decks
 PROBE_A     = 60e-6    # test path current of the block deck
 SENSE_A     = 1e-6     # test pin current of the block deck
 WAKE_BAND   = 0.01     # the wakeup row's settling band
 OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 PHASES      = ("cathodic", "anodic")
+EXTREMES    = ("gain_zero", "largest")
 
 PROBLEMS = (r"^\s*error\b", r"timestep too small", r"\bfailed\b", r"\bsingular\b")
 
@@ -73,14 +78,14 @@ def block_deck(template, header, netlist):
     return assemble(title, header, netlist, body)
 
 
-def transistor_deck(header, netlist):
-    title, body = deck_lines(FULL_SCALE, netlist)
+def transistor_deck(template, header, netlist):
+    title, body = deck_lines(template, netlist)
     return assemble(title, header, netlist, body)
 
 
-def model_deck(header, netlist, card):
-    """The full-scale deck with the model instance in place of the channel."""
-    title, body = deck_lines(FULL_SCALE, netlist, keep_cells=False)
+def model_deck(template, header, netlist, card):
+    """A channel deck with the model instance in place of the channel."""
+    title, body = deck_lines(template, netlist, keep_cells=False)
     lines, instance, index = [], None, 0
     while index < len(body):
         line = body[index]
@@ -90,7 +95,7 @@ def model_deck(header, netlist, card):
                 index += 1
                 fields += body[index][1:].split()
             if len(fields) != PORTS + 2 or fields[-1].lower() != "osastim_channel":
-                raise BenchError(f"{FULL_SCALE.name}: the channel instance is not "
+                raise BenchError(f"{template.name}: the channel instance is not "
                                  f"'xchannel <{PORTS} ports> osastim_channel'")
             instance = f"nchannel {' '.join(fields[1:-1])} {MODEL}"
             lines.append(instance)
@@ -98,7 +103,7 @@ def model_deck(header, netlist, card):
             lines.append(line)
         index += 1
     if instance is None:
-        raise BenchError(f"{FULL_SCALE.name} has no xchannel instance")
+        raise BenchError(f"{template.name} has no xchannel instance")
     return assemble(title, header, None, lines, extra=[f".include {card}"])
 
 
@@ -128,11 +133,14 @@ class Run:
         self.folder.mkdir(parents=True, exist_ok=True)
         write_init(self.folder, osdi)
         (self.folder / "run.sp").write_text(deck)
+        # Notes on stderr cut into the buffered readings on stdout, so each
+        # stream has its own file.
         self.log = open(self.folder / "run.log", "w")
+        self.errors = open(self.folder / "run.err", "w")
         environment = dict(os.environ, SPICE_USERINIT_DIR=str(self.folder))
         try:
             self.process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=self.folder,
-                                            stdout=self.log, stderr=subprocess.STDOUT,
+                                            stdout=self.log, stderr=self.errors,
                                             stdin=subprocess.DEVNULL, env=environment)
         except FileNotFoundError:
             raise BenchError("ngspice is not on PATH") from None
@@ -144,15 +152,18 @@ class Run:
         Run.started.remove(self)
         self.process.returncode = os.waitstatus_to_exitcode(status)
         self.log.close()
+        self.errors.close()
         self.seconds = usage.ru_utime + usage.ru_stime
         text = (self.folder / "run.log").read_text(errors="replace")
+        errors = (self.folder / "run.err").read_text(errors="replace")
         if self.process.returncode != 0:
             raise BenchError(f"ngspice exited with {self.process.returncode} in {self.folder}")
-        for pattern in PROBLEMS:
-            found = re.search(pattern, text, re.IGNORECASE | re.MULTILINE)
-            if found:
-                line = text[text.rfind("\n", 0, found.start()) + 1:].split("\n", 1)[0]
-                raise BenchError(f"ngspice reported '{line.strip()}' in {self.folder}")
+        for output in (text, errors):
+            for pattern in PROBLEMS:
+                found = re.search(pattern, output, re.IGNORECASE | re.MULTILINE)
+                if found:
+                    line = output[output.rfind("\n", 0, found.start()) + 1:].split("\n", 1)[0]
+                    raise BenchError(f"ngspice reported '{line.strip()}' in {self.folder}")
         return text
 
 
@@ -200,7 +211,10 @@ def full_scale_readings(text, where):
 # ---------------------------------------------------------------------------
 
 BLOCK_READINGS = ([f"weight{bit}" for bit in range(BITS)]
+                  + [f"offset_weight{bit}" for bit in range(OFFSET_BITS)]
                   + ["dac_full_scale", "dac_v", "reference_v", "middle_v"]
+                  + [f"{step}_{name}" for step in ["unit"] + [f"group{bit}" for bit in range(GAIN_BITS)]
+                     for name in ("current", "electrode_v")]
                   + [f"{phase}_{name}" for phase in PHASES
                      for name in ("current", "electrode_v", "slope", "load_drop", "gate_drop", "sense_drop")])
 
@@ -214,7 +228,12 @@ def parameters(blocks, wake):
     if abs(sum(weights) / total - 1) > 1e-5:
         raise BenchError(f"the branches sum to {sum(weights)} A, the deck to {total} A")
 
+    offsets = [blocks[f"offset_weight{bit}"] for bit in range(OFFSET_BITS)]
+    if min(offsets) <= 0:
+        raise BenchError(f"offset branch currents {offsets} are not all positive")
+
     values = {f"weight{bit}": weight for bit, weight in enumerate(weights)}
+    values.update({f"offset_weight{bit}": offset for bit, offset in enumerate(offsets)})
     values["iref_nominal"] = IREF_A
     values["vref_nominal"] = blocks["reference_v"]
 
@@ -223,9 +242,23 @@ def parameters(blocks, wake):
         slope = blocks[f"{phase}_slope"]
         if not slope > 0:
             raise BenchError(f"{phase} output conductance is {slope} S, not positive")
-        offset = (blocks[f"{phase}_electrode_v"] - blocks["middle_v"]) * slope
-        values[f"rout_{phase}"] = 1 / slope
-        values[f"gain_{phase}"] = abs(blocks[f"{phase}_current"] - offset) / total
+
+    def gain(step, phase):
+        offset = (blocks[f"{step}_electrode_v"] - blocks["middle_v"]) * blocks[f"{phase}_slope"]
+        return abs(blocks[f"{step}_current"] - offset) / total
+
+    # sink gain, the always-on unit alone (gain 0) and beside each group
+    values["gain_unit"] = gain("unit", "cathodic")
+    for bit in range(GAIN_BITS):
+        values[f"gain_group{bit}"] = gain(f"group{bit}", "cathodic") - values["gain_unit"]
+    groups = [values["gain_unit"]] + [values[f"gain_group{bit}"] for bit in range(GAIN_BITS)]
+    if min(groups) <= 0:
+        raise BenchError(f"sink gains {groups} are not all positive")
+
+    # the source copies the sink, read at gain 15
+    values["mirror_anodic"] = gain("anodic", "anodic") / sink_gain(values)
+    for phase in PHASES:
+        values[f"rout_{phase}"] = 1 / blocks[f"{phase}_slope"]
 
     # test load and gates, the mean of both phases
     sign = {"cathodic": 1, "anodic": -1}
@@ -253,6 +286,10 @@ def model_card(name, values, notes):
     lines.extend(f"+ {key:<{width}} = {value:.6g}" for key, value in values.items())
     lines.append("+ )")
     return "\n".join(lines) + "\n"
+
+
+def sink_gain(values):
+    return values["gain_unit"] + sum(values[f"gain_group{bit}"] for bit in range(GAIN_BITS))
 
 
 def characterise(folder, header, netlist):
@@ -302,38 +339,65 @@ def main():
             raise BenchError(f"missing {path}")
     osdi = compile_model(folder)
 
-    # the transistor channel runs beside the block decks
-    transistor = Run(folder / "transistor", transistor_deck(header, netlist))
+    # Two runs at a time: the transistor decks beside the block decks, and
+    # then the model decks beside the transistor settings.
+    transistor = Run(folder / "transistor", transistor_deck(FULL_SCALE, header, netlist))
     values, blocks, seconds = characterise(folder, header, netlist)
+    transistor_settings = Run(folder / "transistor_settings", transistor_deck(SETTINGS, header, netlist))
 
     card = folder / f"{MODEL}.inc"
     notes = [f"generated by benches/model.py at the {corner} corner, from block simulations"]
     card.write_text(model_card(MODEL, values, notes))
-    model = Run(folder / "model", model_deck(header, netlist, card), osdi=osdi)
-    model_values = full_scale_readings(model.finish(), model.folder)
     transistor_values = full_scale_readings(transistor.finish(), transistor.folder)
-    seconds += model.seconds + transistor.seconds
+    model = Run(folder / "model", model_deck(FULL_SCALE, header, netlist, card), osdi=osdi)
+    model_values = full_scale_readings(model.finish(), model.folder)
+    model_settings = Run(folder / "model_settings", model_deck(SETTINGS, header, netlist, card), osdi=osdi)
+    setting_names = [f"{setting}_{phase}" for setting in EXTREMES for phase in PHASES]
+    model_settings_values = readings(model_settings.finish(), setting_names, model_settings.folder)
+    transistor_settings_values = readings(transistor_settings.finish(), setting_names,
+                                          transistor_settings.folder)
+    seconds += sum(run.seconds for run in (transistor, model, transistor_settings, model_settings))
 
+    # model against transistors, largest of both phases
     errors = {}
     for phase in PHASES:
         reference = transistor_values[f"{phase}_ua"]
         errors[phase] = 100 * abs(model_values[f"{phase}_ua"] - reference) / reference
+    for name in setting_names:
+        reference = transistor_settings_values[name]
+        if not reference > 0:
+            raise BenchError(f"transistor {name} current is {reference} A")
+        errors[name] = 100 * abs(model_settings_values[name] - reference) / reference
 
-    figures = [("full_scale_error_pct", max(errors.values()))]
+    figures = [("full_scale_error_pct", max(errors[phase] for phase in PHASES))]
     figures += [(f"{phase}_error_pct", errors[phase]) for phase in PHASES]
     figures += [(f"model_{phase}_ua", model_values[f"{phase}_ua"]) for phase in PHASES]
     figures += [(f"transistor_{phase}_ua", transistor_values[f"{phase}_ua"]) for phase in PHASES]
+    for setting in EXTREMES:
+        figures.append((f"{setting}_error_pct", max(errors[f"{setting}_{phase}"] for phase in PHASES)))
+        for phase in PHASES:
+            name = f"{setting}_{phase}"
+            figures += [(f"model_{name}_ua", 1e6 * model_settings_values[name]),
+                        (f"transistor_{name}_ua", 1e6 * transistor_settings_values[name])]
     figures += [(f"weight{bit}_na", 1e9 * values[f"weight{bit}"]) for bit in range(BITS)]
+    figures += [(f"offset_weight{bit}_na", 1e9 * values[f"offset_weight{bit}"]) for bit in range(OFFSET_BITS)]
+    figures += [(f"offset_weight{bit}_ratio", values[f"offset_weight{bit}"] / values[f"weight{bit + OFFSET_LINE}"])
+                for bit in range(OFFSET_BITS)]
     figures += [("dac_full_scale_ua", 1e6 * blocks["dac_full_scale"]),
                 ("dac_v", blocks["dac_v"]),
                 ("vref_nominal_v", values["vref_nominal"])]
-    figures += [(f"gain_{phase}", values[f"gain_{phase}"]) for phase in PHASES]
+    figures += [("gain_unit", values["gain_unit"])]
+    figures += [(f"gain_group{bit}_units", values[f"gain_group{bit}"] / values["gain_unit"])
+                for bit in range(GAIN_BITS)]
+    figures += [("sink_gain", sink_gain(values)),
+                ("mirror_anodic", values["mirror_anodic"])]
     figures += [(f"rout_{phase}_mohm", 1e-6 * values[f"rout_{phase}"]) for phase in PHASES]
     figures += [("wake_us", 1e6 * blocks["wake"]),
                 ("tau_wake_us", 1e6 * values["tau_wake"]),
                 ("rload_kohm", 1e-3 * values["rload"]),
                 ("ron_load_ohm", values["ron_load"]),
                 ("ron_sense_ohm", values["ron_sense"]),
+                ("settings_cpu_s", transistor_settings.seconds + model_settings.seconds),
                 ("cpu_s", seconds)]
     for name, value in figures:
         print(f"{name} = {value:.6g}")

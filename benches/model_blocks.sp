@@ -1,12 +1,14 @@
 model blocks, operating points of the channel model's parameters
 * ---------------------------------------------------------------------------
-* model_blocks.sp   branch currents, mirror gains and resistances
+* model_blocks.sp   branch currents, sink gains and resistances
 * ---------------------------------------------------------------------------
 
 .include ../cells/multibias_generator.spice
 .include ../cells/multibias_core.spice
 .include ../cells/gate_switch.spice
+.include ../cells/offset_dac.spice
 .include ../cells/output_stage.spice
+.include ../cells/gain_prescaler.spice
 .include ../cells/test_path.spice
 
 * The generator and the core are the first devices of the deck, so that a
@@ -39,12 +41,28 @@ xselect6 bias_source6 gate6 bit6 bit6_b vdd 0 gate_switch
 xselect7 bias_source7 gate7 bit7 bit7_b vdd 0 gate_switch
 
 * ---------------------------------------------------------------------------
-* Output stage
+* Offset DAC
+* ---------------------------------------------------------------------------
+* On lines 2 to 5 and the held DAC node, as in the channel.
+xoffset bias_cascode2 bias_cascode3 bias_cascode4 bias_cascode5
++ offset_gate0 offset_gate1 offset_gate2 offset_gate3 dac_core vdd offset_dac
+
+xoffset_select0 bias_source2 offset_gate0 offset_bit0 offset_bit0_b vdd 0 gate_switch
+xoffset_select1 bias_source3 offset_gate1 offset_bit1 offset_bit1_b vdd 0 gate_switch
+xoffset_select2 bias_source4 offset_gate2 offset_bit2 offset_bit2_b vdd 0 gate_switch
+xoffset_select3 bias_source5 offset_gate3 offset_bit3 offset_bit3_b vdd 0 gate_switch
+
+* ---------------------------------------------------------------------------
+* Output stage and gain prescaler
 * ---------------------------------------------------------------------------
 * Fed by an ideal source at the DAC's full-scale current and biased by the
-* generator. The electrode goes through vmeter and rload to vmid.
-xoutput dac electrode cathodic_on cathodic_on_b anodic_on anodic_on_b
+* generator, at gain 15 unless a step says otherwise. The electrode goes
+* through vmeter and rload to vmid.
+xoutput dac ncascode sink_drain electrode cathodic_on cathodic_on_b anodic_on anodic_on_b
 + bias_output0 bias_output1 enable enable_b vdd vmid 0 output_stage
+xprescaler dac ncascode sink_drain
++ gain_bit0 gain_bit1 gain_bit2 gain_bit3 gain_bit0_b gain_bit1_b gain_bit2_b gain_bit3_b
++ vdd 0 gain_prescaler
 
 * ---------------------------------------------------------------------------
 * Test path
@@ -77,7 +95,24 @@ vbit4_b     bit4_b      0  {vdd}
 vbit5_b     bit5_b      0  {vdd}
 vbit6_b     bit6_b      0  {vdd}
 vbit7_b     bit7_b      0  {vdd}
+voffset0    offset_bit0   0  0
+voffset1    offset_bit1   0  0
+voffset2    offset_bit2   0  0
+voffset3    offset_bit3   0  0
+voffset0_b  offset_bit0_b 0  {vdd}
+voffset1_b  offset_bit1_b 0  {vdd}
+voffset2_b  offset_bit2_b 0  {vdd}
+voffset3_b  offset_bit3_b 0  {vdd}
 vdac        dac_core    0  1
+
+vgain0      gain_bit0     0  {vdd}
+vgain1      gain_bit1     0  {vdd}
+vgain2      gain_bit2     0  {vdd}
+vgain3      gain_bit3     0  {vdd}
+vgain0_b    gain_bit0_b   0  0
+vgain1_b    gain_bit1_b   0  0
+vgain2_b    gain_bit2_b   0  0
+vgain3_b    gain_bit3_b   0  0
 
 iinput      vdd         dac  15u
 vcathodic   cathodic_on   0  {vdd}
@@ -152,10 +187,54 @@ echo "R reference_v $&reference_v"
 echo "R middle_v $&middle"
 
 * ---------------------------------------------------------------------------
-* Mirror gains and output resistances
+* Offset branches
 * ---------------------------------------------------------------------------
-* The gain is read into 10 kOhm to vmid. The electrode is then forced
-* 50 mV either side of that point through 1 mOhm.
+* Each read alone, at the voltage the code branches were read at.
+foreach bit 0 1 2 3
+  alter @voffset{$bit}[dc] = supply
+  alter @voffset{$bit}_b[dc] = 0
+  op
+  let value = i(vdac)
+  echo "R offset_weight{$bit} $&value"
+  alter @voffset{$bit}[dc] = 0
+  alter @voffset{$bit}_b[dc] = supply
+end
+
+* ---------------------------------------------------------------------------
+* Gain groups
+* ---------------------------------------------------------------------------
+* Cathodic into 10 kOhm at the DAC's full scale, first with the always-on
+* unit alone (gain 0) and then with each group beside it.
+foreach bit 0 1 2 3
+  alter @vgain{$bit}[dc] = 0
+  alter @vgain{$bit}_b[dc] = supply
+end
+op
+let current = i(vmeter)
+let electrode_v = v(electrode)
+echo "R unit_current $&current"
+echo "R unit_electrode_v $&electrode_v"
+foreach bit 0 1 2 3
+  alter @vgain{$bit}[dc] = supply
+  alter @vgain{$bit}_b[dc] = 0
+  op
+  let current = i(vmeter)
+  let electrode_v = v(electrode)
+  echo "R group{$bit}_current $&current"
+  echo "R group{$bit}_electrode_v $&electrode_v"
+  alter @vgain{$bit}[dc] = 0
+  alter @vgain{$bit}_b[dc] = supply
+end
+foreach bit 0 1 2 3
+  alter @vgain{$bit}[dc] = supply
+  alter @vgain{$bit}_b[dc] = 0
+end
+
+* ---------------------------------------------------------------------------
+* Phase currents and output resistances
+* ---------------------------------------------------------------------------
+* Gain 15, read into 10 kOhm to vmid. The electrode is then forced 50 mV
+* either side of that point through 1 mOhm.
 foreach phase cathodic anodic
   strcmp other $phase anodic
   if $other <> 0

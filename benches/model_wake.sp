@@ -1,12 +1,14 @@
 model wake, first wake of the DAC and output stage after power-up
 * ---------------------------------------------------------------------------
-* model_wake.sp   wake-up of the DAC and output stage at code 255
+* model_wake.sp   wake-up of the DAC and output stage at code 255, gain 15
 * ---------------------------------------------------------------------------
 
 .include ../cells/multibias_generator.spice
 .include ../cells/multibias_core.spice
 .include ../cells/gate_switch.spice
+.include ../cells/offset_dac.spice
 .include ../cells/output_stage.spice
+.include ../cells/gain_prescaler.spice
 .include bench_fixture.spice
 
 * The supplies ramp as in the wakeup bench, and enable rises together with
@@ -42,8 +44,18 @@ xselect5 bias_source5 gate5 vdd 0 vdd 0 gate_switch
 xselect6 bias_source6 gate6 vdd 0 vdd 0 gate_switch
 xselect7 bias_source7 gate7 vdd 0 vdd 0 gate_switch
 
-xoutput dac electrode enable enable_b 0 vdd
+* offset 0, every offset branch parked
+xoffset bias_cascode2 bias_cascode3 bias_cascode4 bias_cascode5
++ offset_gate0 offset_gate1 offset_gate2 offset_gate3 dac vdd offset_dac
+xoffset_select0 bias_source2 offset_gate0 0 vdd vdd 0 gate_switch
+xoffset_select1 bias_source3 offset_gate1 0 vdd vdd 0 gate_switch
+xoffset_select2 bias_source4 offset_gate2 0 vdd vdd 0 gate_switch
+xoffset_select3 bias_source5 offset_gate3 0 vdd vdd 0 gate_switch
+
+* gain 15, every group on
+xoutput dac ncascode sink_drain electrode enable enable_b 0 vdd
 + bias_output0 bias_output1 enable enable_b vdd vmid 0 output_stage
+xprescaler dac ncascode sink_drain vdd vdd vdd vdd 0 0 0 0 vdd 0 gain_prescaler
 
 * ---------------------------------------------------------------------------
 * Supplies, reference, enable and electrode

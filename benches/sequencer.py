@@ -206,16 +206,18 @@ def card_parameters():
 
 
 def card_transfer(parameters):
-    """Test-pin swing from vmid of every code and phase."""
+    """Test-pin swing from vmid of every code and phase, at gain 15 and offset 0."""
     scale = IREF / parameters["iref_nominal"]
     series = parameters["rload"] + parameters["ron_load"]
     weights = np.array([parameters[f"weight{bit}"] for bit in range(8)])
     codes = np.arange(256)
     bits = (codes[:, None] >> np.arange(8)[None, :]) & 1
     dac = scale * bits @ weights
+    sink = parameters["gain_unit"] + sum(parameters[f"gain_group{bit}"] for bit in range(4))
+    gains = {"cathodic": sink, "anodic": parameters["mirror_anodic"] * sink}
     transfer = {}
     for phase in ("cathodic", "anodic"):
-        current = parameters[f"gain_{phase}"] * dac / (1 + series / parameters[f"rout_{phase}"])
+        current = gains[phase] * dac / (1 + series / parameters[f"rout_{phase}"])
         transfer[phase] = current * parameters["rload"]
     return transfer
 

@@ -50,11 +50,14 @@ abridge_out
 * ---------------------------------------------------------------------------
 * Channel
 * ---------------------------------------------------------------------------
-* The model's own test load is the only load, and the test pin is left
-* open as at a high-impedance tester input.
+* Gain 15 and offset 0. The model's own test load is the only load, and
+* the test pin is left open as at a high-impedance tester input.
+vgain       gain        0  {vdd_logic}
+voffset     offset      0  0
 nchannel vdd vdd_logic 0 vmid iref electrode test_pin
 + code0 code1 code2 code3 code4 code5 code6 code7
-+ cathodic anodic enable test osastim_record
++ cathodic anodic enable test
++ gain gain gain gain offset offset offset offset osastim_record
 
 .control
 set filetype=binary

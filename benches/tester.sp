@@ -45,6 +45,10 @@ vanodic     anodic_in   0  pulse(0 {high} {start + 2*gap + width} {edge} {edge} 
 venable     enable_in   0  pwl(0 0 10u 0 {10u + edge} {high})
 vtest_low   test_low    0  0
 
+* gain 15, offset 0
+vgain       gain_in     0  {high}
+voffset     offset_in   0  0
+
 * ---------------------------------------------------------------------------
 * Test mode, no electrode
 * ---------------------------------------------------------------------------
@@ -53,10 +57,13 @@ xdrivers_test code0_in code1_in code2_in code3_in code4_in code5_in code6_in cod
 + cathodic_in anodic_in enable_in enable_in
 + tcode0 tcode1 tcode2 tcode3 tcode4 tcode5 tcode6 tcode7
 + tcathodic tanodic tenable ttest 0 bench_drivers
+xsettings_test gain_in gain_in gain_in gain_in offset_in offset_in offset_in offset_in
++ tgain0 tgain1 tgain2 tgain3 toffset0 toffset1 toffset2 toffset3 bench_settings
 iref_test   0           tiref  pwl(0 0 1u 1u)
 ntest vdd vdd_logic 0 vmid tiref telectrode test_pin
 + tcode0 tcode1 tcode2 tcode3 tcode4 tcode5 tcode6 tcode7
-+ tcathodic tanodic tenable ttest osastim_record
++ tcathodic tanodic tenable ttest
++ tgain0 tgain1 tgain2 tgain3 toffset0 toffset1 toffset2 toffset3 osastim_record
 ctester     test_pin    0      10p
 rtester     test_pin    0      1g
 
@@ -69,10 +76,13 @@ xdrivers code0_in code1_in code2_in code3_in code4_in code5_in code6_in code7_in
 + cathodic_in anodic_in enable_in test_low
 + code0 code1 code2 code3 code4 code5 code6 code7
 + cathodic anodic enable test 0 bench_drivers
+xsettings gain_in gain_in gain_in gain_in offset_in offset_in offset_in offset_in
++ gain0 gain1 gain2 gain3 offset0 offset1 offset2 offset3 bench_settings
 iref        0           iref   pwl(0 0 1u 1u)
 nchannel vdd vdd_logic 0 vmid iref electrode idle_pin
 + code0 code1 code2 code3 code4 code5 code6 code7
-+ cathodic anodic enable test osastim_record
++ cathodic anodic enable test
++ gain0 gain1 gain2 gain3 offset0 offset1 offset2 offset3 osastim_record
 relectrode  electrode   meter  10k
 vmeter      vmid        meter  0
 ridle       idle_pin    0      1g

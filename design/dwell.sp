@@ -54,6 +54,12 @@ xdrivers code0_in code1_in code2_in code3_in code4_in code5_in code6_in code7_in
 + cathodic_in anodic_in enable_in enable_in
 + code0 code1 code2 code3 code4 code5 code6 code7
 + cathodic anodic enable test 0 bench_drivers
+
+* gain 15, offset 0
+vgain       gain_in     0  {high}
+voffset     offset_in   0  0
+xsettings gain_in gain_in gain_in gain_in offset_in offset_in offset_in offset_in
++ gain0 gain1 gain2 gain3 offset0 offset1 offset2 offset3 bench_settings
 xreference iref vref_supply bench_reference
 xsteps_up bench_steps until=3u
 xvmid       vmid        vmid_source 0 rppd w=10u l=3.6u b=0 mm_ok=0
@@ -64,7 +70,8 @@ rtester     test_pin    0  1g
 
 xchannel vdd vdd_logic 0 vmid iref electrode test_pin
 + code0 code1 code2 code3 code4 code5 code6 code7
-+ cathodic anodic enable test osastim_channel
++ cathodic anodic enable test
++ gain0 gain1 gain2 gain3 offset0 offset1 offset2 offset3 osastim_channel
 
 * ---------------------------------------------------------------------------
 * Simulation

@@ -19,7 +19,8 @@ NAME   = "osastim_record"
 # comparison with the transistor linearity bench.
 RECORD_SEED = 7
 
-BLOCK_CELLS    = ("multibias_generator", "multibias_core", "gate_switch", "output_stage", "test_path")
+BLOCK_CELLS    = ("multibias_generator", "multibias_core", "gate_switch", "offset_dac", "output_stage",
+                  "gain_prescaler", "test_path")
 MISMATCH_CELLS = ("multibias_generator", "multibias_core")
 
 
@@ -128,9 +129,10 @@ def record_text(values, weights):
         "* ---------------------------------------------------------------------------",
         "* osastim_record.inc   channel model of the mismatch record seed",
         "* ---------------------------------------------------------------------------",
-        f"* Branch weights: generator and core with the kit's mismatch at seed {RECORD_SEED},",
+        f"* Code branch weights: generator and core with the kit's mismatch at seed {RECORD_SEED},",
         "* every other block nominal, typical corner, schematic cells. Every other",
-        "* parameter: the typical corner with nominal devices, schematic cells.",
+        "* parameter, the offset weights among them: the typical corner with nominal",
+        "* devices, schematic cells.",
         f"* Largest INL {max(abs(value) for value in inl):.4f} LSB, "
         f"largest DNL {max(abs(value) for value in dnl[:-1]):.4f} LSB.",
         "",
