@@ -323,34 +323,71 @@ row's 0.25 LSB.
 ====================
 
 ``models/osastim_channel.va`` is compiled with OpenVAF and has the pins of
-section 2. The code selects eight branch currents (weight0 to weight7),
-scaled by the reference current, and the gain of each mirror scales their
-sum. Each phase has an output resistance and a headroom term, the wake-up is
-a first-order state with the constant tau_wake, and the test load and its
-gates are resistors switched by test. The model bench characterises every
-parameter from block simulations at the corner it runs at, then runs the
-full-scale deck on the model and on the transistor channel. The table below
-gives the parameters at the typical corner (CI run of commit 37b8c05).
+section 2, followed by gain[3:0] and offset[3:0]. The code selects eight
+branch currents (weight0 to weight7), scaled by the reference current, and
+the sink gain scales their sum. Each phase has an output resistance and a
+headroom term, the wake-up is a first-order state with the constant
+tau_wake, and the test load and its gates are resistors switched by test.
+The model bench characterises every parameter from block simulations at
+the corner it runs at, then runs the full-scale deck and an operating-point
+deck of the gain and offset settings on the model and on the transistor
+channel.
+
+The offset adds its four branch currents (offset_weight0 to
+offset_weight3) to those of the code, ahead of the gain. The sink gain is
+the always-on unit (gain_unit) plus each prescaler group that is switched
+on (gain_group0 to gain_group3), and the anodic source copies the sink
+current with the ratio mirror_anodic. The offset branches are read one at a
+time at the DAC voltage of the code branches, and they equal weight2 to
+weight5 to within 2 ppm at every corner. Each group is read as the cathodic
+current with the group beside the always-on unit, less the current at gain
+0, into 10 kOhm at the DAC's full scale. mirror_anodic is read at gain 15.
+The table below gives the parameters at the typical corner (``signoff sim
+signoff/osastim.toml model --corner typical --samples 0`` on the sources of
+commit 191712d).
 
 ==================== ===================================================== ============
 Parameter            Characterisation                                       Typical
 ==================== ===================================================== ============
 weight0..weight7     generator, core and gate switches, each branch read   59.0 nA to 7526 nA
                      alone at the output stage's input voltage
+offset_weight0..3    offset DAC and its gate switches on lines 2 to 5,     235.7 nA to 1883.6 nA
+                     each branch read alone at the same voltage
 vref_nominal         generator reference input at 1 uA                      0.893 V
-gain_cathodic        output stage at the DAC's full scale, 10 kOhm load     4.0015
-gain_anodic          as above                                               4.0031
-rout_cathodic        electrode forced +-50 mV                               45.5 MOhm
-rout_anodic          as above                                               316.4 MOhm
-tau_wake             first wake after power-up, 1 % time / ln 100           1.947 us
+gain_unit            output stage at gain 0, DAC full scale, 10 kOhm load   0.25004
+gain_group0..3       each group beside the always-on unit, less gain 0      0.25004, 0.50008,
+                                                                            1.00015, 2.00027
+mirror_anodic        anodic current at gain 15 against the sink gain        1.00025
+rout_cathodic        electrode forced +-50 mV at gain 15                    154.2 MOhm
+rout_anodic          as above                                               318.2 MOhm
+tau_wake             first wake after power-up, 1 % time / ln 100           1.952 us
 rload, ron_load,     test path at +-60 uA                                   9.961 kOhm, 415 Ohm,
 ron_sense                                                                   2035 Ohm
 ==================== ===================================================== ============
 
-The model's full scale agrees with the transistor channel (extracted core)
-in all six printed digits at typical (60.1942 uA cathodic, 60.2298 uA
-anodic), and within 0.0005 % at slow and 0.0017 % at fast, against the
-specification's 1 % (model bench at each corner, CI run of commit 37b8c05).
+The next table gives the model's largest difference from the transistor
+channel (extracted core) over both phases at code 255. Each row is limited
+to 1 %, full scale by the specification and the other two settings by the
+project. Full scale is read from the full-scale transient, the two other
+settings from operating points. Each figure comes from ``signoff sim
+signoff/osastim.toml model --corner CORNER --samples 0`` at the corner of
+its column, on the sources of commit 191712d.
+
+=============================== ======= ======= ======= =======
+Setting                         Unit    Typical Slow    Fast
+=============================== ======= ======= ======= =======
+Full scale, gain 15, offset 0   %       0.0027  0.0035  0.0027
+Gain 0, offset 0                %       0.042   0.0069  0.174
+Gain 15, offset 15              %       0.0048  0.0077  0.0102
+=============================== ======= ======= ======= =======
+
+The model's full scale is the sum of the group gains, each read at its own
+current, and this sum exceeds the sink gain read at gain 15 by 0.002 to
+0.004 %. At gain 0 the anodic phase differs most, because the transistor
+channel's anodic-to-cathodic ratio at gain 0 (1.0031 at the fast corner)
+differs from the ratio at gain 15 (1.0013 with offset 15), which
+mirror_anodic follows. The settings deck added 11 s, 43 s and 22 s of CPU
+time to the bench at typical, slow and fast, out of 120 s, 237 s and 150 s.
 
 ``models/osastim_record.inc`` is the model card of the record seed,
 generated by ``design/model_record.py`` at the typical corner with the
@@ -358,7 +395,7 @@ kit's mismatch on the generator and core at seed 7. It carries the
 256-code INL and DNL record that follows from its branch weights: a largest
 INL of 0.774 LSB and a largest DNL of 1.110 LSB, at the mid-code step. That
 seed is a larger draw than any of the 20 seeds of section 4. The sequencer
-and tester benches run on this card. A one-off comparison outside CI
+and tester benches run on this card at gain 15 and offset 0. A one-off comparison outside CI
 (``design/model_compare.py`` at commit ef8e7a7) ran the transistor
 linearity bench with the same seed, after checking that both decks draw
 the same threshold and mobility offsets for the generator and core
