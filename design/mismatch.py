@@ -137,9 +137,12 @@ echo "R unit_gate $&v(xgen.unit_gate)"
 
 
 def output_deck(seed, on):
+    """Output stage with its prescaler at gain 15, every sink unit on."""
     stage = cell_text("output_stage")
+    prescaler = cell_text("gain_prescaler")
     if "output" not in on:
         stage = without_mismatch(stage)
+        prescaler = without_mismatch(prescaler)
     phases = []
     for phase, cathodic, anodic in (("cathodic", VDD, 0), ("anodic", 0, VDD)):
         phases.append(f"""alter vcathodic dc={cathodic}
@@ -154,6 +157,7 @@ echo "R dac_{phase} $&v(dac)"
     return f"""output block
 {header(seed, bool(on))}
 {stage}
+{prescaler}
 vdd       vdd   0 {VDD}
 iin       vdd   dac 15u
 ibias0    bo0   0 1u
@@ -164,14 +168,17 @@ vanodic     anodic_on     0 0
 vanodic_b   anodic_on_b   0 0
 venable     enable        0 {VDD}
 venable_b   enable_b      0 0
-xdut dac electrode cathodic_on cathodic_on_b anodic_on anodic_on_b bo0 bo1 enable enable_b vdd supply 0 output_stage
+vgain       gain          0 {VDD}
+vgain_b     gain_b        0 0
+xdut dac ncascode sink_drain electrode cathodic_on cathodic_on_b anodic_on anodic_on_b bo0 bo1 enable enable_b vdd supply 0 output_stage
+xgain dac ncascode sink_drain gain gain gain gain gain_b gain_b gain_b gain_b vdd 0 gain_prescaler
 vmeter   middle electrode 0
 rload    middle supply    10k
 vmid     supply 0         {VDD / 2}
 .control
 {''.join(phases)}
-let gm = @n.xdut.xsink_bottom1.nsg13_hv_nmos[gm]
-let ids = @n.xdut.xsink_bottom1.nsg13_hv_nmos[ids]
+let gm = @n.xdut.xsink_bottom.nsg13_hv_nmos[gm]
+let ids = @n.xdut.xsink_bottom.nsg13_hv_nmos[ids]
 echo "R nmos $&gm $&ids"
 let gm = @n.xdut.xsource_bottom1.nsg13_hv_pmos[gm]
 let ids = @n.xdut.xsource_bottom1.nsg13_hv_pmos[ids]
@@ -288,17 +295,45 @@ def combine(bits, reference):
     return {"full_scale": 100 * full_scale, "dnl_mid": dnl_mid}
 
 
+def mirror_sigma(inputs, outputs):
+    """Relative sigma of a unit mirror's gain from the sigma of each unit."""
+    return math.sqrt(sum(sigma ** 2 for sigma in inputs) / len(inputs) ** 2
+                     + sum(sigma ** 2 for sigma in outputs) / len(outputs) ** 2)
+
+
+def device_names(text, pattern):
+    names = [line.split()[0] for line in text.splitlines()
+             if line.split() and re.fullmatch(pattern, line.split()[0])]
+    if not names:
+        fail(f"no device matches {pattern}")
+    return names
+
+
 def output_estimate():
-    text = cell_text("output_stage")
+    stage = cell_text("output_stage")
+    prescaler = cell_text("gain_prescaler")
     values = run("output_gm", output_deck(1, set()))
     gm, ids = values["nmos"]
-    nmos = relative_sigma(abs(gm / ids), device_area(text, "xsink_bottom1"), "nmos")
+    nmos_gm_id = abs(gm / ids)
     gm, ids = values["pmos"]
-    pmos = relative_sigma(abs(gm / ids), device_area(text, "xsource_bottom1"), "pmos")
+    pmos_gm_id = abs(gm / ids)
 
-    # gain 4 from one input unit, then a mirror of four units into four
-    cathodic = nmos * math.sqrt(1 + 1 / 4)
-    mismatch = pmos * math.sqrt(1 / 4 + 1 / 4)
+    # Every unit of a mirror runs at the same current density, so all share
+    # the gm/ID read on xsink_bottom or xsource_bottom1.
+    inputs = [relative_sigma(nmos_gm_id, device_area(stage, name), "nmos")
+              for name in device_names(stage, r"xin_bottom\d+")]
+    outputs = [relative_sigma(nmos_gm_id, device_area(stage, "xsink_bottom"), "nmos")]
+    outputs += [relative_sigma(nmos_gm_id, device_area(prescaler, name), "nmos")
+                for name in device_names(prescaler, r"xunit_bottom\d+_\d+")]
+    pmos_inputs = [relative_sigma(pmos_gm_id, device_area(stage, name), "pmos")
+                   for name in device_names(stage, r"xpin_bottom\d+")]
+    pmos_outputs = [relative_sigma(pmos_gm_id, device_area(stage, name), "pmos")
+                    for name in device_names(stage, r"xsource_bottom\d+")]
+
+    # gain 4 from four input units into sixteen output units at gain 15,
+    # then a PMOS mirror of four units into four
+    cathodic = mirror_sigma(inputs, outputs)
+    mismatch = mirror_sigma(pmos_inputs, pmos_outputs)
     return {"cathodic": 100 * cathodic, "anodic": 100 * math.hypot(cathodic, mismatch),
             "mismatch": 100 * mismatch}
 

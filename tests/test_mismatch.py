@@ -86,6 +86,13 @@ def test_relative_sigma_follows_pelgrom():
     assert mismatch.relative_sigma(10, 100, "pmos") < sigma
 
 
+def test_mirror_sigma_averages_units():
+    # four input units into sixteen output units, as at gain 15
+    assert mismatch.mirror_sigma([0.01] * 4, [0.01] * 16) == pytest.approx(0.01 * math.sqrt(1 / 4 + 1 / 16))
+    assert mismatch.mirror_sigma([0.01], [0.01] * 4) == pytest.approx(0.01 * math.sqrt(1 + 1 / 4))
+    assert mismatch.mirror_sigma([0.01, 0.0], [0.0]) == pytest.approx(0.005)
+
+
 def test_combine_weights_the_msb_by_128():
     only_msb = mismatch.combine([0] * 7 + [0.01], 0.0)
     assert only_msb["dnl_mid"] == pytest.approx(1.28)

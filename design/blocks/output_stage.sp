@@ -53,12 +53,33 @@ xrano_b  ano_b_drive anodic_on_b   0 rppd w=1u l=3.8u b=0
 xren     en_drive    enable        0 rppd w=1u l=3.8u b=0
 xren_b   en_b_drive  enable_b      0 rppd w=1u l=3.8u b=0
 
+* gain 15
+vgain0   gain0_drive   0 pwl(0 {vdd} 1 {vdd})
+vgain1   gain1_drive   0 pwl(0 {vdd} 1 {vdd})
+vgain2   gain2_drive   0 pwl(0 {vdd} 1 {vdd})
+vgain3   gain3_drive   0 pwl(0 {vdd} 1 {vdd})
+vgain_b0 gain_b0_drive 0 pwl(0 0 1 0)
+vgain_b1 gain_b1_drive 0 pwl(0 0 1 0)
+vgain_b2 gain_b2_drive 0 pwl(0 0 1 0)
+vgain_b3 gain_b3_drive 0 pwl(0 0 1 0)
+xrgain0   gain0_drive   gain0   0 rppd w=1u l=3.8u b=0
+xrgain1   gain1_drive   gain1   0 rppd w=1u l=3.8u b=0
+xrgain2   gain2_drive   gain2   0 rppd w=1u l=3.8u b=0
+xrgain3   gain3_drive   gain3   0 rppd w=1u l=3.8u b=0
+xrgain_b0 gain_b0_drive gain_b0 0 rppd w=1u l=3.8u b=0
+xrgain_b1 gain_b1_drive gain_b1 0 rppd w=1u l=3.8u b=0
+xrgain_b2 gain_b2_drive gain_b2 0 rppd w=1u l=3.8u b=0
+xrgain_b3 gain_b3_drive gain_b3 0 rppd w=1u l=3.8u b=0
+
 * ---------------------------------------------------------------------------
 * Device under test
 * ---------------------------------------------------------------------------
 
-xdut dac electrode cathodic_on cathodic_on_b anodic_on anodic_on_b
+xdut dac ncascode sink_drain electrode cathodic_on cathodic_on_b anodic_on anodic_on_b
 + bias0 bias1 enable enable_b vdd vmid 0 output_stage
+
+xgain dac ncascode sink_drain gain0 gain1 gain2 gain3
++ gain_b0 gain_b1 gain_b2 gain_b3 vdd 0 gain_prescaler
 
 * ---------------------------------------------------------------------------
 * Electrode load and forcing source
@@ -74,7 +95,7 @@ vforce   force     0         {vdd/2}
 
 .control
 set noaskquit
-save vload#branch vdac#branch vsupply#branch v(dac) v(xdut.ncascode) v(bias0) v(bias1)
+save vload#branch vdac#branch vsupply#branch v(dac) v(ncascode) v(bias0) v(bias1)
 let vh = vsupply
 let vmid_dc = vh / 2
 let high = vh - 0.7
@@ -93,7 +114,7 @@ let input_ua    = vdac#branch * 1e6
 let cathodic_ua = vload#branch * 1e6
 let cathodic_gain_error_pct = (cathodic_ua / (4 * input_ua) - 1) * 100
 let dac_v      = v(dac)
-let ncascode_v = v(xdut.ncascode)
+let ncascode_v = v(ncascode)
 print input_ua cathodic_ua cathodic_gain_error_pct dac_v ncascode_v
 set cathodic_ua = "$&cathodic_ua"
 
