@@ -53,7 +53,9 @@ xchannel vdd vdd_logic 0 vmid iref electrode test_pin
 + cathodic anodic enable test
 + gain0 gain1 gain2 gain3 offset0 offset1 offset2 offset3 osastim_channel
 
-.option method=gear reltol=1e-4 itl4=100
+* Every operating point goes through gmin stepping, and some settings and
+* seeds need far more than its default 50 iterations a step.
+.option method=gear reltol=1e-4 itl4=100 itl2=500
 .control
 * codes read, in pairs below and above each carry, then the end point
 compose codes values 0 1 1 2 3 4 7 8 15 16 31 32 63 64 127 128 255

@@ -40,7 +40,9 @@ xchannel vdd vdd_logic 0 vmid iref electrode test_pin
 + cathodic anodic enable test
 + gain0 gain1 gain2 gain3 offset0 offset1 offset2 offset3 osastim_channel
 
-.option method=gear reltol=1e-4 itl4=100
+* Every operating point goes through gmin stepping, and some settings and
+* seeds need far more than its default 50 iterations a step.
+.option method=gear reltol=1e-4 itl4=100 itl2=500
 .control
 * step of the specification, 60 uA / 255
 let step = 60e-6/255

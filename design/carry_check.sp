@@ -53,7 +53,9 @@ xchannel vdd vdd_logic 0 vmid iref electrode test_pin
 + cathodic anodic enable test
 + gain0 gain1 gain2 gain3 offset0 offset1 offset2 offset3 osastim_channel
 
-.option method=gear reltol=1e-4 itl4=100
+* Every operating point goes through gmin stepping, and some settings and
+* seeds need far more than its default 50 iterations a step.
+.option method=gear reltol=1e-4 itl4=100 itl2=500
 .control
 * codes read, in pairs below and above each step
 compose codes values 0 1 254 255 15 16 143 144 31 32 223 224 63 64 191 192

@@ -16,8 +16,9 @@ carry the signal current and draw mismatch that reaches the output:
 * the generator, whose 17-unit reference and 255 binary units set the twin
   currents,
 * the core, where each branch copies its twin,
-* the output stage, whose NMOS sink has a gain of 4 and whose PMOS mirror
-  copies the sink current once for the anodic phase.
+* the output stage with the gain prescaler, whose NMOS sink of four input
+  and sixteen output units has a gain of 4 at gain 15, and whose PMOS
+  mirror copies the sink current once for the anodic phase.
 
 The gate switches carry no current in a settled state, the shifters and the
 phase interlock are digital, and the test path is in series with the load
@@ -59,11 +60,11 @@ are in percent, DNL in LSB at the transition from code 127 to code 128.
      - 0
      - 0.30
      - 0.30
-   * - Output stage
-     - 0.78
-     - 0.93
+   * - Output stage, gain 15
+     - 0.44
+     - 0.39
      - 0.26
-     - 0.34
+     - 0.29
      - 0
      - 0
    * - Generator and core together
@@ -74,7 +75,7 @@ are in percent, DNL in LSB at the transition from code 127 to code 128.
      - 0.42
      - 0.40
    * - All, root sum of squares
-     - 0.91
+     - 0.65
      -
      - 0.26
      -
@@ -83,21 +84,25 @@ are in percent, DNL in LSB at the transition from code 127 to code 128.
 
 The figures come from ``make mismatch`` (design/mismatch.py) on the
 commit that carries this file. It runs the generator and core with each
-branch held at the output stage's input voltage (0.717 V at the typical
-corner) and read alone, and the output stage with an ideal 15 uA input, so
-each block is seen without the others.
+branch held at the output stage's input voltage (0.707 V at the typical
+corner) and read alone, and the output stage and prescaler at gain 15 with an ideal 15 uA input,
+so each block is seen without the others.
 
 2. Consequences for the rows
 ============================
 
 Phase mismatch depends on the PMOS mirror alone, because the anodic phase
 copies the very sink current that the cathodic phase delivers. The four
-input and four output units of 90u x 2u give 0.26 % to 0.34 %, so the
+input and four output units of 90u x 2u give 0.26 % to 0.29 %, so the
 worst of 20 seeds stays well under the specification's 2 %.
 
 Full scale spreads with the generator's reference-to-bit ratio and the
-sink's gain of 4. At 0.9 % one sigma (0.55 uA) the worst of 20 seeds is
-expected within about 1.5 uA of 60 uA, against a margin of 3 uA. The bench's
+sink's gain of 4. The sink's gain is the mean of its sixteen output units
+over the mean of its four input units, so at gain 15 it averages twenty
+units of 135 um2. At 0.65 % one sigma (0.39 uA) the worst of 20 seeds is
+expected within about 1 uA of 60 uA, against a margin of 3 uA. At gain 0
+a single output unit carries the phase, and the sink alone adds about
+0.74 % (gain zero rows, section 4 of the datasheet). The bench's
 reference mirror stands for a reference outside the channel and draws no
 mismatch.
 

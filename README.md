@@ -4,24 +4,29 @@ osastim is an 8-bit biphasic current stimulator channel for implantable neural s
 
 The amplitude is set by a multibias DAC. Eight identical, fully cascoded sg13_hv PMOS branches are each biased from the gate of a diode-connected twin in a shared generator. The generator is a cascoded binary-weighted NMOS current DAC that forces 2^k/17 uA into twin k, so the binary weighting lives in the bias voltages and not in device size. A complementary switch moves each branch gate between its bias line and VDD. Wide-swing cascode mirrors deliver the DAC current to the electrode. An NMOS mirror of gain 4 sinks the cathodic phase, and outside that phase its current feeds a PMOS mirror of gain 1, which sources the anodic phase. Both mirrors stay biased while the channel is enabled, and a phase only steers a settled current onto the electrode, so no phase starts with an overshoot.
 
+Two static 4-bit settings set the range, so that I = (G+1)/16 x (code + 4·O) x 235.3 nA. The gain prescaler switches groups of 1, 2, 4 and 8 of the sink's sixteen equal output units beside one that is always on, so full scale runs from 3.75 uA at gain 0 to 60 uA at gain 15 while the generator and core keep their currents. The offset DAC is four more branches like the core's on bias lines 2 to 5, which add 4 to 60 steps ahead of the gain, up to 74.1 uA at the largest setting.
+
 The twins and branches are drawn by a gdstk script from the kit's PCells, each bit's twin and branch placed common-centroid, and every bench of the channel simulates that core from its extraction.
 
 ## 1. Block diagram
 
 ```
- code[7:0] cathodic anodic enable test          1.2 V inputs
-      |            |
- [level_shifter x8]  [control_shifter x4]        ratioed, off without vdd_logic
-      |            |
-      |      [phase_control]                      one phase at a time, only when enabled
-      v            |
- [gate_switch x8] <-- bias_source[7:0]
-      | gate[7:0]      ^                                  +--> electrode (10 kOhm to vmid)
-      v                |                                  |
- [multibias_core, drawn] --dac--> [output_stage] ---------+--> [test_path] --> test_pin
-      ^ bias_cascode[7:0]          NMOS sink x4 --> electrode, or PMOS mirror    10 kOhm rppd load
-      |                            PMOS source x1 --> electrode, or vss
- [multibias_generator]  iref 1 uA, 17-unit reference with held gate line, 255-unit binary DAC
+ code[7:0] cathodic anodic enable test gain[3:0] offset[3:0]     1.2 V inputs
+      |            |                       |         |
+ [level_shifter x8]  [control_shifter x4]  [level_shifter x8]   ratioed control shifters, off without vdd_logic
+      |            |                       |         |
+      |      [phase_control]               |    [gate_switch x4] <-- bias_source[5:2]
+      v            |                       |         | offset gate[3:0]
+ [gate_switch x8] <-- bias_source[7:0]     |         v
+      | gate[7:0]      ^              [offset_dac] 4 branches on lines 2 to 5, 4 to 32 steps
+      v                |                   | dac                            +--> electrode (10 kOhm to vmid)
+ [multibias_core, drawn] --dac--+----------+                                |
+      ^ bias_cascode[7:0]       v                                           |
+      |                  [output_stage] + [gain_prescaler] ----------------+--> [test_path] --> test_pin
+ [multibias_generator]    NMOS sink, 4 input units, 1 always-on   10 kOhm rppd load
+  iref 1 uA, 17-unit      and 15 switched output units (1+2+4+8) --> electrode, or PMOS mirror
+  reference, 255-unit     PMOS source x1 --> electrode, or vss
+  binary DAC
 ```
 
 ## 2. Results
