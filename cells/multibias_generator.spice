@@ -17,40 +17,14 @@
 * ---------------------------------------------------------------------------
 * Reference, 17 units
 * ---------------------------------------------------------------------------
-xref_gate      iref          reference_enable reference  vss  sg13_hv_nmos w=2u     l=0.6u           $ gates the reference
+xref_gate      iref          enable        reference     vss  sg13_hv_nmos w=2u     l=0.6u           $ gates the reference
 xref_cascode   reference     cascode_gate  ref_switched  vss  sg13_hv_nmos w=1u     l=0.6u           $ 1 uA
-xref_switch    ref_switched  reference_enable ref_unit   vss  sg13_hv_nmos w=2u     l=0.6u           $ same drop as a branch switch
+xref_switch    ref_switched  enable        ref_unit      vss  sg13_hv_nmos w=2u     l=0.6u           $ same drop as a branch switch
 xref_unit      ref_unit      unit_gate     ref_stack     vss  sg13_hv_nmos w=5.1u   l=10u   ng=17    $ 17 units
 xref_tail      ref_stack     unit_gate     vss           vss  sg13_hv_nmos w=5.1u   l=10u   ng=17
 
 * Diode link opens in power-down and the line holds its charge
-xlink          reference     link_enable   unit_gate     vss  sg13_hv_nmos w=0.5u   l=0.6u           $ small, little charge injection
-
-* ---------------------------------------------------------------------------
-* Link and reference order
-* ---------------------------------------------------------------------------
-* The link opens about 20 ns before the reference is gated and closes about
-* 45 ns after it returns, so the line never sees the reference's drain
-* while the reference switches.
-xdelay_p       delay_p       vss           vdd           vdd  sg13_hv_pmos w=0.3u   l=10u            $ always on, limits the charging current
-xdelay_p_on    enable_slow   enable_b      delay_p       vdd  sg13_hv_pmos w=0.6u   l=0.5u           $ short, so enable_b barely couples in
-xdelay_n_on    enable_slow   enable_b      delay_n       vss  sg13_hv_nmos w=0.3u   l=0.6u           $ as xdelay_p_on
-xdelay_n       delay_n       vdd           vss           vss  sg13_hv_nmos w=0.3u   l=10u            $ as xdelay_p
-xdelay_cap     vss           enable_slow   vss           vss  sg13_hv_nmos w=5u     l=5u             $ sets the delay
-xlate_p        enable_late_b enable_slow   vdd           vdd  sg13_hv_pmos w=1u     l=0.5u           $ squares the slow edge
-xlate_n        enable_late_b enable_slow   vss           vss  sg13_hv_nmos w=0.5u   l=0.6u           $ as xlate_p
-
-* link: enable and its late copy, so it closes late and opens at once
-xlink_on_p1    link_pull     enable_b      vdd           vdd  sg13_hv_pmos w=1u     l=0.5u           $ the link gate is a few fF
-xlink_on_p2    link_enable   enable_late_b link_pull     vdd  sg13_hv_pmos w=1u     l=0.5u           $ as xlink_on_p1
-xlink_on_n1    link_enable   enable_b      vss           vss  sg13_hv_nmos w=0.5u   l=0.6u           $ as xlink_on_p1
-xlink_on_n2    link_enable   enable_late_b vss           vss  sg13_hv_nmos w=0.5u   l=0.6u           $ as xlink_on_p1
-
-* reference: enable or its late copy, so it returns at once and is gated late
-xref_on_p1     reference_enable enable_b   vdd           vdd  sg13_hv_pmos w=1u     l=0.5u           $ two 2u gates, edges of a few ns
-xref_on_p2     reference_enable enable_late_b vdd        vdd  sg13_hv_pmos w=1u     l=0.5u           $ as xref_on_p1
-xref_on_n1     reference_enable enable_b   ref_pull      vss  sg13_hv_nmos w=1u     l=0.6u           $ stack of two, so twice xlink_on_n1
-xref_on_n2     ref_pull      enable_late_b vss           vss  sg13_hv_nmos w=1u     l=0.6u           $ as xref_on_n1
+xlink          reference     enable        unit_gate     vss  sg13_hv_nmos w=0.5u   l=0.6u           $ small, little charge injection
 
 * ---------------------------------------------------------------------------
 * Cascode bias, 17 units
