@@ -11,8 +11,9 @@
 * long narrow stack keeps gm/ID near 8 at that current, which sets both the
 * reference-to-bit ratio error and the DNL at mid-scale. A bit of 2^k units
 * is a pair of devices of 2^k fingers. The shared gate line (323 units,
-* about 10 pF) is held through power-down, so a wake restarts from the
-* operating point.
+* about 10 pF) is held through power-down. It steps about 65 mV low as the
+* branches stop conducting and back as they restart, so a wake restarts
+* from the operating point within about 60 ns.
 
 * ---------------------------------------------------------------------------
 * Reference, 17 units

@@ -180,6 +180,15 @@ mirror input conducts as soon as the DAC current returns. The phase and
 test shifters are allowed by the enable shifter, so inputs left high draw
 no current.
 
+The held gate line steps 65 to 71 mV below its operating point as the
+generator branches stop conducting, and a wake brings it back within about
+60 ns (``signoff sim`` of the wakeup bench at each corner on commit
+48215e6). The diode link and the reference switch open and close together.
+Opening the link before the reference is gated and closing it after the
+reference returns was tried, and left the step within 1.4 mV of its value.
+It slowed every wake after power-down by 0.04 to 0.48 us and stopped the
+slow wakeup run, so it was not kept (failures document, section 1.10).
+
 A wake after 9.5 ms of power-down settles within 1.5 to 2.6 us. The first
 wake after power-up, when every line charges from its rail, takes 8.9 to
 9.1 us, and a wake after a code change made in power-down takes 2.4 to
@@ -393,5 +402,3 @@ The items below stand on the pending list.
   the same benches on a more or less loaded machine).
 - ``make dwell`` stops at the fast corner with its committed trtol of 100
   (section 7.1).
-- The generator's diode link and reference switch open and close together
-  on enable. The planned order, link first out and last in, is not built.

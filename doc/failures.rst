@@ -87,6 +87,44 @@ named, and from the CI run of this commit where a row is named.
    current, held by the project row wakeup_peak (at most 110 %), which
    reads at most 100.01 % at every corner in the CI run of commit 37b8c05.
 
+1.10 Link-first order in the generator
+   The plan had the generator's diode link open before the reference is
+   gated and close after the reference returns. Commit 47f5289 built it:
+   a current-starved inverter (0.3u x 10u devices) into a 5u x 5u MOS
+   capacitor delays enable_b, a NOR of the two drives the link and a NAND
+   drives the reference gate and switch. The link opened 21 to 24 ns
+   before the reference was gated and closed 44 to 48 ns after it returned
+   (a one-off deck of the delay cells alone at each corner). The slow
+   wakeup run then stopped with a time step too small 2.6 us into the
+   first wake, and an earlier sizing of the delay stopped 48 ns into it.
+   The order also left the held line where it was. The line steps 65 to
+   71 mV low at every power-down, and 64 to 69 mV with the order. With
+   every generator branch kept conducting through power-down, a one-off
+   copy of the typical deck showed a step of 5.9 mV, so the step comes from
+   the unit devices, whose drains fall to vss as the branches stop and
+   whose channel charge takes the line down. Closing the branches on a wake
+   brings it back within about 60 ns, about 5 mV high, and while it stays
+   high the twins carry more current and the core's bias lines settle
+   sooner. With the link closed late the overshoot fell to 1 to 8 mV and
+   the current reached its 1 % band later. The table
+   below gives the wake times (``signoff sim`` of the wakeup bench on
+   commits 48215e6 and 47f5289; at the slow corner, one-off copies of both
+   decks with a breakpoint every 10 ns over the 5 us after each wake,
+   which the ordered deck needed to run through).
+
+   ========= ============= ================== ============= ==================
+   Corner    First wake    Wakes after        First wake    Wakes after
+             together (us) power-down (us)    ordered (us)  power-down (us)
+   ========= ============= ================== ============= ==================
+   typical   8.916         2.10, 2.12, 2.90   8.994         2.49, 2.50, 3.23
+   slow      9.124         1.81, 1.82, 3.02   9.199         2.29, 2.30, 3.34
+   fast      8.903         3.40, 3.39, 3.96   8.991         3.46, 3.46, 4.00
+   ========= ============= ================== ============= ==================
+
+   The wake peak stayed at 100.004 to 100.006 % in every run. The order
+   was taken out again (commit 345f990), and the link and the reference
+   switch open and close together.
+
 2. Benches
 ==========
 
