@@ -211,9 +211,39 @@ voltage of any full-swing hv device is 3.46 V at typical, 3.16 V at slow and
 least the rated length (0.6 um NMOS, 0.5 um PMOS), and the specification's
 supply range stands.
 
-When a phase ends the electrode current rises for about 20 ns, by up to
-13.9 % at code 90 at the fast corner, before it falls to zero. The spike
-carries under 0.1 pC (phase_start bench, same run).
+When a phase ends the electrode current holds its value for about 17 ns
+after the phase input falls. It then rises for under 2 ns, by up to 13.9 %
+at code 90 at the fast corner (phase_start bench, same run), and falls to
+1 % of the phase current 62 to 71 ns after the edge. Each phase starts with
+a spike against its own direction, 2 to 12 ns after the phase input rises,
+of up to 16.6 uA at typical and 23.3 uA at fast, both at code 90.
+
+The table below gives the charge of each spike in one biphasic pulse at
+code 255 and one at code 90, run with a 1 ns step limit (``make
+edge-charge`` at each corner, on the deck of commit 8ccffa7). The start
+charge is the current against the phase in its first 200 ns. The release
+charge flows from the falling edge of the phase input until the current
+stays under 1 % of the phase current, and the excess is its part above the
+phase current. Charges are in pC, and the share is the largest of the three
+corners in ppm of a 100 us phase at the phase's settled current.
+
+========= ========= ===== ======== ======== ======== =======
+Spike     Phase     Code  Typical  Slow     Fast     Share
+========= ========= ===== ======== ======== ======== =======
+start     cathodic  255   0.0233   0.0101   0.0403   6.7
+start     anodic    255   0.0088   0.0045   0.0140   2.3
+start     cathodic  90    0.0699   0.0405   0.1057   49.7
+start     anodic    90    0.0271   0.0166   0.0378   17.7
+release   cathodic  255   1.666    1.761    1.660    293
+release   anodic    255   1.683    1.777    1.679    296
+release   cathodic  90    0.599    0.630    0.600    297
+release   anodic    90    0.604    0.632    0.610    298
+excess    any       both  0.0018   0.0014   0.0030   1.4
+========= ========= ===== ======== ======== ======== =======
+
+The release charge is the phase current flowing on after the input edge,
+27.5 to 29.8 ns of it at each code and corner. The part above the phase
+current stays under 0.003 pC.
 
 7. Test mode and tester procedure
 =================================
