@@ -7,7 +7,7 @@ PULSE   := build/signoff/osastim.sim.pulse/spec/pulse/typical/pulse.dat
 CORE    := build/gds/multibias_core.gds
 MODEL   := build/models/osastim_channel.osdi
 
-.PHONY: all pulse plots layout layout-plot model record record-compare dwell test gmid mismatch crossings clean
+.PHONY: all pulse plots layout layout-plot model record record-compare dwell plain-pulse test gmid mismatch crossings clean
 
 all: layout pulse
 
@@ -69,6 +69,10 @@ record-compare:
 CORNER ?= typical
 dwell: layout model
 	signoff sim design/dwell.toml dwell --corner $(CORNER) --samples 0 --out build/dwell/$(CORNER)
+
+# five pulses from a plain deck with the kit's options, outside CI
+plain-pulse: layout model
+	signoff sim design/plain_pulse.toml plain_pulse --corner $(CORNER) --samples 0 --out build/plain_pulse/$(CORNER)
 
 # short benches at the crossings of the ranges, outside CI
 crossings: layout model

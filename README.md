@@ -104,6 +104,7 @@ The table below lists the other targets.
 | `make model` | compiles `models/osastim_channel.va` with OpenVAF into `build/models/` |
 | `make record` | regenerates `models/osastim_record.inc`, the model card of the record seed |
 | `make record-compare` | compares that record with the transistor linearity bench at the same seed, outside CI |
+| `make plain-pulse` | runs five biphasic pulses from a plain deck, with the kit's options and no breakpoint source, at one corner (`CORNER=typical`, `slow` or `fast`), outside CI |
 | `make dwell` | runs the transistor channel in test mode through the sequencer's timing at one corner (`CORNER=typical`, `slow` or `fast`) and the tester procedure on its readings, outside CI |
 | `make plots` | writes the datasheet's curves from the run folders of the last `make test` |
 
@@ -130,7 +131,7 @@ The table below lists where things are.
 | `cells/` | one SPICE subcircuit a block, and the top level `osastim_channel` with its estimated wire loads |
 | `benches/` | sign-off benches, plain ngspice decks that include the top level, and their fixture |
 | `design/layout/` | the core's layout script, its PCell helper and its picture |
-| `design/` | block benches (`design/blocks.toml`), crossings (`design/crossings.toml`), mismatch budget, gm/ID sweep, the linearity hold comparison, the sequencer-timing bench and the pulse plot |
+| `design/` | block benches (`design/blocks.toml`), crossings (`design/crossings.toml`), mismatch budget, gm/ID sweep, the linearity hold comparison, the sequencer-timing bench, the plain pulse deck and the pulse plot |
 | `models/` | the Verilog-A model of the channel and the generated model card of the record seed |
 | `rtl/` | the test sequencer and its co-simulation wrapper |
 | `flow/` | the sequencer's OpenROAD flow script, configuration and constraints |
