@@ -20,6 +20,13 @@ xmp_out   out        node_set   vdd       vdd       sg13_hv_pmos w=2u   l=0.5u  
 xmn_outb  out_b      node_reset vss       vss       sg13_hv_nmos w=1u   l=0.6u  ng=1 ; as xmn_out
 xmp_outb  out_b      node_reset vdd       vdd       sg13_hv_pmos w=2u   l=0.5u  ng=1 ; as xmp_out
 
+* power-up preset
+* node_set follows vdd as it ramps, so the latch comes up at zero before
+* vdd_logic can drive it. Left free, it could come up the other way and
+* flip late against a barely driven pull-down, where transients stopped
+* with a time step too small (failures document, section 1.9).
+cpreset      node_set   vdd 10f  ; twice the node's wire load, wins the ramp
+
 * estimated wire loads
 cwire_in_b   in_b       vss 5f
 cwire_set    node_set   vss 5f

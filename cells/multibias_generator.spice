@@ -12,7 +12,8 @@
 * reference-to-bit ratio error and the DNL at mid-scale. A bit of 2^k units
 * is a pair of devices of 2^k fingers. The shared gate line (323 units,
 * about 10 pF) is held through power-down, so a wake restarts from the
-* operating point.
+* operating point. enable_b loads nothing. It is kept so that every
+* control pair arrives whole.
 
 * ---------------------------------------------------------------------------
 * Reference, 17 units
@@ -36,7 +37,11 @@ xcas_switch    cas_mirror    enable        cas_unit      vss  sg13_hv_nmos w=2u 
 xcas_diode     cas_mirror    cas_mirror    vdd           vdd  sg13_hv_pmos w=2u     l=2u             $ 1 uA mirror
 xcas_copy      cascode_gate  cas_mirror    vdd           vdd  sg13_hv_pmos w=2u     l=2u
 xcas_bias      cascode_gate  cascode_gate  vss           vss  sg13_hv_nmos w=0.5u   l=10u            $ splits the room, 0.18 V on the units and 0.31 V on the cascodes at slow
-xcas_clamp     cascode_gate  enable_b      vss           vss  sg13_hv_nmos w=0.5u   l=0.6u           $ holds the cascodes off in power-down
+
+* cascode_gate is left on xcas_bias in power-down and rests near threshold.
+* Clamped to vss, it kept the reference cascode off after a wake while its
+* source fell through its drain, where transients stopped with a time step
+* too small (failures document, section 1.9).
 
 * ---------------------------------------------------------------------------
 * Binary DAC, 255 units

@@ -26,8 +26,9 @@ gain 4 sinks the cathodic phase, and outside that phase its current feeds a
 PMOS mirror of gain 1, which sources the anodic phase. Both mirrors stay
 biased while the channel is enabled, and a phase only steers a settled
 current onto the electrode. Cross-coupled sg13_hv level shifters raise the
-1.2 V code bits, and ratioed shifters, which are off without the 1.2 V
-supply, raise enable, cathodic, anodic and test.
+1.2 V code, gain and offset bits and come up at zero as vdd rises, and
+ratioed shifters, which are off without the 1.2 V supply, raise enable,
+cathodic, anodic and test.
 
 The block diagram below shows the signal path.
 
@@ -173,23 +174,31 @@ forced electrode moves toward the rail that the phase drives.
 =========================
 
 With enable low the reference is gated, the generator's gate line is held
-by its opened diode link and each generator branch is cut. The output
-stage's two cascode bias lines are cut from their diodes and held at vmid,
-above the NMOS line's working level and below the PMOS line's, so each
-mirror input conducts as soon as the DAC current returns. The phase and
-test shifters are allowed by the enable shifter, so inputs left high draw
-no current.
+by its opened diode link and each generator branch is cut. The generator's
+cascode gate is left on its own diode, near threshold, so no cascode is
+deep off when the channel wakes. The output stage's two cascode bias lines
+are cut from their diodes and held at vmid, above the NMOS line's working
+level and below the PMOS line's, so each mirror input conducts as soon as
+the DAC current returns. The phase and test shifters are allowed by the
+enable shifter, so inputs left high draw no current.
 
 A wake after 9.5 ms of power-down settles within 1.5 to 2.6 us. The first
 wake after power-up, when every line charges from its rail, takes 8.9 to
 9.1 us, and a wake after a code change made in power-down takes 2.4 to
 3.9 us (wakeup bench, CI run of commit 37b8c05). The 20 us lead of section
-3 covers every case. In each of these wakes the phase is asserted together
+3 covers each of them. In each of these wakes the phase is asserted together
 with enable, and the electrode current never exceeds its settled value by
 more than 0.01 % (row wakeup_peak, at most 110 %). Within 10 ns of the
 enable edge a spike of up to 13.9 uA at typical and 16.9 uA at fast
 reaches the electrode, carrying under 0.2 pC (wakeup bench data, same
-run).
+run). Since the generator's cascode gate is no longer clamped in
+power-down, the wakes after a power-down take 0.19 to 0.26 us longer at
+typical and slow (failures document, section 1.9).
+
+These wakes run at code 255. At code 1, after a wake whose code was
+changed in power-down, the current has not settled 20 us after enable,
+and the first phase delivers 1.7 % (slow) to 15.2 % (fast) less charge
+than nominal (plain deck, same section).
 
 When vdd rises with vdd_logic absent, and when vdd_logic is lost during a
 cathodic phase at code 255, the electrode current 20 us later is at most

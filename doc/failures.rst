@@ -87,6 +87,102 @@ named, and from the CI run of this commit where a row is named.
    current, held by the project row wakeup_peak (at most 110 %), which
    reads at most 100.01 % at every corner in the CI run of commit 37b8c05.
 
+1.9 Time step too small after a wake and in the supply ramp
+   A plain deck of the channel, as an integrator would write it, stopped at
+   the slow corner with a time step too small. ``design/plain_pulse.sp``
+   uses the kit's options (gear, reltol 1e-4, itl4 100), ideal 1 kOhm
+   drivers, 1 ns input edges, 10 us supply ramps, no breakpoint source and
+   a 0.1 us print step, and runs five biphasic pulses at codes 255, 90,
+   165, 1 and 128, each code set in power-down. It is run by hand with
+   ``signoff sim design/plain_pulse.toml plain_pulse --corner CORNER
+   --samples 0``. On the cells of commit 48215e6 its slow run stopped after
+   20 s at 6.77 us, in the supply ramp, naming the input code0, and its
+   typical run went through (4.6 minutes). Eighteen one-off copies of the
+   slow deck, stopped at 700 us, varied the ramp (9.7, 10 and 10.3 us),
+   the print step (0.097, 0.1 and 0.103 us) and the offset (0 and 15).
+   Five stopped, one at 6.77 us and four at 52.55 us, 2.55 us after the
+   first wake. The node named changed from run to run (code0, code2,
+   cathodic), because ngspice names the first node in its own order that
+   fails the convergence test, and it did not locate the fault. The deck
+   of the design review stopped at its second wake, 650 us in.
+
+   The stop after a wake was located on twelve copies of the slow deck
+   with every level and control shifter replaced by a behavioural source
+   and the first wake moved between 48.6 and 51.1 us. Nine of the twelve
+   stopped, each 2.546 us after its wake. In power-down the generator
+   clamped cascode_gate to vss, so every cascode was off and the node
+   between each cascode and its switch floated. The enable edge lifts
+   those nodes to about 1.2 V through the switches' gate charge, and the
+   units pull them down again while cascode_gate recharges from vss. The
+   reference cascode was still off, with its gate at 0.13 V, when its
+   source (ref_switched) fell through its drain (reference, 0.69 V), and
+   that crossing came at 52.552 us in a copy of the deck with breakpoints
+   every 1 ns, which went through. Three other changes to the reduced
+   copies did not remove the stop: an ideal resistor for the test load
+   (8 of 12 still stopped), 1 GOhm from the test pin to ground (the three
+   copies tried still stopped), and the kit's impact ionization switched
+   off in a copy of its model files (2 of 12 still stopped, naming the
+   generator's reference node). The clamp is
+   now removed, cascode_gate decays on its own diode in power-down and
+   rests near threshold, and none of the twelve copies stopped.
+
+   The stop in the ramp came from the offset shifters, whose inputs are
+   low. Their pull-down is driven from vdd_logic, which at the slow corner
+   reaches its threshold only near 0.73 V, when vdd is already at 2 V. The
+   four latches came up in the other state and flipped together at
+   6.77 us against that barely driven pull-down. A 10 fF capacitor from
+   node_set to vdd now brings every code, gain and offset latch up at
+   zero while vdd rises, and a latch whose input is high is held by its
+   own pull-down from the start. The offset latches settle at zero by
+   4 us, with vdd at 1.2 V, and no longer flip (a one-off dump of the slow
+   ramp). Twelve one-off copies of the
+   ramp alone (9.9 to 10.2 us, two print steps, stopped at 16 us) had one
+   stop before the change and none after. Loads of 20 fF on both latch
+   nodes also let the stopped ramp copy through, but left the state to the
+   ramp, and were not kept.
+
+   With both changes the plain deck runs its five pulses at every corner
+   (12.2 minutes at slow, 3.9 at typical, 4.6 at fast), and all eighteen
+   slow copies run to 700 us, through the second wake at 650 us. Its
+   charge errors lie within 0.15 to 0.65 % at every corner for codes 255,
+   90, 165 and 128. At code 1 the anodic phase reads up to 1.25 % high and
+   the cathodic phase, the first after the wake, 1.7 % (slow), 8.1 %
+   (typical) and 15.2 % (fast) low, because the one-LSB current has not
+   settled 20 us after a wake whose code was changed in power-down. The
+   typical and fast runs gave the same figures before the change (8.08 %
+   and 15.18 %), and the deck has no row.
+
+   The benches that share these cells were run before and after the
+   change with ``signoff sim signoff/osastim.toml BENCH --corner CORNER
+   --samples 0``, the pulse bench before with bench_steps and after
+   without it (section 2.19). The table gives the figure of each row.
+
+   ===========  =======  ==================  ==========  ==========
+   Bench        Corner   Figure              Before      After
+   ===========  =======  ==================  ==========  ==========
+   pulse        typical  charge_error_pct    0.378       0.378
+   pulse        slow     charge_error_pct    0.225       0.225
+   pulse        fast     charge_error_pct    0.652       0.652
+   wakeup       typical  time_us             8.916       8.915
+   wakeup       typical  peak_pct            100.006     100.006
+   wakeup       slow     time_us             9.133       9.130
+   wakeup       slow     peak_pct            100.006     100.006
+   supply       typical  power_down_na       0.9315      0.9311
+   supply       typical  active_mw           0.520       0.520
+   phase_start  typical  peak_pct            100.248     100.247
+   sequencing   typical  electrode_na        4.97e-06    5.00e-06
+   linearity    typical  dnl_min_lsb         -0.0752     -0.0739
+   full_scale   typical  cathodic_ua         60.189      60.189
+   full_scale   typical  anodic_ua           60.207      60.207
+   full_scale   typical  mismatch_pct        0.0309      0.0309
+   test_path    typical  current_error_lsb   0.0100      0.0100
+   test_path    typical  sense_error_lsb     0.0025      0.0025
+   compliance   slow     drift_pct           0.0186      0.0186
+   ===========  =======  ==================  ==========  ==========
+
+   The wakes after a power-down, which the wakeup row does not set, take
+   0.19 to 0.26 us longer, at most 3.19 us at slow.
+
 2. Benches
 ==========
 
@@ -325,6 +421,19 @@ named, and from the CI run of this commit where a row is named.
    the fast deck with a step limit of 0.05 us as well stopped after code
    105's (4.702 ms). The deck keeps trtol 100, and its fast run stays a
    listed miss on the pending list (sequencer_dwell).
+
+2.19 Pulse bench without breakpoints
+   The pulse bench no longer instances bench_steps, so it runs as an
+   integrator's deck would, with the print step as its only step limit.
+   On the cells of commit 48215e6 it already ran at every corner without
+   it, with the same figures to the last digit printed. After the changes
+   of section 1.9 it reads again a charge error of 0.378 % at typical,
+   0.225 % at slow and 0.652 % at fast, and hv_gate_max_v of 3.46, 3.16
+   and 3.75 V. A run took 48 to 67 s at typical and fast and 3.1 to
+   3.2 minutes at slow, against 80 to 82 s and 4 minutes with the
+   breakpoints (``signoff sim signoff/osastim.toml pulse --corner CORNER
+   --samples 0`` before and after the change). The other benches keep
+   bench_steps.
 
 3. DNL over mismatch
 ====================
