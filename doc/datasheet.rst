@@ -193,7 +193,7 @@ enable edge a spike of up to 13.9 uA at typical and 16.9 uA at fast
 reaches the electrode, carrying under 0.2 pC (wakeup bench data, same
 run). Since the generator's cascode gate is no longer clamped in
 power-down, the wakes after a power-down take 0.19 to 0.26 us longer at
-typical and slow (failures document, section 1.9).
+typical and slow and the same at fast (failures document, section 1.9).
 
 These wakes run at code 255. At code 1, after a wake whose code was
 changed in power-down, the current has not settled 20 us after enable,

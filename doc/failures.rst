@@ -95,16 +95,17 @@ named, and from the CI run of this commit where a row is named.
    a 0.1 us print step, and runs five biphasic pulses at codes 255, 90,
    165, 1 and 128, each code set in power-down. It is run by hand with
    ``signoff sim design/plain_pulse.toml plain_pulse --corner CORNER
-   --samples 0``. On the cells of commit 48215e6 its slow run stopped after
-   20 s at 6.77 us, in the supply ramp, naming the input code0, and its
-   typical run went through (4.6 minutes). Eighteen one-off copies of the
-   slow deck, stopped at 700 us, varied the ramp (9.7, 10 and 10.3 us),
-   the print step (0.097, 0.1 and 0.103 us) and the offset (0 and 15).
-   Five stopped, one at 6.77 us and four at 52.55 us, 2.55 us after the
-   first wake. The node named changed from run to run (code0, code2,
-   cathodic), because ngspice names the first node in its own order that
-   fails the convergence test, and it did not locate the fault. The deck
-   of the design review stopped at its second wake, 650 us in.
+   --samples 0``. On the cells of commit 48215e6 its slow run stopped
+   within half a minute at 6.77 us, in the supply ramp, naming the input
+   code0, and its typical and fast runs went through (4.6 and 4.3 minutes).
+   Eighteen one-off copies of the slow deck, stopped at 700 us, varied the
+   ramp (9.7, 10 and 10.3 us), the print step (0.097, 0.1 and 0.103 us) and
+   the offset (0 and 15). Five stopped, one at 6.77 us and four at
+   52.55 us, 2.55 us after the first wake. The node named changed from run
+   to run (code0, code2, cathodic), because ngspice names the first node in
+   its own order that fails the convergence test, and it did not locate the
+   fault. The deck of the design review stopped at its second wake, 650 us
+   in.
 
    The stop after a wake was located on twelve copies of the slow deck
    with every level and control shifter replaced by a behavioural source
@@ -167,8 +168,12 @@ named, and from the CI run of this commit where a row is named.
    wakeup       typical  peak_pct            100.006     100.006
    wakeup       slow     time_us             9.133       9.130
    wakeup       slow     peak_pct            100.006     100.006
+   wakeup       fast     time_us             8.903       8.892
+   wakeup       fast     peak_pct            100.005     100.005
    supply       typical  power_down_na       0.9315      0.9311
    supply       typical  active_mw           0.520       0.520
+   supply       fast     power_down_na       34.849      34.855
+   supply       fast     active_mw           0.570       0.570
    phase_start  typical  peak_pct            100.248     100.247
    sequencing   typical  electrode_na        4.97e-06    5.00e-06
    linearity    typical  dnl_min_lsb         -0.0752     -0.0739
@@ -180,8 +185,9 @@ named, and from the CI run of this commit where a row is named.
    compliance   slow     drift_pct           0.0186      0.0186
    ===========  =======  ==================  ==========  ==========
 
-   The wakes after a power-down, which the wakeup row does not set, take
-   0.19 to 0.26 us longer, at most 3.19 us at slow.
+   The wakes after a power-down, which do not set the wakeup row, take
+   0.19 to 0.26 us longer at typical and slow, at most 3.19 us, and the
+   same within 0.01 us at fast, where they take up to 3.97 us.
 
 2. Benches
 ==========
