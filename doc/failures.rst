@@ -176,7 +176,9 @@ named, and from the CI run of this commit where a row is named.
    supply       fast     active_mw           0.570       0.570
    phase_start  typical  peak_pct            100.248     100.247
    sequencing   typical  electrode_na        4.97e-06    5.00e-06
+   sequencing   slow     electrode_na        1.342e-05   1.344e-05
    linearity    typical  dnl_min_lsb         -0.0752     -0.0739
+   linearity    slow     dnl_min_lsb         -0.0850     -0.0851
    full_scale   typical  cathodic_ua         60.189      60.189
    full_scale   typical  anodic_ua           60.207      60.207
    full_scale   typical  mismatch_pct        0.0309      0.0309
