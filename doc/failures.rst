@@ -87,18 +87,6 @@ named, and from the CI run of this commit where a row is named.
    current, held by the project row wakeup_peak (at most 110 %), which
    reads at most 100.01 % at every corner in the CI run of commit 37b8c05.
 
-   Corner    First wake    Wakes after        First wake    Wakes after
-             together (us) power-down (us)    ordered (us)  power-down (us)
-   ========= ============= ================== ============= ==================
-   typical   8.916         2.10, 2.12, 2.90   8.994         2.49, 2.50, 3.23
-   slow      9.124         1.81, 1.82, 3.02   9.199         2.29, 2.30, 3.34
-   fast      8.903         3.40, 3.39, 3.96   8.991         3.46, 3.46, 4.00
-   ========= ============= ================== ============= ==================
-
-   The wake peak stayed at 100.004 to 100.006 % in every run. The order
-   was taken out again (commit 345f990), and the link and the reference
-   switch open and close together.
-=======
 1.9 Time step too small after a wake and in the supply ramp
    A plain deck of the channel, as an integrator would write it, stopped at
    the slow corner with a time step too small. ``design/plain_pulse.sp``
@@ -228,7 +216,51 @@ named, and from the CI run of this commit where a row is named.
    decks with a breakpoint every 10 ns over the 5 us after each wake,
    which the ordered deck needed to run through).
 
-   ========= ============= ================== ============= ===========
+   ========= ============= ================== ============= ==================
+   Corner    First wake    Wakes after        First wake    Wakes after
+             together (us) power-down (us)    ordered (us)  power-down (us)
+   ========= ============= ================== ============= ==================
+   typical   8.916         2.10, 2.12, 2.90   8.994         2.49, 2.50, 3.23
+   slow      9.124         1.81, 1.82, 3.02   9.199         2.29, 2.30, 3.34
+   fast      8.903         3.40, 3.39, 3.96   8.991         3.46, 3.46, 4.00
+   ========= ============= ================== ============= ==================
+
+   The wake peak stayed at 100.004 to 100.006 % in every run. The order
+   was taken out again (commit 345f990), and the link and the reference
+   switch open and close together.
+
+1.11 Reverse spike at a wake at gain 0
+   The wakeup bench's wakes at gain 0 read a peak of 724 % (cathodic) and
+   289 % (anodic) of the settled 3.76 uA at typical. The current in the
+   phase's own direction peaks at 100.004 %, so there is no overshoot. The
+   peak is a spike against the phase's direction, about 27 uA (cathodic
+   wake) and 11 uA (anodic wake) for about 5 ns, 6.8 ns after enable rises.
+   It is the same spike at every gain, 47 % and 18 % of full scale at gain
+   15, and it is the phase-start spike of the design review's finding L3.
+   In power-down the sink's output node sink_drain sits at vdd, because the
+   sink feeds the PMOS mirror's clamped gate off-phase, and the PMOS
+   output's dump node sits at vss. When the phase switch closes, each node
+   moves to the electrode's level and its charge passes through the
+   electrode in about 5 ns. Three attempts were made with
+   design/wake_spike.sp at the typical corner, each a patch in
+   design/wake_spike/ applied to a copy of the channel at commit 367c82b:
+
+   * sink_hold.patch: the sink no longer feeds the PMOS mirror in
+     power-down and sink_drain is held at vmid there. Cathodic 755 %. At a
+     wake the feed opens on enable about 7 ns before the cathodic switch
+     closes, and recharges sink_drain to vdd in that time.
+   * dummy.patch: a half-size dummy switch against the sink switch's
+     charge injection. Cathodic 690 %, so injection is a small part.
+   * dump_vmid.patch: the PMOS output dumps to vmid off-phase. Anodic 98 %
+     and cathodic unchanged at 724 %. Not kept, because vmid would then sink
+     up to 74 uA between the phases and the cathodic spike stays.
+
+   The row wakeup_peak_gain_zero stays unmet on the pending list with its
+   best figure. A cathodic wake without the spike needs sink_drain held
+   near the electrode's level until the cathodic switch has closed, which
+   asks for a delayed feed enable. The charge of each spike is in the
+   datasheet, section 7.
+
 2. Benches
 ==========
 
@@ -480,6 +512,58 @@ named, and from the CI run of this commit where a row is named.
    breakpoints (``signoff sim signoff/osastim.toml pulse --corner CORNER
    --samples 0`` before and after the change). The other benches keep
    bench_steps.
+
+2.20 Operating points of the whole channel
+   The gain, offset and gain-zero benches read one operating point a
+   setting. No operating point of the channel converges by Newton
+   iteration alone, even with 1000 iterations, so each one goes through
+   ngspice's dynamic gmin stepping and takes about 3 s at typical. With
+   options klu or noopiter the operating point failed, and source stepping
+   alone failed too. Node sets from a converged point at the same setting
+   brought one point down to 0.3 s, but node sets of the bias lines and
+   latches alone did not, and node sets cannot follow a setting inside one
+   run. A dc sweep of a bench source decoded into the code inputs stopped
+   at code 4 after 145 s. At reltol 1e-5 an operating point gave the same
+   current to seven digits as at 1e-4, and at 1e-6 none converged. These
+   runs used the gain bench's deck at the typical corner on commit 48215e6.
+   Over 20 mismatch seeds at gain 0 the anodic point of seeds 2 and 7
+   failed every fallback, with the trouble reported at the enable input,
+   and at the fast corner the gain bench's anodic point at gain 2 failed
+   the same way at a code input. With 500 iterations a gmin step (itl2, 50
+   by default) all three converged, the failing one in 6 s. Seed 1 gave
+   the same currents to six digits with 200 iterations as with 50, so
+   every operating-point bench runs with itl2=500. A gmin factor of 3 also converged, a floor
+   conductance of 1 TOhm (rshunt) did too but moves every node, and gmin
+   1e-10, itl1 of 200 alone, method trap or 100 dynamic gmin steps did not.
+   At the slow corner one point takes 13 s against 3 s at typical. Even
+   with itl2=500, seed 10 of a second 20-seed run at gain 0 found no
+   operating point, so the gain-zero bench runs a transient from power-up,
+   as the full-scale bench does (38 s a run at typical). The gain and
+   offset benches keep their operating points, which converged at every
+   corner.
+
+2.21 Linearity at gain 0 from carry steps
+   Each code bit drives its own branch, so the step from code c to c+1
+   depends on how many low bits it clears, and steps of equal carry length
+   differ only through the output resistance of the branches.
+   design/carry_check.sp read steps of equal carry length with the upper
+   bits set (254 to 255, 143 to 144, 223 to 224, 191 to 192) beside the
+   lowest ones at gain 0 at typical on commit 1283aec. They agreed within
+   0.001 LSB (0.0042 and 0.0032, -0.0095 and -0.0095, -0.0102 and -0.0102,
+   -0.0547 and -0.0547 LSB). Read from operating points, the bench at
+   the fast corner gave -3.49 and -6.24 LSB at the anodic steps 3 to 4 and
+   7 to 8, where a one-off transient (the fast run's deck with its supplies
+   ramped and codes 3, 4, 7 and 8 held 200 us each, outside the project) read both steps within 0.006 LSB of one LSB. The
+   operating points at those codes had converged to false solutions at
+   currents of 45 to 120 nA. The bench therefore holds each of its codes
+   for 100 us in a transient and reads the last 10 us. The operating-point
+   bench at gain 15 read -0.1008 LSB at 127 to 128, the same as at gain 0 to four digits, where the linearity
+   bench's holds read -0.075 LSB on the same commit, 0.026 LSB short. The
+   likely cause is the sink's larger input, twenty units of 135 um2 on the
+   dac node, which settles a small step more slowly (the output stage block
+   bench's one-LSB settling rose from 1.5 to 5.1 us at typical). It was not
+   traced further. Both pass the specification's -0.9 LSB by far, and the
+   linearity_method item on the pending list stands.
 
 3. DNL over mismatch
 ====================
