@@ -12,7 +12,8 @@ osastim 8-bit biphasic stimulator channel
 osastim is an 8-bit biphasic current stimulator channel for implantable
 neural stimulators on IHP SG13G2. It sinks a cathodic and sources an anodic
 current of up to 60 uA, 235 nA a step, into an electrode of 10 kOhm returned
-to VDD/2. The channel is powered down between pulses, wakes within 10 us,
+to VDD/2. A 4-bit gain scales full scale from 3.75 to 60 uA, and a 4-bit
+offset adds up to 60 steps ahead of the gain (section 5). The channel is powered down between pulses, wakes within 10 us,
 and a production tester reads its whole transfer curve through one analog
 test pin.
 
@@ -34,17 +35,17 @@ The block diagram below shows the signal path.
 
 ::
 
-   code[7:0] cathodic anodic enable test          1.2 V inputs
-        |            |
-   [level_shifter x8]  [control_shifter x4]
-        |            |
-        |      [phase_control]                    one phase at a time, only when enabled
-        v            |
-   [gate_switch x8] <-- bias_source[7:0]
-        | gate[7:0]      ^                                  +--> electrode (10 kOhm to vmid)
-        v                |                                  |
-   [multibias_core, drawn] --dac--> [output_stage] ---------+--> [test_path] --> test_pin
-        ^ bias_cascode[7:0]                                        10 kOhm rppd load
+   code[7:0] cathodic anodic enable test gain[3:0] offset[3:0]    1.2 V inputs
+        |            |                       |         |
+   [level_shifter x8]  [control_shifter x4]  [level_shifter x8]
+        |            |                       |         |
+        |      [phase_control]               |    [gate_switch x4] <-- bias_source[5:2]
+        v            |                       |         v
+   [gate_switch x8] <-- bias_source[7:0]     |    [offset_dac] 4 to 32 steps a bit
+        | gate[7:0]      ^                   |         | dac                +--> electrode
+        v                |                   v         v                    |
+   [multibias_core, drawn] --dac--> [output_stage + gain_prescaler] -------+--> [test_path] --> test_pin
+        ^ bias_cascode[7:0]           1 always-on and 15 switched sink units     10 kOhm rppd load
         |
    [multibias_generator]  iref 1 uA, held gate line, 255-unit binary DAC
 
@@ -69,6 +70,8 @@ cathodic    input  1.2 V     cathodic phase, asserted high
 anodic      input  1.2 V     anodic phase, asserted high
 enable      input  1.2 V     channel awake when high, powered down when low
 test        input  1.2 V     output to the on-chip test load when high
+gain[3:0]   input  1.2 V     gain G, full scale (G+1)/16 x 60 uA, changed only in power-down
+offset[3:0] input  1.2 V     offset O, 4·O steps added to the code, changed only in power-down
 =========== ====== ========= ==================================================
 
 3. Operating conditions
@@ -144,7 +147,108 @@ DNL, largest magnitude          at most 1     LSB    0.185 to 0.537     schemati
 
 The DNL over mismatch is a stretch row of the specification. It is met.
 
-5. Typical curves
+5. Gain and offset
+==================
+
+Two static 4-bit settings set the channel's range. The gain G
+(gain[3:0]) scales the whole output by (G+1)/16, so gain 0 still gives
+1/16 of full scale. The offset O (offset[3:0]) adds 4·O steps to the code
+ahead of the gain. The phase current is
+
+::
+
+   I = (G+1)/16 x (code + 4·O) x 235.3 nA
+
+Full scale at code 255 and offset 0 runs from 3.75 uA at gain 0 to 60 uA
+at gain 15, and the offset reaches 60 steps at every gain. The largest
+current is 74.1 uA, at gain 15, offset 15 and code 255. Gain and offset
+may change only while enable is low, like the code. Gain 15 and offset 0
+give the function of sections 1 to 4.
+
+The gain prescaler sits in the NMOS sink, after the DAC, so the generator,
+the core and the wake-up chain keep their currents at every gain. The sink
+is a mirror of equal units of 22.5 x 6 um, bottom and cascode alike. Four
+units form its input and sixteen its output, each output unit a copy of a
+quarter of the DAC current. One output unit is always on, and groups of 1,
+2, 4 and 8 units are switched by gain bits 0 to 3. Each group has its own
+cascode mid node, and an off group has its cascode gate pulled to vss. The
+PMOS mirror copies whatever the sink delivers, so both phases scale
+together. The offset DAC is four branches identical to the core's, on bias
+lines 2 to 5, whose gates are switched like the code bits. Their drains
+join the DAC's, so the offset adds to the code and scales with the gain.
+
+The table below gives the rows of the gain and offset settings with the
+figures of the development runs (``signoff sim signoff/osastim.toml BENCH
+--corner CORNER --samples 0``), each made once at its corner on the cells
+of commits 48215e6 to 367c82b, before the generator and level-shifter
+repairs of section 7 were merged. The CI run of commit fe814e4 holds every
+row at every corner on the merged cells. Every figure is simulated with the
+multibias core taken from its extracted layout and every other block from
+its schematic. The gain and offset figures are read from operating points,
+one a setting. The gain-0 DNL at typical and slow comes from operating
+points and at fast from the committed deck's 100 us holds, which replaced
+the operating points after they gave false solutions at fast.
+
+=============================== ============== ====== ========= ========= =========
+Parameter                       Limit          Unit   Typical   Slow      Fast
+=============================== ============== ====== ========= ========= =========
+Gain error, 16 gains            at most 5      %      0.390     0.423     0.761
+Offset error, offsets 1 to 15   at most 1      LSB    0.260     0.166     0.427
+Largest current, cathodic       70.4 to 77.8   uA     74.36     74.27     74.45
+Largest current, anodic         70.4 to 77.8   uA     74.38     74.28     74.55
+DNL at gain 0, most negative    at least -0.9  LSB    -0.101    -0.115    -0.157
+Active power, largest setting   at most 0.8    mW     0.625
+Phase-start peak, three pulses  at most 110    %      101.13
+Wake-up, seven wakes            at most 20     us     8.92
+Wake peak at gain 0             at most 110    %      724
+=============================== ============== ====== ========= ========= =========
+
+The wake peak at gain 0 is not met and stands on the pending list. It is
+a spike against the phase's direction at the wake's first nanoseconds
+(section 7). The current in the phase's own direction peaks at 100.004 %
+of its settled value in both wakes at gain 0, and the worst wake, the
+first after power-up, settles in 8.92 us. Each wake at gain 0 settles
+within 2.2 us, and the wake after a gain and offset change in power-down
+within 3.3 us.
+
+The gain error is the largest deviation of the code-255 current at
+offset 0, over all sixteen gains and both phases, from (G+1)/16 x 60 uA.
+The offset error is the largest deviation of the code-0 current at gain 15,
+over offsets 1 to 15 and both phases, from 4·O steps of 235.3 nA. The
+gain-0 DNL is read at the lowest step of each carry length (0 to 1, 1 to
+2, 3 to 4 and on to 127 to 128) and at the end points of each phase.
+Because every code bit drives its own branch, steps of equal carry length
+differ only through the output resistance of the branches. Read with the
+upper bits set they agree with the lowest ones within 0.001 LSB
+(``signoff sim design/carry_check.toml carry_check`` at typical on commit
+1283aec). The same bench at gain 15 gives -0.1008 LSB at 127 to 128, where
+the linearity bench's holds give -0.075 LSB at typical on that commit.
+
+The table below gives the gain-0 rows over 20 fixed mismatch seeds at the
+typical corner, read from operating points in a development run on commit
+1283aec with itl2=500. One anodic seed found no operating point there, so
+the committed gain_zero bench runs a transient from power-up instead
+(failures document, section 2.20).
+
+=============================== ============== ====== ==================
+Parameter                       Limit          Unit   20 seeds
+=============================== ============== ====== ==================
+Full scale, cathodic            3.5625 to      uA     3.709 to 3.811
+                                3.9375
+Full scale, anodic              same           uA     3.673 to 3.803, 19 seeds
+Phase mismatch                  at most 2      %      0.097 to 1.013, 19 seeds
+=============================== ============== ====== ==================
+
+The curves below were drawn by ``design/plot_curves.py``, which ``make
+plots`` runs, from the gain bench at typical in the CI run of commit
+fe814e4 and from the offset bench at typical in a development run on
+commit 1283aec.
+
+.. image:: plots/gain.png
+
+.. image:: plots/offset.png
+
+6. Typical curves
 =================
 
 The curves below come from the run folders of the CI run of commit
@@ -161,7 +265,7 @@ The biphasic pulse shows two pulses at codes 255 and 90, 500 us a phase.
 The wake-up plot shows the first wake after power-up and a wake after
 9.5 ms of power-down, at code 255, each with cathodic asserted together
 with enable. Neither rises above its settled current after the first few
-nanoseconds (section 6).
+nanoseconds (section 7).
 
 .. image:: plots/wakeup.png
 
@@ -170,7 +274,7 @@ forced electrode moves toward the rail that the phase drives.
 
 .. image:: plots/compliance.png
 
-6. Power-down and wake-up
+7. Power-down and wake-up
 =========================
 
 With enable low the reference is gated, the generator's gate line is held
@@ -203,6 +307,20 @@ reaches the electrode, carrying under 0.2 pC (wakeup bench data, same
 run). Since the generator's cascode gate is no longer clamped in
 power-down, the wakes after a power-down take 0.19 to 0.26 us longer at
 typical and slow and the same at fast (failures document, section 1.9).
+
+The wakeup bench adds a cathodic and an anodic wake at gain 0 and a wake
+after gain 15 and offset 15 are set in power-down. At typical they settle
+in 2.09, 2.13 and 3.25 us (development run on commit 0632c41). In the
+phase's own direction none rises above 100.005 % of its settled current.
+Each wake, at every gain, starts with a spike against the phase's
+direction about 7 ns after enable, about 27 uA in a cathodic wake and
+11 uA in an anodic one for about 5 ns at typical. At gain 15 that is 47 %
+and 18 % of full scale, and at gain 0 it is 7.2 and 2.9 times the settled
+3.76 uA, so the wake-peak row at gain 0 is not met. The spike is the
+charge of the output switch's node, which waits at vdd (sink) or vss
+(source) in power-down, passing through the electrode as the switch
+closes. Three attempts to remove it are in the failures document, section
+1.11.
 
 These wakes run at code 255. At code 1, after a wake whose code was
 changed in power-down, the current has not settled 20 us after enable,
@@ -254,7 +372,7 @@ The release charge is the phase current flowing on after the input edge,
 27.5 to 29.8 ns of it at each code and corner. The part above the phase
 current stays under 0.003 pC.
 
-7. Test mode and tester procedure
+8. Test mode and tester procedure
 =================================
 
 In test mode the load gate connects the output to an on-chip 10 kOhm rppd
@@ -264,7 +382,7 @@ load voltage to the test pin. The test pin reads the load current to within
 (test_path bench, CI run of commit 37b8c05). An electrode left attached
 takes half the current, which the tester procedure detects.
 
-7.1 Test sequencer
+8.1 Test sequencer
 ------------------
 
 ``rtl/sequencer.sv`` steps every code in both phases onto the test load.
@@ -336,7 +454,7 @@ sg13g2_stdcell routes it with no violation (29 flip-flops, 3054 um2), with
 a worst setup slack of 798.4 ns and a worst hold slack of 0.145 ns over the
 slow and fast libraries with a 5 % derate.
 
-7.2 Tester procedure
+8.2 Tester procedure
 --------------------
 
 ``python3 -m tester READINGS`` reads the test-pin voltages from a CSV file.
@@ -367,11 +485,11 @@ readings agrees with the INL of the output current within 0.00047 LSB at
 the typical corner (CI run of commit 37b8c05), against the stretch
 row's 0.25 LSB.
 
-8. Behavioural model
+9. Behavioural model
 ====================
 
 ``models/osastim_channel.va`` is compiled with OpenVAF and has the pins of
-section 2, followed by gain[3:0] and offset[3:0]. The code selects eight
+section 2. The code selects eight
 branch currents (weight0 to weight7), scaled by the reference current, and
 the sink gain scales their sum. Each phase has an output resistance and a
 headroom term, the wake-up is a first-order state with the constant
@@ -450,8 +568,8 @@ the same threshold and mobility offsets for the generator and core
 devices. The record agrees with the transistor curve within 0.0116 LSB of
 INL and 0.0105 LSB of DNL in both phases.
 
-9. Layout
-=========
+10. Layout
+==========
 
 The multibias core is drawn by ``design/layout/multibias_core.py`` from the
 kit's PCells: the eight twins and eight branches interleaved, twin k beside
@@ -464,17 +582,22 @@ as the one made at commit 5a54605.
 
 .. image:: plots/multibias_core.png
 
-10. Open items
+11. Open items
 ==============
 
 The items below stand on the pending list.
 
-- The 4-bit gain prescaler and the per-channel offset DAC of the
-  specification's later work are not designed.
+- The wake peak at gain 0 is not met. A spike against the phase's
+  direction of about 27 uA for about 5 ns reaches 7.2 times the settled
+  3.76 uA in a cathodic wake (section 7). The current in the phase's own
+  direction does not overshoot.
+- The production test does not step the gain and offset settings yet.
+- The output stage, gain prescaler, generator and offset DAC are simulated
+  from their schematics with estimated wire loads, and are not drawn yet.
 - The linearity bench reads each code from a transient at reltol 1e-4, not
   from a dc sweep, because no dc sweep of the whole channel converged.
 - CI takes more than the 100 minutes of CPU time aimed at (137 minutes in
   the CI run of commit 7092d9f, and 126 to 168 minutes in earlier runs of
   the same benches on a more or less loaded machine).
 - ``make dwell`` stops at the fast corner with its committed trtol of 100
-  (section 7.1).
+  (section 8.1).

@@ -60,7 +60,7 @@ carries, and the bench, row or run that covers it.
      - medium
      - Every full-swing hv device uses at least the rated length (0.6 um
        NMOS, 0.5 um PMOS). The supply range stands and the overstress is
-       stated in the datasheet, section 6.
+       stated in the datasheet, section 7.
      - The pulse bench prints ``hv_gate_max_v`` at every corner (3.75 V at
        fast in the CI run of commit 5fab7ee).
    * - R5
@@ -321,3 +321,148 @@ benches. The table lists the cases found and what covers them.
        from the start of a wake (failures document, section 1.8).
      - ``wakeup_peak`` row at every corner, at most 100.01 % in the CI run
        of commit 37b8c05.
+
+5. Review of the gain and offset plan
+=====================================
+
+The plan for the gain prescaler in the sink and the offset DAC on lines 2
+to 5 was reviewed before the circuits were designed. Placing the gain on
+the reference was rejected, because every bias line would then recover 16
+times slower in a wake. The table lists the findings and what covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - No.
+     - Case
+     - Severity
+     - Result
+     - Covered by
+   * - G1
+     - Gain 0 over twenty seeds. Sink units of 45u x 3u at 3.75 uA sit at
+       gm/ID 17, and with the generator and the PMOS mirror at gain 0 the
+       worst of 20 seeds would reach 3.9 to 4.7 % against 5 %.
+     - medium
+     - Every sink unit is 22.5u x 6u (W/L 3.75, 135 um2), four in the input
+       and sixteen in the output, at the built current density. Over 20
+       seeds at typical the gain-0 full scale read 3.673 to 3.811 uA and
+       the phase mismatch at most 1.013 % (datasheet, section 5).
+     - ``gain_zero_cathodic_seeds``, ``gain_zero_anodic_seeds`` and
+       ``gain_zero_mismatch_seeds`` rows, 20 seeds at typical.
+   * - G2
+     - CI time. Read from transients, the twenty gain-0 seeds, the gain-0
+       linearity at three corners, the gain and offset sweeps and the
+       longer wake and supply benches would add 50 to 70 minutes of CPU.
+     - medium
+     - The gain, offset and gain-0 rows read operating points, one deck a
+       corner that alters the settings between points. The gain-0 rows run
+       transients, because operating points failed or were false there
+       (failures document, sections 2.20 and 2.21). The CPU that this adds
+       is recorded in the README.
+     - CI's wall and CPU time in the README.
+   * - G3
+     - Linearity at gain 0 read by holds. The PMOS mirror carries 14.7 nA
+       at code 1 and settles 16 times slower, so the anodic reading after a
+       code falls would be up to 0.25 LSB high at fast.
+     - low
+     - DNL at gain 0 is read from operating points at the lowest step of
+       each carry length and the end points. Steps of equal carry length
+       with the upper bits set agree with them within 0.001 LSB. Each code is
+       held 100 us, because operating points found false solutions at
+       two anodic codes at fast (failures document, section 2.21).
+     - ``dnl_gain_zero`` row at every corner; ``design/carry_check.sp`` at
+       typical on commit 1283aec.
+
+6. Review of the third landing
+==============================
+
+The channel as signed off at commit ce163fa was read as a designer reads
+it, with a fresh-clone CI run and three more benches at every corner. The
+table lists the findings and what covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - No.
+     - Case
+     - Severity
+     - Result
+     - Covered by
+   * - L1
+     - A plain chip-level deck (the kit's usual options, 1 kOhm drivers,
+       1 ns edges, 10 us supply ramps, no breakpoint source, five pulses
+       with code changes in power-down) stopped at the slow corner with a
+       time step too small at a code input. The project's benches passed
+       only with a breakpoint source (bench_steps) around supply events.
+     - medium
+     - Fixed in the channel. The generator's cascode gate is no longer
+       clamped to vss in power-down, and every level shifter is preset to
+       code 0 as vdd ramps (failures document, section 1.9). The pulse
+       bench runs without bench_steps.
+     - ``pulse`` rows at every corner without bench_steps;
+       ``make plain-pulse`` at every corner on commit 550b3ad, outside CI.
+   * - L2
+     - The generator's diode link and reference switch move together on
+       enable, and the planned order (link opens first, closes last) was
+       not built.
+     - low
+     - Built and measured, then taken out. Every wake after power-down
+       became 0.04 to 0.48 us slower and the slow wakeup run stopped
+       (failures document, section 1.10). The item left the pending list.
+     - Wakeup bench at every corner on commits 48215e6 and 47f5289.
+   * - L3
+     - Phase edges: a spike against the phase's direction at each start
+       and a release spike of up to 13.9 % for about 20 ns at the end of a
+       phase. Neither is judged by a row.
+     - low
+     - Stated in the datasheet, section 7. A phase start carries 0.0045
+       to 0.106 pC against the phase, and a phase end 0.60 to 1.78 pC, of
+       which at most 0.003 pC lies above the phase current.
+     - ``make edge-charge`` (design/edge_charge.sp, 1 ns step) at every
+       corner, outside CI.
+   * - L4
+     - CI CPU time of 166 minutes against the 100 aimed at, 82 of them in
+       the linearity runs.
+     - medium
+     - The new rows read operating points, and their CPU time is recorded.
+       The linearity bench's CPU is unchanged.
+     - CI's CPU time in the README; pending list (ci_cpu_time).
+
+7. Findings while building the gain and offset
+==============================================
+
+The table lists what the gain and offset benches found in the built
+channel.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - No.
+     - Case
+     - Severity
+     - Result
+     - Covered by
+   * - W1
+     - Wakes at gain 0. A spike against the phase's direction, about
+       27 uA in a cathodic wake and 11 uA in an anodic one for about 5 ns,
+       is 7.2 and 2.9 times the 3.76 uA settled current at typical. It is
+       the same at every gain. Before the prescaler it reached 13.9 uA at
+       typical, and the sixteen sink units now on sink_drain are the likely
+       cause of the rise. The current in the phase's direction peaks at
+       100.004 %.
+     - medium
+     - Not fixed. Three attempts on the output stage did not remove the
+       cathodic spike (failures document, section 1.11), and the row
+       stands on the pending list with its best figure.
+     - ``wakeup_peak_gain_zero`` row, unmet; ``design/wake_spike.sp``.
+   * - W2
+     - The linearity bench's holds read DNL at 127 to 128 as -0.075 LSB at
+       typical, where operating points read -0.1008 LSB, 0.026 LSB apart.
+     - low
+     - No change. Both lie far from -0.9 LSB, and the linearity_method
+       item stays on the pending list (failures document, section 2.21).
+     - ``dnl`` row; operating-point deck of the ``linearity_zero`` bench at gain 15 on
+       commit 1283aec.

@@ -102,7 +102,7 @@ over the mean of its four input units, so at gain 15 it averages twenty
 units of 135 um2. At 0.65 % one sigma (0.39 uA) the worst of 20 seeds is
 expected within about 1 uA of 60 uA, against a margin of 3 uA. At gain 0
 a single output unit carries the phase, and the sink alone adds about
-0.74 % (gain zero rows, section 4 of the datasheet). The bench's
+0.74 % (gain-0 rows, section 5 of the datasheet). The bench's
 reference mirror stands for a reference outside the channel and draws no
 mismatch.
 

@@ -68,6 +68,25 @@ The table below gives every row of the specification and of the project, with th
 | power_down_every_corner (stretch) | <= 200 | nA | 0.55 | 0.15 | 21.7 | met |
 | active_power_every_corner (stretch) | <= 0.8 | mW | 0.520 | 0.471 | 0.570 | met |
 
+The gain and offset rows were added with the gain prescaler and offset DAC. The table below gives their figures from development runs (`signoff sim signoff/osastim.toml BENCH --corner CORNER --samples 0`, once at each corner on the cells of commits 48215e6 to 367c82b, before the repairs of the generator and level shifters were merged), which the datasheet's section 5 names in full. The CI run of commit fe814e4 holds every row at every corner on the merged cells, and its figures are not in this README.
+
+| Row | Limit | Unit | Typical | Slow | Fast | Status |
+|---|---|---|---|---|---|---|
+| gain_error | <= 5 | % | 0.390 | 0.423 | 0.761 | met |
+| offset_error | <= 1 | LSB | 0.260 | 0.166 | 0.427 | met |
+| largest_cathodic | >= 70.395, <= 77.805 | uA | 74.36 | 74.27 | 74.45 | met |
+| largest_anodic | >= 70.395, <= 77.805 | uA | 74.38 | 74.28 | 74.55 | met |
+| dnl_gain_zero | >= -0.9 | LSB | -0.101 | -0.115 | -0.157 | met |
+| gain_zero_cathodic_seeds | >= 3.5625, <= 3.9375 | uA | 3.709 to 3.811 over 20 seeds |  |  | met, operating points |
+| gain_zero_anodic_seeds | >= 3.5625, <= 3.9375 | uA | 3.673 to 3.803 over 19 seeds |  |  | one seed without an operating point |
+| gain_zero_mismatch_seeds | <= 2 | % | 0.097 to 1.013 over 19 seeds |  |  | one seed without an operating point |
+| active_power_largest | <= 0.8 | mW | 0.625 |  |  | met |
+| wakeup_peak_gain_zero | <= 110 | % | 724 |  |  | not met, pending |
+| model_gain_zero | <= 1 | % | 0.042 | 0.0069 | 0.174 | met, model |
+| model_largest | <= 1 | % | 0.0048 | 0.0077 | 0.0102 | met, model |
+
+The gain-0 seeds now run a transient from power-up, because operating points failed for one or two seeds (failures document, section 2.20). The gain-0 DNL at typical and slow comes from operating points and at fast from 100 us holds, which replaced them after false solutions at fast (section 2.21). The wake peak at gain 0 is a spike against the phase's direction in the first nanoseconds of the wake, about 27 uA at every gain, and stands on the pending list with three attempts (section 1.11).
+
 The benches print further figures beside the rows. The table below lists them for the same run.
 
 | Figure | Bench | Typical | Slow | Fast |
@@ -110,10 +129,11 @@ The table below lists the other targets.
 | `make record` | regenerates `models/osastim_record.inc`, the model card of the record seed |
 | `make record-compare` | compares that record with the transistor linearity bench at the same seed, outside CI |
 | `make plain-pulse` | runs five biphasic pulses from a plain deck, with the kit's options and no breakpoint source, at one corner (`CORNER=typical`, `slow` or `fast`), outside CI |
+| `make edge-charge` | the charge of the spikes at each phase start and end with a 1 ns step limit, at one corner (`CORNER=...`), outside CI |
 | `make dwell` | runs the transistor channel in test mode through the sequencer's timing at one corner (`CORNER=typical`, `slow` or `fast`) and the tester procedure on its readings, outside CI |
 | `make plots` | writes the datasheet's curves from the run folders of the last `make test` |
 
-A production tester reads the test pin while the sequencer (`rtl/sequencer.sv`) steps every code in both phases, and then runs `python3 -m tester READINGS` on the readings. The datasheet (`doc/datasheet.rst`, section 7) gives the sequencer's ports and timing, the CSV format and the exit codes.
+A production tester reads the test pin while the sequencer (`rtl/sequencer.sv`) steps every code in both phases, and then runs `python3 -m tester READINGS` on the readings. The datasheet (`doc/datasheet.rst`, section 8) gives the sequencer's ports and timing, the CSV format and the exit codes.
 
 On a fresh machine, `bash .ci/run` installs the packages the project uses (make and patch from Debian, and the Python packages of `requirements.txt` from PyPI), prints the pending list and runs `make test`. The machine must provide ngspice 45 with the IHP SG13G2 kit in `$PDK_ROOT`, OpenVAF, Verilator, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`, a Python with the klayout module in `$PYTHON_EXE` for the kit's PCells, and the `signoff` command.
 
@@ -123,9 +143,11 @@ On a fresh machine, `bash .ci/run` installs the packages the project uses (make 
 
 Two configurations are signed off. `signoff/osastim.toml` holds every row of the specification and of the project on the whole channel, with the core taken from its layout. `signoff/multibias_core.toml` holds the drawn core alone, with its DRC, LVS and one full-scale row on the channel built around the extracted core.
 
-Four planted faults are caught in CI. `tests/faults/anodic_gain_three.patch` drops one output unit of the PMOS mirror, which the anodic full-scale row catches. `tests/faults/gate_switch_bit3_swapped.patch` exchanges the controls of bit 3's gate switch at the top level, so that branch stays off at code 255. The transistor full scale falls to 58.3 uA, still inside the full-scale rows, and the model's characterisation of the blocks does not see the top level's wiring, so the model row (model_full_scale) catches it. `tests/faults/core_cascode_well_vdd.patch` ties every branch cascode's n-well to vdd in the layout script, which LVS catches. `tests/faults/sequencer_no_gap.patch` removes the gap between the phases in the sequencer, which its d_cosim bench catches.
+Five planted faults are run in CI. `tests/faults/anodic_gain_three.patch` drops one output unit of the PMOS mirror, which the anodic full-scale row catches. `tests/faults/gate_switch_bit3_swapped.patch` exchanges the controls of bit 3's gate switch at the top level, so that branch stays off at code 255. The transistor full scale falls to 58.3 uA, still inside the full-scale rows, and the model's characterisation of the blocks does not see the top level's wiring, so the model row (model_full_scale) catches it. `tests/faults/core_cascode_well_vdd.patch` ties every branch cascode's n-well to vdd in the layout script, which LVS catches. `tests/faults/sequencer_no_gap.patch` removes the gap between the phases in the sequencer, which its d_cosim bench catches. `tests/faults/gain_group3_unit_missing.patch` drops one unit from the gain group of bit 3, so every gain from 8 to 15 loses a sixteenth of full scale, which the gain row (gain_error) must catch.
 
 In that run `bash .ci/run` took 1384 s of wall time on 8 cores and 168 minutes of CPU time (10016 s user and 75 s system), with every bench 18 to 38 % slower a run than in the CI run of commit aba9d2e. The CI run of commit 7092d9f, which adds a unit test and a bench outside CI, gave the same figures in 1138 s of wall time and 137 minutes of CPU time (8128 s user and 63 s system). There the longest single run was the sequencing bench at the slow corner, at 328 s, and the 23 linearity runs took 82 of those minutes, at most 237 s each (times from the run folders). The CPU time is over the 100 minutes that the project aims at, and stands on the pending list. Both configurations ended SIGNOFF PASS in both runs, and all four planted faults were caught.
+
+The gain and offset benches add CPU time that is over the 30 minutes allowed them. One development run a bench and corner took, in CPU seconds at typical, slow and fast: gain 116, 706 and 421, offset 71, 675 and 131 (operating points take 3 s at typical and about 13 s at slow), the gain-0 seeds about 38 a run for 21 runs, the gain-0 linearity 93 at fast, and the longer wakeup and phase-start benches about 45 and 100 more a corner, about 80 minutes in all with the planted gain fault's rerun of the gain row. These runs shared the machine with other work, so they read high. The CI run of commit fe814e4 had not finished when this was written, so its wall and CPU time are not recorded here, and both the CPU item and the 30-minute wall time stand on the pending list.
 
 ## 5. Files
 
@@ -136,7 +158,7 @@ The table below lists where things are.
 | `cells/` | one SPICE subcircuit a block, and the top level `osastim_channel` with its estimated wire loads |
 | `benches/` | sign-off benches, plain ngspice decks that include the top level, and their fixture |
 | `design/layout/` | the core's layout script, its PCell helper and its picture |
-| `design/` | block benches (`design/blocks.toml`), crossings (`design/crossings.toml`), mismatch budget, gm/ID sweep, the linearity hold comparison, the sequencer-timing bench, the plain pulse deck and the pulse plot |
+| `design/` | block benches (`design/blocks.toml`), crossings (`design/crossings.toml`), mismatch budget, gm/ID sweep, the linearity hold comparison, the sequencer-timing bench, the plain pulse deck, the edge-charge deck, the carry-step check (`design/carry_check.toml`), the wake-spike deck with its attempts (`design/wake_spike.toml`) and the pulse plot |
 | `models/` | the Verilog-A model of the channel and the generated model card of the record seed |
 | `rtl/` | the test sequencer and its co-simulation wrapper |
 | `flow/` | the sequencer's OpenROAD flow script, configuration and constraints |
