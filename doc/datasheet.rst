@@ -239,12 +239,11 @@ Full scale, anodic              same           uA     3.673 to 3.803, 19 seeds
 Phase mismatch                  at most 2      %      0.097 to 1.013, 19 seeds
 =============================== ============== ====== ==================
 
-The curves below were drawn by ``design/plot_curves.py``, which ``make
-plots`` runs, from the gain bench at typical in the CI run of commit
-fe814e4 and from the offset bench at typical in a development run on
-commit 1283aec.
-
-.. image:: plots/gain.png
+The curve below was drawn by ``design/plot_curves.py``, which ``make
+plots`` runs, from the offset bench at typical in a development run on
+commit 1283aec. The plot of full scale against gain is not drawn yet,
+because the gain bench's typical run in the CI run of commit fe814e4 lost
+one operating point (failures document, section 2.20).
 
 .. image:: plots/offset.png
 
