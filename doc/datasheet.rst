@@ -181,8 +181,9 @@ The table below gives the rows of the gain and offset settings with the
 figures of the development runs (``signoff sim signoff/osastim.toml BENCH
 --corner CORNER --samples 0``), each made once at its corner on the cells
 of commits 48215e6 to 367c82b, before the generator and level-shifter
-repairs of section 7 were merged. The CI run of commit fe814e4 holds every
-row at every corner on the merged cells. Every figure is simulated with the
+repairs of section 7 were merged. The CI run of commit fe814e4 runs every
+row at every corner on the merged cells, and had not finished when this
+was written. Every figure is simulated with the
 multibias core taken from its extracted layout and every other block from
 its schematic. The gain and offset figures are read from operating points,
 one a setting. The gain-0 DNL at typical and slow comes from operating
