@@ -570,6 +570,17 @@ named, and from the CI run of this commit where a row is named.
    traced further. Both pass the specification's -0.9 LSB by far, and the
    linearity_method item on the pending list stands.
 
+2.22 Linearity seeds stopping after the wake
+   In the CI run of commit fe814e4 the linearity bench's runs of mismatch
+   seeds 2 and 3 at the typical corner stopped with a time step too small
+   at 17.26 us, with the trouble reported at a code input. The nominal
+   runs at the three corners went through. That commit carries the gain
+   prescaler's twenty-unit sink, the generator's unclamped cascode gate
+   and the level shifters' power-up preset of section 1.9, and the seeds
+   ran through in the CI run of commit 37b8c05, before all three. Which of
+   them moves the stop is not traced yet, so the dnl_mismatch stretch row
+   has no figure for those seeds and stands on the pending list.
+
 3. DNL over mismatch
 ====================
 
