@@ -541,9 +541,10 @@ named, and from the CI run of this commit where a row is named.
    as the full-scale bench does (38 s a run at typical). The gain and
    offset benches keep their operating points, which converged at every
    corner in development runs. In the CI run of commit fe814e4, after the
-   repairs of section 1.9 were merged, the gain bench's anodic point at
-   gain 5 at typical found no operating point with itl2=500, so the gain
-   row is void there and stands on the pending list. The gain and offset
+   repairs of section 1.9 were merged, the gain bench's anodic points at
+   gain 5 at typical and gain 6 at slow found no operating point with
+   itl2=500, so the gain row is void there and stands on the pending
+   list. The gain and offset
    benches need a start that always converges, such as a transient from
    power-up like the gain-zero bench's.
 

@@ -68,7 +68,7 @@ The table below gives every row of the specification and of the project, with th
 | power_down_every_corner (stretch) | <= 200 | nA | 0.55 | 0.15 | 21.7 | met |
 | active_power_every_corner (stretch) | <= 0.8 | mW | 0.520 | 0.471 | 0.570 | met |
 
-The gain and offset rows were added with the gain prescaler and offset DAC. The table below gives their figures from development runs (`signoff sim signoff/osastim.toml BENCH --corner CORNER --samples 0`, once at each corner on the cells of commits 48215e6 to 367c82b, before the repairs of the generator and level shifters were merged), which the datasheet's section 5 names in full. The CI run of commit fe814e4 runs every row at every corner on the merged cells. It had not finished when this was written, and the one failure seen in it by then is on the pending list (gain_error).
+The gain and offset rows were added with the gain prescaler and offset DAC. The table below gives their figures from development runs (`signoff sim signoff/osastim.toml BENCH --corner CORNER --samples 0`, once at each corner on the cells of commits 48215e6 to 367c82b, before the repairs of the generator and level shifters were merged), which the datasheet's section 5 names in full. The CI run of commit fe814e4 runs every row at every corner on the merged cells. It had not finished when this was written, and the failures seen in it by then are on the pending list (gain_error, dnl_mismatch and wakeup_peak_gain_zero).
 
 | Row | Limit | Unit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|---|
