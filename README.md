@@ -68,7 +68,7 @@ The table below gives every row of the specification and of the project, with th
 | power_down_every_corner (stretch) | <= 200 | nA | 0.55 | 0.15 | 21.7 | met |
 | active_power_every_corner (stretch) | <= 0.8 | mW | 0.520 | 0.471 | 0.570 | met |
 
-The gain and offset rows were added with the gain prescaler and offset DAC. The table below gives their figures from development runs (`signoff sim signoff/osastim.toml BENCH --corner CORNER --samples 0`, once at each corner on the cells of commits 48215e6 to 367c82b, before the repairs of the generator and level shifters were merged), which the datasheet's section 5 names in full. The CI run of commit fe814e4 runs every row at every corner on the merged cells. It had not finished when this was written, and the failures seen in it by then are on the pending list (gain_error, dnl_mismatch and wakeup_peak_gain_zero).
+The gain and offset rows were added with the gain prescaler and offset DAC. The table below gives their figures from development runs (`signoff sim signoff/osastim.toml BENCH --corner CORNER --samples 0`, once at each corner on the cells of commits 48215e6 to 367c82b, before the repairs of the generator and level shifters were merged), which the datasheet's section 5 names in full. The two model rows come from the model bench at each corner on commit 191712d (datasheet, section 9). The CI run of commit fe814e4 runs every row at every corner on the merged cells. It had not finished when this was written, and the failures seen in it by then are on the pending list (gain_error, dnl_mismatch and wakeup_peak_gain_zero).
 
 | Row | Limit | Unit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|---|
@@ -147,7 +147,7 @@ Five planted faults are run in CI. `tests/faults/anodic_gain_three.patch` drops 
 
 In that run `bash .ci/run` took 1384 s of wall time on 8 cores and 168 minutes of CPU time (10016 s user and 75 s system), with every bench 18 to 38 % slower a run than in the CI run of commit aba9d2e. The CI run of commit 7092d9f, which adds a unit test and a bench outside CI, gave the same figures in 1138 s of wall time and 137 minutes of CPU time (8128 s user and 63 s system). There the longest single run was the sequencing bench at the slow corner, at 328 s, and the 23 linearity runs took 82 of those minutes, at most 237 s each (times from the run folders). The CPU time is over the 100 minutes that the project aims at, and stands on the pending list. Both configurations ended SIGNOFF PASS in both runs, and all four planted faults were caught.
 
-The gain and offset benches add CPU time that is over the 30 minutes allowed them. One development run a bench and corner took, in CPU seconds at typical, slow and fast: gain 116, 706 and 421, offset 71, 675 and 131 (operating points take 3 s at typical and about 13 s at slow), the gain-0 seeds about 38 a run for 21 runs, the gain-0 linearity 93 at fast, and the longer wakeup and phase-start benches about 45 and 100 more a corner, about 80 minutes in all with the planted gain fault's rerun of the gain row. These runs shared the machine with other work, so they read high. The CI run of commit fe814e4 had not finished when this was written, so its wall and CPU time are not recorded here, and both the CPU item and the 30-minute wall time stand on the pending list.
+The gain and offset benches add CPU time that is over the 30 minutes allowed them. One development run a bench and corner, on the sources of commits 1283aec to fe814e4, took, in CPU seconds at typical, slow and fast: gain 116, 706 and 421, offset 71, 675 and 131 (operating points take 3 s at typical and about 13 s at slow), the gain-0 seeds about 38 a run for 21 runs, the gain-0 linearity 93 at fast, and the longer wakeup and phase-start benches about 45 and 100 more a corner, about 80 minutes in all with the planted gain fault's rerun of the gain row. These runs shared the machine with other work, so they read high. The CI run of commit fe814e4 had not finished when this was written, so its wall and CPU time are not recorded here, and both the CPU item and the 30-minute wall time stand on the pending list.
 
 ## 5. Files
 
