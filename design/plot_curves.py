@@ -100,7 +100,7 @@ def plot_compliance(data, output):
 
 
 # ---------------------------------------------------------------------------
-# Gain and offset, from the operating points in a bench's log
+# Gain and offset, from the readings in a bench's log
 # ---------------------------------------------------------------------------
 
 def read_points(log, setting):

@@ -544,9 +544,25 @@ named, and from the CI run of this commit where a row is named.
    repairs of section 1.9 were merged, the gain bench's anodic points at
    gain 5 at typical and gain 6 at slow found no operating point with
    itl2=500, so the gain row is void there and stands on the pending
-   list. The gain and offset
-   benches need a start that always converges, such as a transient from
-   power-up like the gain-zero bench's.
+   list. In the same run the model bench's settings deck, with the planted
+   gate-switch fault, found no operating point at the fast corner, so that
+   fault could not be judged.
+
+   The gain, offset and model settings decks therefore run transients from
+   power-up too. The gain deck holds code 255 and steps the gain with the
+   phase on, in a Gray order so that each step flips one shifter, for
+   10 us a gain after a first hold of 30 us. The offset deck does the same
+   with the offset at code 0 and gain 15, and reads code 255 at offset 15
+   between the phases. Each reading is the mean of the last 2 us of its
+   hold. At the typical corner every gain current read within 0.001 % and
+   every offset current within 0.005 LSB of the operating points of the
+   CI run of commit fe814e4, and the model deck's four settings within
+   0.01 %. At slow the offset error read 0.175 LSB, against 0.166 from
+   operating points. One run took, in CPU seconds at typical, slow and
+   fast, 86, 254 and 90 for the gain deck, 106, 244 and 94 for the offset
+   deck, against 116, 706 and 421 and 71, 675 and 131 with operating
+   points (``signoff sim signoff/osastim.toml BENCH --corner CORNER
+   --samples 0`` on the sources of commit COMMIT_SETTINGS).
 
 2.21 Linearity at gain 0 from carry steps
    Each code bit drives its own branch, so the step from code c to c+1
