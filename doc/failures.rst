@@ -562,7 +562,7 @@ named, and from the CI run of this commit where a row is named.
    fast, 86, 254 and 90 for the gain deck, 106, 244 and 94 for the offset
    deck, against 116, 706 and 421 and 71, 675 and 131 with operating
    points (``signoff sim signoff/osastim.toml BENCH --corner CORNER
-   --samples 0`` on the sources of commit COMMIT_SETTINGS).
+   --samples 0`` on the sources of commit 64e5ddf).
 
 2.21 Linearity at gain 0 from carry steps
    Each code bit drives its own branch, so the step from code c to c+1
