@@ -559,7 +559,7 @@ named, and from the CI run of this commit where a row is named.
    CI run of commit fe814e4, and the model deck's four settings within
    0.01 %. At slow the offset error read 0.175 LSB, against 0.166 from
    operating points. One run took, in CPU seconds at typical, slow and
-   fast, 86, 254 and 90 for the gain deck, 106, 244 and 94 for the offset
+   fast, 86, 254 and 90 for the gain deck, 88, 244 and 94 for the offset
    deck, against 116, 706 and 421 and 71, 675 and 131 with operating
    points (``signoff sim signoff/osastim.toml BENCH --corner CORNER
    --samples 0`` on the sources of commit 64e5ddf).
