@@ -355,22 +355,23 @@ times slower in a wake. The table lists the findings and what covers them.
        linearity at three corners, the gain and offset sweeps and the
        longer wake and supply benches would add 50 to 70 minutes of CPU.
      - medium
-     - The gain, offset and gain-0 rows read operating points, one deck a
-       corner that alters the settings between points. The gain-0 rows run
-       transients, because operating points failed or were false there
-       (failures document, sections 2.20 and 2.21). The CPU that this adds
-       is recorded in the README.
+     - The gain, offset and gain-0 rows were first read from operating
+       points, one deck a corner. Operating points of the whole channel
+       failed or were false at some settings, seeds and corners, so every
+       one of these decks now runs one transient from power-up that steps
+       the settings with the phase on (failures document, sections 2.20
+       and 2.21). The CPU that this adds is recorded in the README.
      - CI's wall and CPU time in the README.
    * - G3
      - Linearity at gain 0 read by holds. The PMOS mirror carries 14.7 nA
        at code 1 and settles 16 times slower, so the anodic reading after a
        code falls would be up to 0.25 LSB high at fast.
      - low
-     - DNL at gain 0 is read from operating points at the lowest step of
-       each carry length and the end points. Steps of equal carry length
-       with the upper bits set agree with them within 0.001 LSB. Each code is
-       held 100 us, because operating points found false solutions at
-       two anodic codes at fast (failures document, section 2.21).
+     - DNL at gain 0 is read at the lowest step of each carry length and
+       the end points, each code held 100 us. Steps of equal carry length
+       with the upper bits set agree with them within 0.001 LSB. Operating
+       points were tried first and found false solutions at two anodic
+       codes at fast (failures document, section 2.21).
      - ``dnl_gain_zero`` row at every corner; ``design/carry_check.sp`` at
        typical on commit 1283aec.
 
