@@ -7,7 +7,7 @@ PULSE   := build/signoff/osastim.sim.pulse/spec/pulse/typical/pulse.dat
 CORE    := build/gds/multibias_core.gds
 MODEL   := build/models/osastim_channel.osdi
 
-.PHONY: all pulse plots layout layout-plot model record record-compare dwell edge-charge plain-pulse test gmid mismatch crossings clean
+.PHONY: all pulse plots layout layout-plot model record record-compare dwell edge-charge plain-pulse linearity-full test gmid mismatch crossings clean
 
 all: layout pulse
 
@@ -16,10 +16,12 @@ pulse: layout model
 	signoff sim signoff/osastim.toml pulse --corner typical --samples 0
 	python3 design/plot_pulse.py $(PULSE) doc/plots/pulse.png
 
-# datasheet curves from the run folders of the last make test
+# datasheet curves from the run folders of the last make test, and the
+# transfer curve from the last make linearity-full at the typical corner
 RUNS := build/signoff/osastim/spec
+FULL := build/linearity_full/typical/spec/linearity_full/typical
 plots:
-	PYTHONPATH=. python3 design/plot_curves.py linearity $(RUNS)/linearity/typical/linearity.dat doc/plots/linearity.png
+	PYTHONPATH=. python3 design/plot_curves.py linearity $(FULL)/linearity.dat doc/plots/linearity.png
 	PYTHONPATH=. python3 design/plot_curves.py wakeup $(RUNS)/wakeup/typical/wakeup.dat doc/plots/wakeup.png
 	PYTHONPATH=. python3 design/plot_curves.py compliance $(RUNS)/compliance/slow/compliance.dat doc/plots/compliance.png
 	PYTHONPATH=. python3 design/plot_curves.py gain $(RUNS)/gain/typical/run.log doc/plots/gain.png
@@ -75,6 +77,10 @@ dwell: layout model
 # charge of the spikes at the phase edges, 1 ns step limit, outside CI
 edge-charge: layout model
 	signoff sim design/edge_charge.toml edge_charge --corner $(CORNER) --samples 0 --out build/edge_charge/$(CORNER)
+
+# every code of both phases, the full transfer curve, outside CI
+linearity-full: layout model
+	signoff sim design/linearity_full.toml linearity_full --corner $(CORNER) --samples 0 --out build/linearity_full/$(CORNER)
 
 # five pulses from a plain deck with the kit's options, outside CI
 plain-pulse: layout model

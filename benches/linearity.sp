@@ -1,38 +1,34 @@
-linearity bench, all 256 codes in both phases
+linearity bench, DNL at gain 15 at every carry
 * ---------------------------------------------------------------------------
-* linearity.sp   transfer curve of both phases, code by code
+* linearity.sp   DNL of both phases at every carry length
 * ---------------------------------------------------------------------------
 
 .include ../cells/osastim_channel.spice
 .include bench_fixture.spice
 
 .param high = {vdd_logic}
-
-* 20 ns edges on the control inputs stopped mismatch seeds at the wake
 .param edge = 1n
 
 * ---------------------------------------------------------------------------
 * Schedule
 * ---------------------------------------------------------------------------
-* Each phase visits the codes in a Gray order whose slowest bit is code
-* bit 0. Every step then changes one bit, and bit k changes 2^k times in the
-* 256 steps of a phase. A bit that turns on dumps its gate charge on its bias
-* line, which only that bit's own current pulls back, and the code is held
-* for rise + settle / 2^k. A bit that turns off leaves its branch draining
-* and, at low codes, the output stage settling at a small current, and the
-* code is held for fall + recover / code. Code 0 opens each phase and is
-* held for 100 us, because a mirror left with no current after the previous
-* phase lets its last few nA go only as 1/t.
-.csparam high    = {high}
-.csparam edge    = {edge}
-.csparam start   = 30u      $ first code edge
-.csparam first   = 100u     $ code 0, read after the tail of the previous phase
-.csparam rise    = 2.5u
-.csparam settle  = 12u      $ bit 0's line after its gate charge
-.csparam fall    = 2.5u
-.csparam recover = 12u      $ output stage at code 1
-.csparam gap     = 2u       $ cathodic off to anodic on
-.csparam lead    = 0.1u     $ reading ahead of the next edge
+* Each code bit drives its own branch, so a step's DNL is set by the number
+* of low bits that it clears. The deck reads the lowest step of each carry
+* length (0 to 1, 1 to 2, 3 to 4 and on to 127 to 128) and the end points,
+* in each phase. Every phase opens at code 0 and then steps down from 255
+* (255, 128, 127, 64, 63 ... 2, 1), so each low code is reached from a
+* larger current. Reached from code 0, code 1 read 3 nA instead of 236 nA
+* after 20 us, because the sink's gates charge from no current. Code 0 is
+* held 600 us, because after the previous phase the mirrors let their last
+* few nA go only as 1/t, and 100 us left 0.035 LSB in the anodic step from
+* 0 to 1.
+.csparam high  = {high}
+.csparam edge  = {edge}
+.csparam start = 30u      $ first code edge
+.csparam first = 600u     $ code 0
+.csparam hold  = 20u
+.csparam gap   = 2u       $ cathodic off to anodic on
+.csparam lead  = 0.1u     $ reading ahead of the next edge
 
 * supplies, ramped up in 1 us
 vdd         vdd         0  pwl(0 0 1u {vdd})
@@ -66,8 +62,6 @@ xsettings gain_in gain_in gain_in gain_in offset_in offset_in offset_in offset_i
 + gain0 gain1 gain2 gain3 offset0 offset1 offset2 offset3 bench_settings
 xreference iref vref_supply bench_reference
 xsteps_up bench_steps until=3u
-vpace       pace        0  0
-rpace       pace        0  1meg
 xload electrode vmid vmid_source 0 bench_electrode
 
 xchannel vdd vdd_logic 0 vmid iref electrode test_pin
@@ -78,72 +72,53 @@ xchannel vdd vdd_logic 0 vmid iref electrode test_pin
 * ---------------------------------------------------------------------------
 * Simulation
 * ---------------------------------------------------------------------------
-* A step that fails to converge here ends the run with a time step too
-* small. The step is held to 0.1 us, because 0.25 us or more stopped runs
-* at code edges, and vpace puts breakpoints 1, 2, 4 ... 256 ns after each
-* edge, where a bit that turned on stopped mismatch seeds. Each breakpoint
-* cuts the next step to a tenth of the interval that follows it, so an
-* even 10 ns grid cost far more time points (79,500 in all at the typical
-* corner, against 51,600). Within those limits trtol 300 lets the step grow
-* as the lines settle.
-.option method=gear reltol=1e-4 itl4=100 trtol=300 klu
+.option method=gear reltol=1e-4 itl4=100 klu
 
 .control
 save i(v.xload.vmeter)
 save v(xchannel.xgenerator.bit7_unit) v(xchannel.xgenerator.bit7_stack) v(xchannel.xgenerator.bit7_switched) v(xchannel.bias_cascode7)
 save @n.xchannel.xgenerator.xbit7_unit.nsg13_hv_nmos[vdss] @n.xchannel.xgenerator.xbit7_cascode.nsg13_hv_nmos[vdss]
 
-* code of each step and its start, cathodic steps first
-let sequence = vector(512)
-let begin = vector(513)
+* codes of each phase in the order read, and the start of each
+compose codes values 0 255 128 127 64 63 32 31 16 15 8 7 4 3 2 1
+let points = length(codes)
+let steps = 2*points
+let sequence = vector(steps)
+let begin = vector(steps + 1)
 let time = start
 let index = 0
-while index < 512
-  let position = index % 256
-  * code bit k is bit 7 - k of the Gray code of the position
-  let gray = 0
-  let bit = 0
-  while bit < 8
-    let gray = gray + 2^bit * ((floor(position / 2^(7 - bit)) + floor(position / 2^(8 - bit))) % 2)
-    let bit = bit + 1
-  end
-  let sequence[index] = gray
-  if position = 0
-    let hold = first
-  else
-    let change = sequence[index] - sequence[index - 1]
-    if change > 0
-      let hold = rise + settle / change
-    else
-      let hold = fall + recover / sequence[index]
-    end
-  end
+while index < steps
+  let sequence[index] = codes[index % points]
   let begin[index] = time
-  let time = time + hold
+  if index % points = 0
+    let time = time + first
+  else
+    let time = time + hold
+  end
   let index = index + 1
 end
-let begin[512] = time
-let swap = begin[256]
+let begin[steps] = time
+let swap = begin[points]
 
 * code sources
-let points = 0 * vector(1200)
+let knots = 0 * vector(4*steps + 2)
 foreach bit 0 1 2 3 4 5 6 7
   let count = 2
   let level = 0
   let index = 1
-  while index < 512
+  while index < steps
     let next = floor(sequence[index] / 2^$bit) % 2
     if next <> level
-      let points[count] = begin[index]
-      let points[count + 1] = level * high
-      let points[count + 2] = begin[index] + edge
-      let points[count + 3] = next * high
+      let knots[count] = begin[index]
+      let knots[count + 1] = level * high
+      let knots[count + 2] = begin[index] + edge
+      let knots[count + 3] = next * high
       let count = count + 4
       let level = next
     end
     let index = index + 1
   end
-  let wave = points[0, count - 1]
+  let wave = knots[0, count - 1]
   alter @vcode{$bit}[pwl] = wave
 end
 
@@ -162,41 +137,12 @@ let wave[4] = swap + gap + edge
 let wave[5] = high
 alter @vanodic[pwl] = wave
 
-* breakpoints at doubling intervals after each edge
-let edges = vector(514)
-let edges[0] = 15u
-let edges[1] = start - 10u
-let index = 1
-while index < 512
-  let slot = index + 1
-  if index > 256
-    let slot = index + 2
-  end
-  let edges[slot] = begin[index]
-  let index = index + 1
-end
-let edges[258] = swap + gap
-let pace = vector(9252)
-let count = 0
-let index = 0
-while index < 514
-  let step = 1
-  while step < 10
-    let pace[count] = edges[index] + 2^(step - 1)*1n
-    let pace[count + 1] = step % 2
-    let count = count + 2
-    let step = step + 1
-  end
-  let index = index + 1
-end
-alter @vpace[pwl] = pace
+tran 1u $&time 0 1u
 
-tran 0.1u $&time 0 0.1u
+let magnitude = abs(i(v.xload.vmeter))
 
-let current = abs(i(v.xload.vmeter))
-
-* headroom of the generator bit 7 at code 255, cathodic; the unit is the
-* upper device of the stack, whose lower device works in triode
+* Headroom of the generator's bit 7 at code 255, cathodic. The unit is the
+* upper device of the stack, whose lower device works in triode.
 let index = 0
 while sequence[index] < 255
   let index = index + 1
@@ -207,26 +153,78 @@ let cascode_headroom = v(xchannel.bias_cascode7) - v(xchannel.xgenerator.bit7_sw
 meas tran bit7_unit_headroom_v find unit_headroom at=$&at
 meas tran bit7_cascode_headroom_v find cascode_headroom at=$&at
 
-* reading of every code; a failed measure leaves -1, which the report refuses
-let cathodic = -1 + 0 * vector(256)
-let anodic = -1 + 0 * vector(256)
+* readings, by phase in the order taken
+let cathodic = vector(points)
+let anodic = vector(points)
 let index = 0
-while index < 512
+while index < steps
   let at = begin[index + 1] - lead
-  let reading = -1
-  meas tran reading find current at=$&at
-  let slot = sequence[index]
-  if index < 256
-    let cathodic[slot] = reading
+  meas tran reading find magnitude at=$&at
+  if index < points
+    let cathodic[index] = reading
   else
-    let anodic[slot] = reading
+    let anodic[index - points] = reading
   end
   let index = index + 1
 end
-let code = vector(256)
+
+* DNL in LSB of each phase's end-point line, lowest step of each carry
+compose lower values 0 1 3 7 15 31 63 127
+let worst = 1
+let largest = 0
+let middle = 1
+let lsb_sum = 0
+let phase = 0
+while phase < 2
+  let current = vector(256)
+  let index = 0
+  while index < points
+    let code = codes[index]
+    if phase = 0
+      let current[code] = cathodic[index]
+    else
+      let current[code] = anodic[index]
+    end
+    let index = index + 1
+  end
+  let lsb = (current[255] - current[0])/255
+  let lsb_sum = lsb_sum + lsb
+  let phase_worst = 1
+  let carry = 0
+  while carry < 8
+    let low = lower[carry]
+    let dnl = (current[low + 1] - current[low])/lsb - 1
+    if phase = 0
+      echo "cathodic step $&low dnl $&dnl"
+    else
+      echo "anodic step $&low dnl $&dnl"
+    end
+    let phase_worst = (phase_worst + dnl - abs(phase_worst - dnl))/2
+    let largest = (largest + abs(dnl) + abs(largest - abs(dnl)))/2
+    if low = 127
+      let middle = (middle + dnl - abs(middle - dnl))/2
+    end
+    let carry = carry + 1
+  end
+  if phase = 0
+    echo "cathodic_dnl_min_lsb = $&phase_worst"
+  else
+    echo "anodic_dnl_min_lsb = $&phase_worst"
+  end
+  let worst = (worst + phase_worst - abs(worst - phase_worst))/2
+  let phase = phase + 1
+end
+let lsb_na = lsb_sum/2*1e9
+echo "dnl_min_lsb = $&worst"
+echo "dnl_abs_max_lsb = $&largest"
+echo "dnl_mid_lsb = $&middle"
+echo "lsb_na = $&lsb_na"
+
+* readings table
+let code = codes
 setscale code
 set wr_singlescale
 set wr_vecnames
-wrdata linearity.dat cathodic anodic
+wrdata carry.dat cathodic anodic
 .endc
 .end

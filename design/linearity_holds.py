@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# linearity_holds.py   linearity bench against the 20 us hold reference
+# linearity_holds.py   full linearity bench against 20 us holds
 # ---------------------------------------------------------------------------
 
 import argparse
@@ -12,7 +12,7 @@ import tomllib
 from pathlib import Path
 
 ROOT      = Path(__file__).resolve().parent.parent
-BENCH     = ROOT / "benches" / "linearity.sp"
+BENCH     = ROOT / "design" / "linearity_full.sp"
 LIMITS    = ROOT / "signoff" / "osastim.limits.toml"
 CONFIG    = ROOT / "signoff" / "osastim.toml"
 OUTPUT    = ROOT / "build" / "linearity_holds"
@@ -162,7 +162,7 @@ def finish(name, folder, process, log):
 # ---------------------------------------------------------------------------
 
 def main():
-    parser = argparse.ArgumentParser(description="Compares every code of the linearity "
+    parser = argparse.ArgumentParser(description="Compares every code of the full linearity "
                                      "bench with the same bench holding each code for 20 us.")
     parser.add_argument("--corner", default="typical")
     parser.add_argument("--seed", type=int, default=0, help="mismatch sample, 0 for none")

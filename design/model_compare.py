@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# model_compare.py   INL record against the transistor linearity bench
+# model_compare.py   INL record against the full linearity bench
 # ---------------------------------------------------------------------------
 
 import argparse
@@ -12,7 +12,7 @@ from pathlib import Path
 
 ROOT      = Path(__file__).resolve().parent.parent
 OUTPUT    = ROOT / "build" / "model_compare"
-LINEARITY = ROOT / "benches" / "linearity.sp"
+LINEARITY = ROOT / "design" / "linearity_full.sp"
 CHANNEL   = ROOT / "cells" / "osastim_channel.spice"
 
 FIRST   = ("xgenerator", "xcore")
@@ -89,7 +89,7 @@ def probes(prefix):
 
 
 def linearity_deck(folder, seed):
-    """The linearity bench with the channel and, in it, the generator and core first."""
+    """The full linearity bench with the channel and, in it, the generator and core first."""
     folder.mkdir(parents=True, exist_ok=True)
     header = record.write_header(folder, seed)
     cells = record.write_netlist(folder, record.MISMATCH_CELLS,
@@ -146,7 +146,7 @@ def commit():
 
 def main():
     parser = argparse.ArgumentParser(description="Compares the INL and DNL record of "
-                                     "models/osastim_record.inc with the transistor linearity "
+                                     "models/osastim_record.inc with the full transistor linearity "
                                      "bench at the same mismatch seed, typical corner.")
     parser.parse_args()
     seed = record.RECORD_SEED
