@@ -594,9 +594,60 @@ named, and from the CI run of this commit where a row is named.
    runs at the three corners went through. That commit carries the gain
    prescaler's twenty-unit sink, the generator's unclamped cascode gate
    and the level shifters' power-up preset of section 1.9, and the seeds
-   ran through in the CI run of commit 37b8c05, before all three. Which of
-   them moves the stop is not traced yet, so the dnl_mismatch stretch row
-   has no figure for those seeds and stands on the pending list.
+   ran through in the CI run of commit 37b8c05, before all three. That run
+   of commit fe814e4 was ``bash .ci/run`` in a fresh clone on this
+   machine, and it was stopped after its spec runs, before the faults.
+
+   The stop was traced on copies of the two seeds' decks from that run,
+   stopped at 25 us. It comes in the first wake after power-up, the only
+   wake in which the units' gate line starts from zero. The enable edge
+   lifts the node between each generator cascode and its switch to about
+   1.4 V through the switch's channel charge. cascode_gate has no current
+   until the units conduct, so the cascodes stay off and these nodes float
+   for about 2 us. When the units start, the nodes of bits 5 to 7 fall from
+   1.4 V to 0.04 V within 0.3 us, and the cascodes then turn on. Clamped to
+   vss in power-down, as at commit 37b8c05, cascode_gate met that fall
+   near 0.22 V, with the cascodes well off. Left on its diode since
+   section 1.9, the line carries only about 16 fF of gate. The supply ramp
+   leaves it at 0.43 V and the enable edge kicks it to 0.71 V, so it met
+   the fall at the edge of conduction. A time step of 0.1 us taken from a
+   point inside the fall then failed to converge, ngspice reported a
+   singular matrix, and every shorter step failed as well. As in section
+   1.9, the code input named in the log is only the first node in
+   ngspice's order that failed its test.
+
+   Seed 2's deck went through with a breakpoint every 1 ns over the fall,
+   so the stop depends on where the time points land. Each channel below
+   was therefore run with the enable edge moved in 4 ns steps across one
+   0.1 us step, 25 decks a seed for seeds 2 and 3, each stopped at 25 us.
+   A device added to the channel or taken from it moves the random draws
+   of every device after it, so the decks of the second row and of the
+   last three are other samples of the same seeds. The ideal capacitors
+   were diagnostic copies only.
+
+   ================================================  =============
+   Channel                                           Stopped of 50
+   ================================================  =============
+   cells of commit fe814e4                           12
+   output stage as at commit 37b8c05, no prescaler   13
+   cascode_gate clamped to vss in power-down         0
+   ideal 50 fF from cascode_gate to vss              0
+   ideal 100 fF from cascode_gate to vss             0
+   kit MIM capacitor of 102 fF (8.2 x 8.2 um)        1, at the enable
+                                                     edge (15.05 us)
+   hv NMOS gate capacitor of 10 x 10 um              0
+   ================================================  =============
+
+   The generator now carries the gate capacitor from cascode_gate to vss
+   (xcas_hold). The MIM capacitor was not kept, because its one stop came
+   at the enable edge, where none of the other channels stopped. With the
+   gate capacitor the line comes up from the supply ramp at 0.13 V, the
+   enable edge lifts it to 0.20 V, and it settles at 1.30 V. The wake and
+   full-scale figures at typical and slow moved by at most 0.09 us and
+   0.001 uA with an ideal 100 fF there (``signoff sim
+   signoff/osastim.toml full_scale wakeup --corner CORNER --samples 0``
+   against the same runs without it). With the carry-step bench of section
+   2.23 both seeds went through before this change too.
 
 2.23 Linearity bench time with the settings
    With the gain prescaler and offset DAC the channel has about 55 % more
