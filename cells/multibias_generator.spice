@@ -39,19 +39,10 @@ xcas_diode     cas_mirror    cas_mirror    vdd           vdd  sg13_hv_pmos w=2u 
 xcas_copy      cascode_gate  cas_mirror    vdd           vdd  sg13_hv_pmos w=2u     l=2u
 xcas_bias      cascode_gate  cascode_gate  vss           vss  sg13_hv_nmos w=0.5u   l=10u            $ splits the room, 0.18 V on the units and 0.31 V on the cascodes at slow
 
-xcas_hold      vss           cascode_gate  vss           vss  sg13_hv_nmos w=10u    l=10u            $ gate capacitor of 100 um2 on the line
-
 * cascode_gate is left on xcas_bias in power-down and rests near threshold.
 * Clamped to vss, it kept the reference cascode off after a wake while its
 * source fell through its drain, where transients stopped with a time step
 * too small (failures document, section 1.9).
-*
-* xcas_hold decouples the line, which otherwise carries about 16 fF and
-* 1 uA. Without it the supply ramp left the line near 0.43 V, at the edge of
-* conduction of the cascodes, and on the first wake their sources fell from
-* 1.4 V to near vss as the units started, where transients stopped with a
-* time step too small. A 102 fF MIM capacitor there stopped one deck at
-* the enable edge (failures document, section 2.22).
 
 * ---------------------------------------------------------------------------
 * Binary DAC, 255 units

@@ -463,7 +463,32 @@ channel.
      - The linearity bench's holds read DNL at 127 to 128 as -0.075 LSB at
        typical, where operating points read -0.1008 LSB, 0.026 LSB apart.
      - low
-     - No change. Both lie far from -0.9 LSB, and the linearity_method
-       item stays on the pending list (failures document, section 2.21).
-     - ``dnl`` row; operating-point deck of the ``linearity_zero`` bench at gain 15 on
-       commit 1283aec.
+     - Traced to the 256-code bench's holds, which were set at gain 0.
+       The carry-step bench, with code 0 held 600 us and every other code
+       20 us, reads -0.098 LSB at 127 to 128 at typical, and its copies
+       with long holds agree within 0.006 LSB (failures document, section
+       2.23).
+     - ``dnl`` row at every corner; ``make linearity-full`` outside CI.
+   * - W3
+     - Mismatch seeds 2 and 3 stopped with a time step too small 2.3 us
+       into the first wake of the 256-code linearity bench, in 12 of 50
+       decks with the enable edge moved across one time step.
+     - medium
+     - Traced, not fixed. The generator's cascode gate line, left on its
+       diode since the repair of finding L1, carries only 16 fF and meets
+       the units' first start at the edge of conduction. A gate capacitor
+       on the line took all 50 decks through at typical but stopped four
+       runs at the slow corner in CI, and was taken out (failures
+       document, section 2.22). The carry-step bench takes every seed
+       through, and the item stands on the pending list.
+     - ``dnl_mismatch`` stretch row, 20 seeds; the enable-edge decks of
+       section 2.22, outside CI; pending list (first_wake_stop).
+   * - W4
+     - CI time. With 55 % more devices the 256-code linearity bench took
+       about 440 s of CPU a run, about 170 minutes for its 23 runs.
+     - medium
+     - The linearity bench reads the lowest step of each carry length at
+       gain 15, about 110 s a run, and the 256-code bench runs outside CI
+       for the INL and the transfer curve (failures document, section
+       2.23).
+     - ``dnl`` and ``dnl_mismatch`` rows; CI's CPU time in the README.

@@ -110,4 +110,8 @@ DNL over mismatch is set in equal parts by the generator and the core. The
 core's part no longer falls with area at the longest length the model
 allows (osastim failures, section 3.3), so about 0.4 LSB one sigma at
 mid-scale is the floor of this sizing, and the worst of 20 seeds lies near
-1 LSB.
+1 LSB. A seed's draws follow the order of the devices in the netlist, so
+the prescaler's and offset DAC's devices changed the draws of every seed.
+With them, the step from 127 to 128 spreads by 0.46 LSB one sigma over
+the 20 seeds, and seed 12 reads -1.437 LSB there, over the stretch row's
+1 LSB (failures document, section 2.23).
