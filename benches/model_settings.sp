@@ -47,6 +47,11 @@ xsettings gain_in gain_in gain_in gain_in offset_in offset_in offset_in offset_i
 + gain0 gain1 gain2 gain3 offset0 offset1 offset2 offset3 bench_settings
 xreference iref vref_supply bench_reference
 xsteps_up bench_steps until=3u
+
+* The first wake can stop a transient where the generator's cascodes start
+* (pending list, first_wake_stop), and this deck stopped there at the slow
+* corner, so the step is held short over that wake too.
+xsteps_wake bench_steps from=5u until=5u
 xload electrode vmid vmid_source 0 bench_electrode
 
 xchannel vdd vdd_logic 0 vmid iref electrode test_pin

@@ -101,8 +101,10 @@ phases high the interlock blocks both.
 =============================
 
 The table below gives every limit of the specification, and the project's
-two peak rows, with the figure at each corner. The figures come from the CI run of commit 37b8c05
-(``signoff run signoff/osastim.toml`` in ``bash .ci/run`` on a fresh clone).
+two peak rows, with the figure at each corner. The figures come from the
+CI run of commit @CI@ (``signoff run signoff/osastim.toml`` in ``bash
+.ci/run`` on a fresh clone), except the INL, which comes from the 256-code
+bench outside CI (``make linearity-full CORNER=...`` on the same commit).
 Full scale and phase mismatch are simulated with the multibias core taken
 from its extracted layout, every other figure from the schematic with
 estimated wire loads, all with nominal devices unless seeds are named.
@@ -110,19 +112,11 @@ estimated wire loads, all with nominal devices unless seeds are named.
 ========================== ============= ====== ========= ========= ========= ==========
 Parameter                  Limit         Unit   Typical   Slow      Fast      Source
 ========================== ============= ====== ========= ========= ========= ==========
-Full scale, cathodic       57 to 63      uA     60.194    60.113    60.275    extracted
-Full scale, anodic         57 to 63      uA     60.230    60.138    60.379    extracted
-Phase mismatch             at most 2     %      0.059     0.040     0.171     extracted
-DNL, most negative         at least -0.9 LSB    -0.101    -0.117    -0.092    schematic
-INL, largest magnitude                   LSB    0.059     0.076     0.070     schematic
-Compliance drift           at most 2     %      0.043     0.039     0.045     schematic
-Wake-up to 1 %             at most 20    us     8.91      9.11      8.89      schematic
-Power-down current         at most 200   nA     0.55      0.15      21.7      schematic
-Active power, full scale   at most 0.8   mW     0.520     0.471     0.570     schematic
-Charge error of a phase    at most 5     %      0.41      0.25      0.69      schematic
-Phase-start peak           at most 110   %      100.29    100.25    100.35    schematic
-Wake peak                  at most 110   %      100.01    100.01    100.01    schematic
+@TABLE4@
 ========================== ============= ====== ========= ========= ========= ==========
+
+The DNL row reads the lowest step of each carry length in each phase, and
+the 256-code bench reads every step (failures document, section 2.23).
 
 The specification judges compliance at the slow corner, power-down current
 at the fast corner and active power at the typical corner. The other
@@ -139,13 +133,11 @@ range over the seeds.
 =============================== ============= ====== ================== ==========
 Parameter                       Limit         Unit   20 seeds           Source
 =============================== ============= ====== ================== ==========
-Full scale, cathodic            57 to 63      uA     59.15 to 61.57     extracted
-Full scale, anodic              57 to 63      uA     59.20 to 61.41     extracted
-Phase mismatch                  at most 2     %      0.000 to 0.754     extracted
-DNL, largest magnitude          at most 1     LSB    0.185 to 0.537     schematic
+@TABLE4S@
 =============================== ============= ====== ================== ==========
 
-The DNL over mismatch is a stretch row of the specification. It is met.
+The DNL over mismatch is a stretch row of the specification, which gates
+nothing. @STRETCH@
 
 5. Gain and offset
 ==================
@@ -177,74 +169,60 @@ together. The offset DAC is four branches identical to the core's, on bias
 lines 2 to 5, whose gates are switched like the code bits. Their drains
 join the DAC's, so the offset adds to the code and scales with the gain.
 
-The table below gives the rows of the gain and offset settings with the
-figures of the development runs (``signoff sim signoff/osastim.toml BENCH
---corner CORNER --samples 0``), each made once at its corner on the cells
-of commits 48215e6 to 367c82b, before the generator and level-shifter
-repairs of section 7 were merged. The CI run of commit fe814e4 runs every
-row at every corner on the merged cells, and had not finished when this
-was written. Every figure is simulated with the
-multibias core taken from its extracted layout and every other block from
-its schematic. The gain and offset figures are read from operating points,
-one a setting. The gain-0 DNL at typical and slow comes from operating
-points and at fast from the committed deck's 100 us holds, which replaced
-the operating points after they gave false solutions at fast.
+Gain and offset are static settings, but operating points of the whole
+channel failed or were false at some settings and seeds, so each of their
+benches runs one transient from power-up (failures document, section
+2.20). The gain bench holds code 255 and steps the gain with the phase on,
+10 us a gain in a Gray order, and the offset bench steps the offset at
+code 0 and gain 15 the same way and reads code 255 at offset 15 between
+the phases. Each reading is the mean of the last 2 us of its hold. At
+typical they read within 0.001 % and 0.005 LSB of converged operating
+points.
+
+The table below gives the rows of the gain and offset settings from the
+CI run of commit @CI@ (``signoff run signoff/osastim.toml`` in ``bash
+.ci/run`` on a fresh clone). Every figure is simulated with the multibias
+core taken from its extracted layout and every other block from its
+schematic.
 
 =============================== ============== ====== ========= ========= =========
 Parameter                       Limit          Unit   Typical   Slow      Fast
 =============================== ============== ====== ========= ========= =========
-Gain error, 16 gains            at most 5      %      0.390     0.423     0.761
-Offset error, offsets 1 to 15   at most 1      LSB    0.260     0.166     0.427
-Largest current, cathodic       70.4 to 77.8   uA     74.36     74.27     74.45
-Largest current, anodic         70.4 to 77.8   uA     74.38     74.28     74.55
-DNL at gain 0, most negative    at least -0.9  LSB    -0.101    -0.115    -0.157
-Active power, largest setting   at most 0.8    mW     0.625
-Phase-start peak, three pulses  at most 110    %      101.13
-Wake-up, seven wakes            at most 20     us     8.92
-Wake peak at gain 0             at most 110    %      724
+@TABLE5@
 =============================== ============== ====== ========= ========= =========
 
 The wake peak at gain 0 is not met and stands on the pending list. It is
 a spike against the phase's direction at the wake's first nanoseconds
 (section 7). The current in the phase's own direction peaks at 100.004 %
-of its settled value in both wakes at gain 0, and the worst wake, the
-first after power-up, settles in 8.92 us. Each wake at gain 0 settles
-within 2.2 us, and the wake after a gain and offset change in power-down
-within 3.3 us.
+of its settled value in both wakes at gain 0 at typical. @WAKES5@
 
 The gain error is the largest deviation of the code-255 current at
 offset 0, over all sixteen gains and both phases, from (G+1)/16 x 60 uA.
 The offset error is the largest deviation of the code-0 current at gain 15,
 over offsets 1 to 15 and both phases, from 4·O steps of 235.3 nA. The
 gain-0 DNL is read at the lowest step of each carry length (0 to 1, 1 to
-2, 3 to 4 and on to 127 to 128) and at the end points of each phase.
-Because every code bit drives its own branch, steps of equal carry length
-differ only through the output resistance of the branches. Read with the
-upper bits set they agree with the lowest ones within 0.001 LSB
-(``signoff sim design/carry_check.toml carry_check`` at typical on commit
-1283aec). The same bench at gain 15 gives -0.1008 LSB at 127 to 128, where
-the linearity bench's holds give -0.075 LSB at typical on that commit.
+2, 3 to 4 and on to 127 to 128) and at the end points of each phase, each
+code held 100 us. Because every code bit drives its own branch, steps of
+equal carry length differ only through the output resistance of the
+branches. Read with the upper bits set they agree with the lowest ones
+within 0.001 LSB at gain 0 and within 0.0011 LSB at gain 15 (``signoff
+sim design/carry_check.toml carry_check`` at typical on commits 1283aec
+and 766fd6b).
 
 The table below gives the gain-0 rows over 20 fixed mismatch seeds at the
-typical corner, read from operating points in a development run on commit
-1283aec with itl2=500. One anodic seed found no operating point there, so
-the committed gain_zero bench runs a transient from power-up instead
-(failures document, section 2.20).
+typical corner, in the same CI run.
 
 =============================== ============== ====== ==================
 Parameter                       Limit          Unit   20 seeds
 =============================== ============== ====== ==================
-Full scale, cathodic            3.5625 to      uA     3.709 to 3.811
-                                3.9375
-Full scale, anodic              same           uA     3.673 to 3.803, 19 seeds
-Phase mismatch                  at most 2      %      0.097 to 1.013, 19 seeds
+@TABLE5S@
 =============================== ============== ====== ==================
 
-The curve below was drawn by ``design/plot_curves.py``, which ``make
-plots`` runs, from the offset bench at typical in a development run on
-commit 1283aec. The plot of full scale against gain is not drawn yet,
-because the gain bench's typical run in the CI run of commit fe814e4 lost
-one operating point (failures document, section 2.20).
+The plots below were drawn by ``design/plot_curves.py``, which ``make
+plots`` runs, from the gain and offset benches at typical in the same CI
+run.
+
+.. image:: plots/gain.png
 
 .. image:: plots/offset.png
 
@@ -252,9 +230,9 @@ one operating point (failures document, section 2.20).
 =================
 
 The curves below come from the run folders of the CI run of commit
-37b8c05 (``make plots`` after ``make test``). The pulse plot was made by
-``make pulse`` in the same clone. The transfer curve is
-from the typical corner with nominal devices.
+@CI@ (``make plots`` after ``make test``). The transfer curve comes from
+``make linearity-full CORNER=typical`` and the pulse plot from ``make
+pulse``, both in the same clone, with nominal devices.
 
 .. image:: plots/linearity.png
 

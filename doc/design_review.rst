@@ -427,8 +427,10 @@ table lists the findings and what covers them.
      - CI CPU time of 166 minutes against the 100 aimed at, 82 of them in
        the linearity runs.
      - medium
-     - The new rows read operating points, and their CPU time is recorded.
-       The linearity bench's CPU is unchanged.
+     - The new rows read transients, because operating points failed at
+       some settings (finding G2). The linearity bench now reads carry
+       steps (finding W4). The CI run of commit @CI@ took @WALL@ s of wall
+       time and @CPU@ minutes of CPU, and both stand on the pending list.
      - CI's CPU time in the README; pending list (ci_cpu_time).
 
 7. Findings while building the gain and offset

@@ -652,6 +652,16 @@ named, and from the CI run of this commit where a row is named.
    bench of section 2.23, which CI runs, took every one of its 20 seeds
    through on these cells, and the 256-code bench runs outside CI.
 
+   In the CI run of commit a766a92, on these cells, the model bench's
+   transistor settings deck stopped the same way at the slow corner, 2.5
+   us after its first enable edge, where the separate runs of the same
+   deck had gone through. That deck now carries the bench's breakpoint
+   source over its first wake (5 to 10 us), as every deck carries it over
+   the supply ramp, and then went through at every corner, with and
+   without the planted gate-switch fault (``signoff sim
+   signoff/osastim.toml model --corner CORNER --samples 0`` on the
+   sources of commit @FIX@).
+
 3. DNL over mismatch
 ====================
 

@@ -31,81 +31,81 @@ The twins and branches are drawn by a gdstk script from the kit's PCells, each b
 
 ## 2. Results
 
-Every figure below comes from one `signoff run signoff/osastim.toml`, made by `bash .ci/run` in a fresh clone of commit 37b8c05. The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 0 C) and fast (ff, 3.6 V, 70 C). The rows on full scale and phase mismatch, and their rows over 20 seeds, are simulated with the multibias core taken from its extracted layout. Every other block, and every other row, is simulated from its schematic with estimated wire loads. signoff's own table for this configuration marks every row "met on the schematic", those on the extracted core included.
+Every figure below comes from one `signoff run signoff/osastim.toml`, made by `bash .ci/run` in a fresh clone of commit @CI@. The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 0 C) and fast (ff, 3.6 V, 70 C). The rows on full scale and phase mismatch, and their rows over 20 seeds, are simulated with the multibias core taken from its extracted layout. Every other block, and every other row, is simulated from its schematic with estimated wire loads. signoff's own table for this configuration marks every row "met on the schematic", those on the extracted core included. The benches that judge the function of the first landing run at gain 15 and offset 0.
 
 The table below gives every row of the specification and of the project, with the figure at each corner.
 
 | Row | Limit | Unit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|---|
-| full_scale_cathodic | >= 57, <= 63 | uA | 60.194 | 60.113 | 60.275 | met, extracted core |
-| full_scale_anodic | >= 57, <= 63 | uA | 60.230 | 60.138 | 60.379 | met, extracted core |
-| dnl | >= -0.9 | LSB | -0.101 | -0.117 | -0.092 | met |
-| phase_mismatch | <= 2 | % | 0.059 | 0.040 | 0.171 | met, extracted core |
-| compliance | <= 2 | % |  | 0.039 |  | met |
-| wakeup | <= 20 | us | 8.91 | 9.11 | 8.89 | met |
-| power_down_current | <= 200 | nA |  |  | 21.7 | met |
+| full_scale_cathodic | >= 57, <= 63 | uA | 60.189 | 60.113 | 60.265 | met, extracted core |
+| full_scale_anodic | >= 57, <= 63 | uA | 60.207 | 60.120 | 60.348 | met, extracted core |
+| dnl | >= -0.9 | LSB | -0.098 | -0.113 | -0.084 | met |
+| phase_mismatch | <= 2 | % | 0.031 | 0.012 | 0.139 | met, extracted core |
+| compliance | <= 2 | % |  | 0.019 |  | met |
+| wakeup | <= 20 | us | 8.915 | 9.130 | 8.892 | met |
+| power_down_current | <= 200 | nA |  |  | 42.8 | met |
 | active_power | <= 0.8 | mW | 0.520 |  |  | met |
-| dnl_mismatch (stretch) | <= 1 | LSB | 0.185 to 0.537 over 20 seeds |  |  | met |
-| tester_inl (stretch) | <= 0.25 | LSB | 0.00047 | 0.00047 | 0.00039 | met, model |
-| function_typical | <= 5 | % | 0.408 |  |  | met |
-| function | <= 5 | % | 0.408 | 0.250 | 0.692 | met |
-| model_full_scale | <= 1 | % | 0 | 0.0005 | 0.0017 | met, model against extracted core |
+| dnl_mismatch (stretch) | <= 1 | LSB | 0.163 to 1.437 over 20 seeds |  |  | missed at seed 12, stretch, pending |
+| tester_inl (stretch) | <= 0.25 | LSB | 0.00044 | 0.00046 | 0.00038 | met, model |
+| function_typical | <= 5 | % | 0.378 |  |  | met |
+| function | <= 5 | % | 0.378 | 0.225 | 0.652 | met |
+| model_full_scale | <= 1 | % | 0.0027 | 0.0035 | 0.0027 | met, model against extracted core |
 | sequencer_failures | <= 0 |  | 0 |  |  | met, around the model |
 | sequencer_steps | >= 512 |  | 512 |  |  | met, around the model |
 | sequencer_reset | <= 0 |  | 0 |  |  | met, Icarus |
 | sequencer_route | <= 0 |  | 0 |  |  | met, stock ORFS flow |
 | sequencer_setup | >= 0 | ns | 798.4 |  |  | met, slow and fast libraries, 5 % derate |
 | sequencer_hold | >= 0 | ns | 0.145 |  |  | met, slow and fast libraries, 5 % derate |
-| sequencing | <= 10 | nA | 0.0000043 | 0.0000060 | 0.0061 | met |
-| test_path_current | <= 0.25 | LSB | 0.0100 | 0.0098 | 0.0103 | met |
+| model_gain_zero | <= 1 | % | 0.043 | 0.0075 | 0.175 | met, model |
+| model_largest | <= 1 | % | 0.0047 | 0.0077 | 0.010 | met, model |
+| sequencing | <= 10 | nA | 0.0000050 | 0.000013 | 0.0061 | met |
+| test_path_current | <= 0.25 | LSB | 0.0100 | 0.0097 | 0.010 | met |
 | test_path_sense | <= 0.1 | LSB | 0.0025 | 0.0030 | 0.0019 | met |
-| phase_mismatch_seeds | <= 2 | % | 0.000 to 0.754 over 20 seeds |  |  | met, extracted core |
-| full_scale_cathodic_seeds | >= 57, <= 63 | uA | 59.15 to 61.57 over 20 seeds |  |  | met, extracted core |
-| full_scale_anodic_seeds | >= 57, <= 63 | uA | 59.20 to 61.41 over 20 seeds |  |  | met, extracted core |
-| wakeup_peak | <= 110 | % | 100.01 | 100.01 | 100.01 | met |
-| phase_start | <= 110 | % | 100.29 | 100.25 | 100.35 | met |
-| compliance_every_corner (stretch) | <= 2 | % | 0.043 | 0.039 | 0.045 | met |
-| power_down_every_corner (stretch) | <= 200 | nA | 0.55 | 0.15 | 21.7 | met |
+| phase_mismatch_seeds | <= 2 | % | 0.023 to 0.514 over 20 seeds |  |  | met, extracted core |
+| full_scale_cathodic_seeds | >= 57, <= 63 | uA | 59.499 to 60.934 over 20 seeds |  |  | met, extracted core |
+| full_scale_anodic_seeds | >= 57, <= 63 | uA | 59.462 to 60.910 over 20 seeds |  |  | met, extracted core |
+| wakeup_peak | <= 110 | % | 100.01 | 100.01 | 100.00 | met |
+| wakeup_peak_gain_zero | <= 110 | % | 724.06 | 559.49 | 882.64 | not met, pending |
+| phase_start | <= 110 | % | 101.10 | 101.02 | 101.09 | met |
+| gain_error | <= 5 | % | 0.390 | 0.209 | 0.761 | met |
+| gain_zero_cathodic_seeds | >= 3.5625, <= 3.9375 | uA | 3.694 to 3.829 over 20 seeds |  |  | met |
+| gain_zero_anodic_seeds | >= 3.5625, <= 3.9375 | uA | 3.699 to 3.836 over 20 seeds |  |  | met |
+| gain_zero_mismatch_seeds | <= 2 | % | 0.020 to 1.154 over 20 seeds |  |  | met |
+| offset_error | <= 1 | LSB | 0.264 | 0.175 | 0.433 | met |
+| largest_cathodic | >= 70.395, <= 77.805 | uA | 74.360 | 74.266 | 74.453 | met |
+| largest_anodic | >= 70.395, <= 77.805 | uA | 74.383 | 74.277 | 74.550 | met |
+| dnl_gain_zero | >= -0.9 | LSB | -0.124 | -0.114 | -0.157 | met |
+| active_power_largest | <= 0.8 | mW | 0.625 | 0.567 | 0.685 | met |
+| compliance_every_corner (stretch) | <= 2 | % | 0.021 | 0.019 | 0.023 | met |
+| power_down_every_corner (stretch) | <= 200 | nA | 1.14 | 0.35 | 42.8 | met |
 | active_power_every_corner (stretch) | <= 0.8 | mW | 0.520 | 0.471 | 0.570 | met |
 
-The gain and offset rows were added with the gain prescaler and offset DAC. The table below gives their figures from development runs (`signoff sim signoff/osastim.toml BENCH --corner CORNER --samples 0`, once at each corner on the cells of commits 48215e6 to 367c82b, before the repairs of the generator and level shifters were merged), which the datasheet's section 5 names in full. The two model rows come from the model bench at each corner on commit 191712d (datasheet, section 9). The CI run of commit fe814e4 runs every row at every corner on the merged cells. It had not finished when this was written, and the failures seen in it by then are on the pending list (gain_error, dnl_mismatch and wakeup_peak_gain_zero).
+Two rows are not met. The wake peak at gain 0 is a spike against the phase's direction in the first nanoseconds of every wake, about 27 uA at every gain, which is 7.2 times the settled 3.76 uA at gain 0 (failures document, section 1.11). The current in the phase's own direction does not overshoot, and the row stands on the pending list with three attempts. The stretch row dnl_mismatch, which gates nothing, reads 1.437 LSB at mismatch seed 12, at the step from 127 to 128. The 256-code bench read that seed within 0.03 LSB, so the miss is the draw and not the method (failures document, section 2.23). It stands on the pending list too.
 
-| Row | Limit | Unit | Typical | Slow | Fast | Status |
-|---|---|---|---|---|---|---|
-| gain_error | <= 5 | % | 0.390 | 0.423 | 0.761 | met |
-| offset_error | <= 1 | LSB | 0.260 | 0.166 | 0.427 | met |
-| largest_cathodic | >= 70.395, <= 77.805 | uA | 74.36 | 74.27 | 74.45 | met |
-| largest_anodic | >= 70.395, <= 77.805 | uA | 74.38 | 74.28 | 74.55 | met |
-| dnl_gain_zero | >= -0.9 | LSB | -0.101 | -0.115 | -0.157 | met |
-| gain_zero_cathodic_seeds | >= 3.5625, <= 3.9375 | uA | 3.709 to 3.811 over 20 seeds |  |  | met, operating points |
-| gain_zero_anodic_seeds | >= 3.5625, <= 3.9375 | uA | 3.673 to 3.803 over 19 seeds |  |  | one seed without an operating point |
-| gain_zero_mismatch_seeds | <= 2 | % | 0.097 to 1.013 over 19 seeds |  |  | one seed without an operating point |
-| active_power_largest | <= 0.8 | mW | 0.625 |  |  | met |
-| wakeup_peak_gain_zero | <= 110 | % | 724 |  |  | not met, pending |
-| model_gain_zero | <= 1 | % | 0.042 | 0.0069 | 0.174 | met, model |
-| model_largest | <= 1 | % | 0.0048 | 0.0077 | 0.0102 | met, model |
+The DNL rows read the lowest step of each carry length in each phase, which CI can afford, and the 256-code bench runs outside CI (`make linearity-full`). The gain, offset and gain-0 rows read transients from power-up, because operating points of the whole channel failed or were false at some settings (failures document, sections 2.20 and 2.21).
 
-The gain-0 seeds now run a transient from power-up, because operating points failed for one or two seeds (failures document, section 2.20). The gain-0 DNL at typical and slow comes from operating points and at fast from 100 us holds, which replaced them after false solutions at fast (section 2.21). The wake peak at gain 0 is a spike against the phase's direction in the first nanoseconds of the wake, about 27 uA at every gain, and stands on the pending list with three attempts (section 1.11).
-
-The benches print further figures beside the rows. The table below lists them for the same run.
+The benches print further figures beside the rows. The table below lists them for the same run. The INL comes from `make linearity-full` on the same commit.
 
 | Figure | Bench | Typical | Slow | Fast |
 |---|---|---|---|---|
-| bit-7 generator unit headroom, VDS - Vdsat (V) | linearity | 0.188 | 0.178 | 0.199 |
-| bit-7 generator cascode headroom, VDS - Vdsat (V) | linearity | 0.736 | 0.311 | 1.164 |
-| INL, largest magnitude (LSB) | linearity | 0.059 | 0.076 | 0.070 |
-| first wake after power-up (us) | wakeup | 8.91 | 9.11 | 8.89 |
-| wake after 9.5 ms, cathodic / anodic (us) | wakeup | 1.70 / 1.72 | 1.46 / 1.47 | 2.55 / 2.51 |
-| wake after a code change in power-down (us) | wakeup | 2.40 | 2.46 | 3.93 |
-| power-down current, vdd / vdd_logic (nA) | supply | 0.184 / 0.364 | 0.146 / 0.0035 | 1.35 / 20.3 |
-| active power, cathodic / anodic phase (mW) | supply | 0.123 / 0.520 | 0.110 / 0.471 | 0.135 / 0.570 |
-| electrode current after vdd rises without vdd_logic / after vdd_logic is lost (nA) | sequencing | 0.0000028 / 0.0000043 | 0.0000049 / 0.0000060 | 0.0061 / 0.0061 |
-| largest gate voltage on a full-swing net (V) | pulse | 3.46 | 3.16 | 3.75 |
-| largest electrode current within 20 us after a phase ends, against the settled current (%) | phase_start | 109.1 | 106.1 | 113.9 |
+| bit-7 generator unit headroom, VDS - Vdsat (V) | linearity | 0.1877 | 0.1776 | 0.1988 |
+| bit-7 generator cascode headroom, VDS - Vdsat (V) | linearity | 0.7357 | 0.3115 | 1.164 |
+| first wake after power-up (us) | wakeup | 8.915 | 9.13 | 8.892 |
+| wake after 9.5 ms, cathodic / anodic (us) | wakeup | 2.306 / 2.31 | 2.054 / 2.06 | 3.398 / 3.4 |
+| peak of those wakes, cathodic / anodic (%) | wakeup | 100 / 100 | 100 / 100 | 100 / 100 |
+| wake after a code change in power-down (us) | wakeup | 3.09 | 3.19 | 3.97 |
+| wake at gain 0, cathodic / anodic (us) | wakeup | 2.3 / 2.33 | 2.06 / 2.1 | 3.49 / 3.43 |
+| wake after gain and offset change in power-down (us) | wakeup | 3.29 | 3.14 | 3.93 |
+| power-down current, inputs low / phase and test inputs high (nA) | supply | 0.9316 / 1.138 | 0.2399 / 0.3473 | 34.85 / 42.75 |
+| active power, cathodic / anodic phase (mW) | supply | 0.1228 / 0.5201 | 0.1103 / 0.471 | 0.1352 / 0.5696 |
+| electrode current after vdd rises without vdd_logic / after vdd_logic is lost (nA) | sequencing | 4.672e-06 / 4.997e-06 | 3.104e-06 / 1.344e-05 | 0.006113 / 0.006118 |
+| largest gate voltage on a full-swing net (V) | pulse | 3.458 | 3.159 | 3.755 |
+| INL, largest magnitude (LSB) | linearity-full | @INL_T@ | @INL_S@ | @INL_F@ |
+| largest electrode current within 20 us after a phase ends, against the settled current, gain 15 / gain 0 (%) | phase_start | 109.1 / 145.4 | 105.6 / 131.1 | 113.9 / 172.5 |
 
-The power-down figure is the sum of the vdd and vdd_logic currents, with every input low. With the phase and test inputs left high it is the same within 0.001 nA. At the fast corner the full-swing gates see up to 3.75 V, which is over the 3.3 V VGS rating of the process specification. Every full-swing hv device uses at least the rated length (0.6 um NMOS, 0.5 um PMOS), and the specification's supply range stands. When a phase ends the electrode current rises for about 20 ns, by up to 13.9 % at code 90 at the fast corner, before it falls to zero. That spike carries under 0.1 pC and is not judged by the phase-start row, which reads the start of each phase. In power-down the output stage holds both cascode bias lines at vmid, so a wake with its phase already asserted settles without overshoot (wakeup_peak). Before, such a wake reached 143 uA at typical and 163 uA at fast (the wakeup bench's curves in the CI run of commit c25efee).
+The power-down row takes the larger of two readings, with every input low and with the phase and test inputs left high. At the fast corner 42.75 nA of it flows, 34.85 nA of it in vdd_logic through the thin-oxide input inverters of the sixteen code, gain and offset shifters. At the fast corner the full-swing gates see up to 3.75 V, which is over the 3.3 V VGS rating of the process specification. Every full-swing hv device uses at least the rated length (0.6 um NMOS, 0.5 um PMOS), and the specification's supply range stands. When a phase ends the electrode current rises for about 20 ns before it falls to zero, by up to 13.9 % at gain 15 and up to 72.5 % of the 3.76 uA phase at gain 0 at the fast corner. That spike is not judged by the phase-start row, which reads the start of each phase, and its charge is in the datasheet, section 7. In power-down the output stage holds both cascode bias lines at vmid, so a wake with its phase already asserted settles without overshoot in its own direction (wakeup_peak).
 
-The core's own configuration, `signoff/multibias_core.toml`, ended SIGNOFF PASS in the same run: zero DRC errors, an LVS match, and its full-scale row (error_pct, at most 5 %) at 0.384 % (typical), 0.229 % (slow) and 0.631 % (fast) on the extracted core. Its planted layout fault was caught.
+The core's own configuration, `signoff/multibias_core.toml`, ended SIGNOFF PASS in the same run: zero DRC errors, an LVS match, and its full-scale row (error_pct, at most 5 %) at 0.346 % (typical), 0.200 % (slow) and 0.580 % (fast) on the extracted core. Its planted layout fault was caught.
 
 ## 3. Use
 
