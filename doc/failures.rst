@@ -660,7 +660,7 @@ named, and from the CI run of this commit where a row is named.
    the supply ramp, and then went through at every corner, with and
    without the planted gate-switch fault (``signoff sim
    signoff/osastim.toml model --corner CORNER --samples 0`` on the
-   sources of commit @FIX@).
+   sources of commit 4a1b63e).
 
 3. DNL over mismatch
 ====================
