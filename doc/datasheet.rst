@@ -102,7 +102,7 @@ phases high the interlock blocks both.
 
 The table below gives every limit of the specification, and the project's
 two peak rows, with the figure at each corner. The figures come from the
-CI run of commit @CI@ (``signoff run signoff/osastim.toml`` in ``bash
+CI run of commit f6338fc (``signoff run signoff/osastim.toml`` in ``bash
 .ci/run`` on a fresh clone), except the INL, which comes from the 256-code
 bench outside CI (``make linearity-full CORNER=...`` on the same commit).
 Full scale and phase mismatch are simulated with the multibias core taken
@@ -112,7 +112,18 @@ estimated wire loads, all with nominal devices unless seeds are named.
 ========================== ============= ====== ========= ========= ========= ==========
 Parameter                  Limit         Unit   Typical   Slow      Fast      Source
 ========================== ============= ====== ========= ========= ========= ==========
-@TABLE4@
+Full scale, cathodic       57 to 63      uA     60.189    60.113    60.265    extracted
+Full scale, anodic         57 to 63      uA     60.207    60.120    60.348    extracted
+Phase mismatch             at most 2     %      0.031     0.012     0.139     extracted
+DNL, most negative         at least -0.9 LSB    -0.098    -0.113    -0.084    schematic
+INL, largest magnitude                   LSB    0.062     0.071     0.124     schematic
+Compliance drift           at most 2     %      0.021     0.019     0.023     schematic
+Wake-up to 1 %             at most 20    us     8.92      9.13      8.89      schematic
+Power-down current         at most 200   nA     1.14      0.35      42.8      schematic
+Active power, full scale   at most 0.8   mW     0.520     0.471     0.570     schematic
+Charge error of a phase    at most 5     %      0.38      0.23      0.65      schematic
+Phase-start peak           at most 110   %      101.10    101.02    101.09    schematic
+Wake peak                  at most 110   %      100.01    100.01    100.00    schematic
 ========================== ============= ====== ========= ========= ========= ==========
 
 The DNL row reads the lowest step of each carry length in each phase, and
@@ -133,11 +144,16 @@ range over the seeds.
 =============================== ============= ====== ================== ==========
 Parameter                       Limit         Unit   20 seeds           Source
 =============================== ============= ====== ================== ==========
-@TABLE4S@
+Full scale, cathodic            57 to 63      uA     59.50 to 60.93     extracted
+Full scale, anodic              57 to 63      uA     59.46 to 60.91     extracted
+Phase mismatch                  at most 2     %      0.023 to 0.514     extracted
+DNL, largest magnitude          at most 1     LSB    0.163 to 1.437     schematic
 =============================== ============= ====== ================== ==========
 
 The DNL over mismatch is a stretch row of the specification, which gates
-nothing. @STRETCH@
+nothing. It is missed at seed 12, whose step from 127 to 128 reads
+-1.437 LSB in both phases, and stands on the pending list. The other 19
+seeds read at most 0.790 LSB (failures document, section 2.23).
 
 5. Gain and offset
 ==================
@@ -180,7 +196,7 @@ typical they read within 0.001 % and 0.005 LSB of converged operating
 points.
 
 The table below gives the rows of the gain and offset settings from the
-CI run of commit @CI@ (``signoff run signoff/osastim.toml`` in ``bash
+CI run of commit f6338fc (``signoff run signoff/osastim.toml`` in ``bash
 .ci/run`` on a fresh clone). Every figure is simulated with the multibias
 core taken from its extracted layout and every other block from its
 schematic.
@@ -188,13 +204,23 @@ schematic.
 =============================== ============== ====== ========= ========= =========
 Parameter                       Limit          Unit   Typical   Slow      Fast
 =============================== ============== ====== ========= ========= =========
-@TABLE5@
+Gain error, 16 gains            at most 5      %      0.390     0.209     0.761
+Offset error, offsets 1 to 15   at most 1      LSB    0.264     0.175     0.433
+Largest current, cathodic       70.4 to 77.8   uA     74.36     74.27     74.45
+Largest current, anodic         70.4 to 77.8   uA     74.38     74.28     74.55
+DNL at gain 0, most negative    at least -0.9  LSB    -0.124    -0.114    -0.157
+Active power, largest setting   at most 0.8    mW     0.625     0.567     0.685
+Phase-start peak, three pulses  at most 110    %      101.10    101.02    101.09
+Wake-up, seven wakes            at most 20     us     8.92      9.13      8.89
+Wake peak at gain 0             at most 110    %      724       559       883
 =============================== ============== ====== ========= ========= =========
 
 The wake peak at gain 0 is not met and stands on the pending list. It is
 a spike against the phase's direction at the wake's first nanoseconds
-(section 7). The current in the phase's own direction peaks at 100.004 %
-of its settled value in both wakes at gain 0 at typical. @WAKES5@
+(section 7). The current in the phase's own direction peaks at 100.005 %
+of its settled value in both wakes at gain 0 at typical. Each wake at gain
+0 settles within 2.06 to 3.49 us, and the wake after a gain and offset
+change in power-down within 3.14 to 3.93 us, over the three corners.
 
 The gain error is the largest deviation of the code-255 current at
 offset 0, over all sixteen gains and both phases, from (G+1)/16 x 60 uA.
@@ -215,7 +241,10 @@ typical corner, in the same CI run.
 =============================== ============== ====== ==================
 Parameter                       Limit          Unit   20 seeds
 =============================== ============== ====== ==================
-@TABLE5S@
+Full scale, cathodic            3.5625 to      uA     3.694 to 3.829
+                                3.9375
+Full scale, anodic              same           uA     3.699 to 3.836
+Phase mismatch                  at most 2      %      0.020 to 1.154
 =============================== ============== ====== ==================
 
 The plots below were drawn by ``design/plot_curves.py``, which ``make
@@ -230,9 +259,10 @@ run.
 =================
 
 The curves below come from the run folders of the CI run of commit
-@CI@ (``make plots`` after ``make test``). The transfer curve comes from
-``make linearity-full CORNER=typical`` and the pulse plot from ``make
-pulse``, both in the same clone, with nominal devices.
+f6338fc (``make plots`` after ``make test``), and the transfer curve from
+``make linearity-full CORNER=typical`` on the same commit, with nominal
+devices. The pulse plot was made by ``make pulse`` in the clone of the
+CI run of commit 37b8c05.
 
 .. image:: plots/linearity.png
 
@@ -273,23 +303,19 @@ reference returns was tried, and left the step within 1.4 mV of its value.
 It slowed every wake after power-down by 0.04 to 0.48 us and stopped the
 slow wakeup run, so it was not kept (failures document, section 1.10).
 
-A wake after 9.5 ms of power-down settles within 1.5 to 2.6 us. The first
-wake after power-up, when every line charges from its rail, takes 8.9 to
-9.1 us, and a wake after a code change made in power-down takes 2.4 to
-3.9 us (wakeup bench, CI run of commit 37b8c05). The 20 us lead of section
-3 covers each of them. In each of these wakes the phase is asserted together
-with enable, and the electrode current never exceeds its settled value by
-more than 0.01 % (row wakeup_peak, at most 110 %). Within 10 ns of the
-enable edge a spike of up to 13.9 uA at typical and 16.9 uA at fast
-reaches the electrode, carrying under 0.2 pC (wakeup bench data, same
-run). Since the generator's cascode gate is no longer clamped in
-power-down, the wakes after a power-down take 0.19 to 0.26 us longer at
-typical and slow and the same at fast (failures document, section 1.9).
+A wake after 9.5 ms of power-down settles within 2.05 to 3.40 us. The
+first wake after power-up, when every line charges from its rail, takes
+8.89 to 9.13 us, and a wake after a code change made in power-down takes
+3.09 to 3.97 us (wakeup bench, CI run of commit f6338fc). The 20 us lead of
+section 3 covers each of them. In each of these wakes the phase is
+asserted together with enable, and the electrode current in the phase's
+direction never exceeds its settled value by more than 0.01 % (row
+wakeup_peak, at most 110 %).
 
 The wakeup bench adds a cathodic and an anodic wake at gain 0 and a wake
-after gain 15 and offset 15 are set in power-down. At typical they settle
-in 2.09, 2.13 and 3.25 us (development run on commit 0632c41). In the
-phase's own direction none rises above 100.005 % of its settled current.
+after gain 15 and offset 15 are set in power-down. They settle in 2.06 to
+3.49 us and 3.14 to 3.93 us over the three corners (same run). In the phase's own
+direction none rises above 100.005 % of its settled current.
 Each wake, at every gain, starts with a spike against the phase's
 direction about 7 ns after enable, about 27 uA in a cathodic wake and
 11 uA in an anodic one for about 5 ns at typical. At gain 15 that is 47 %
@@ -319,7 +345,9 @@ supply range stands.
 When a phase ends the electrode current holds its value for about 17 ns
 after the phase input falls. It then rises for under 2 ns, by up to 13.9 %
 at code 90 at the fast corner (phase_start bench, same run), and falls to
-1 % of the phase current 62 to 71 ns after the edge. Each phase starts with
+1 % of the phase current 62 to 71 ns after the edge. At gain 0 the same
+rise reaches 145 % of the 3.76 uA phase current at typical and 173 % at
+fast (phase_start bench, CI run of commit f6338fc). Each phase starts with
 a spike against its own direction, 2 to 12 ns after the phase input rises,
 of up to 16.6 uA at typical and 23.3 uA at fast, both at code 90.
 
@@ -417,8 +445,8 @@ phase mismatch (%)              0.060     0.041     0.168
 change over the last 2 us (LSB) 0.0004    0.0004    0.019
 =============================== ========= ========= =========
 
-The DNL agrees with the linearity bench's -0.101, -0.117 and -0.092 LSB
-(section 4) within 0.006 LSB.
+The DNL agrees within 0.006 LSB with the -0.101, -0.117 and -0.092 LSB
+that the linearity bench of that commit, then a 256-code bench, read.
 
 The sequencer was checked three ways (``signoff sim`` of each bench at
 commit d1f3bd8). A d_cosim bench runs the Verilator build of the RTL around
@@ -473,8 +501,8 @@ the sink gain scales their sum. Each phase has an output resistance and a
 headroom term, the wake-up is a first-order state with the constant
 tau_wake, and the test load and its gates are resistors switched by test.
 The model bench characterises every parameter from block simulations at
-the corner it runs at, then runs the full-scale deck and an operating-point
-deck of the gain and offset settings on the model and on the transistor
+the corner it runs at, then runs the full-scale deck and a transient deck
+of the gain and offset settings on the model and on the transistor
 channel.
 
 The offset adds its four branch currents (offset_weight0 to
@@ -513,16 +541,16 @@ The next table gives the model's largest difference from the transistor
 channel (extracted core) over both phases at code 255. Each row is limited
 to 1 %, full scale by the specification and the other two settings by the
 project. Full scale is read from the full-scale transient, the two other
-settings from operating points. Each figure comes from ``signoff sim
-signoff/osastim.toml model --corner CORNER --samples 0`` at the corner of
-its column, on the sources of commit 191712d.
+settings from a transient that changes them with the phase on, because an
+operating point failed at the fast corner (failures document, section
+2.20). The figures come from the CI run of commit f6338fc.
 
 =============================== ======= ======= ======= =======
 Setting                         Unit    Typical Slow    Fast
 =============================== ======= ======= ======= =======
 Full scale, gain 15, offset 0   %       0.0027  0.0035  0.0027
-Gain 0, offset 0                %       0.042   0.0069  0.174
-Gain 15, offset 15              %       0.0048  0.0077  0.0102
+Gain 0, offset 0                %       0.043   0.0075  0.175
+Gain 15, offset 15              %       0.0047  0.0077  0.0102
 =============================== ======= ======= ======= =======
 
 The model's full scale is the sum of the group gains, each read at its own
@@ -530,8 +558,7 @@ current, and this sum exceeds the sink gain read at gain 15 by 0.002 to
 0.004 %. At gain 0 the anodic phase differs most, because the transistor
 channel's anodic-to-cathodic ratio at gain 0 (1.0031 at the fast corner)
 differs from the ratio at gain 15 (1.0013 with offset 15), which
-mirror_anodic follows. The settings deck added 11 s, 43 s and 22 s of CPU
-time to the bench at typical, slow and fast, out of 120 s, 237 s and 150 s.
+mirror_anodic follows.
 
 ``models/osastim_record.inc`` is the model card of the record seed,
 generated by ``design/model_record.py`` at the typical corner with the
@@ -572,10 +599,19 @@ The items below stand on the pending list.
 - The production test does not step the gain and offset settings yet.
 - The output stage, gain prescaler, generator and offset DAC are simulated
   from their schematics with estimated wire loads, and are not drawn yet.
-- The linearity bench reads each code from a transient at reltol 1e-4, not
-  from a dc sweep, because no dc sweep of the whole channel converged.
-- CI takes more than the 100 minutes of CPU time aimed at (137 minutes in
-  the CI run of commit 7092d9f, and 126 to 168 minutes in earlier runs of
-  the same benches on a more or less loaded machine).
+- The stretch row on DNL over 20 mismatch seeds is missed at seed 12
+  (1.437 LSB against 1 LSB, section 4).
+- The first wake after power-up can stop a transient with a time step too
+  small where the generator's cascodes start. The 256-code linearity bench
+  stopped two seeds there, and the model bench's settings deck holds its
+  step short over that wake (failures document, section 2.22).
+- The linearity bench reads the lowest step of each carry length from a
+  transient at reltol 1e-4, not every code from a dc sweep, because no dc
+  sweep of the whole channel converged and the 256 codes cost too much CPU
+  time for CI.
+- CI takes more than the 100 minutes of CPU time aimed at and more than
+  30 minutes of wall time (235 minutes and 2832 s in the CI run of
+  commit f6338fc), and the gain and offset benches take more than the 30
+  minutes of CPU allowed them.
 - ``make dwell`` stops at the fast corner with its committed trtol of 100
   (section 8.1).

@@ -429,8 +429,8 @@ table lists the findings and what covers them.
      - medium
      - The new rows read transients, because operating points failed at
        some settings (finding G2). The linearity bench now reads carry
-       steps (finding W4). The CI run of commit @CI@ took @WALL@ s of wall
-       time and @CPU@ minutes of CPU, and both stand on the pending list.
+       steps (finding W4). The CI run of commit f6338fc took 2832 s of wall
+       time and 235 minutes of CPU, and both stand on the pending list.
      - CI's CPU time in the README; pending list (ci_cpu_time).
 
 7. Findings while building the gain and offset

@@ -31,7 +31,7 @@ The twins and branches are drawn by a gdstk script from the kit's PCells, each b
 
 ## 2. Results
 
-Every figure below comes from one `signoff run signoff/osastim.toml`, made by `bash .ci/run` in a fresh clone of commit @CI@. The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 0 C) and fast (ff, 3.6 V, 70 C). The rows on full scale and phase mismatch, and their rows over 20 seeds, are simulated with the multibias core taken from its extracted layout. Every other block, and every other row, is simulated from its schematic with estimated wire loads. signoff's own table for this configuration marks every row "met on the schematic", those on the extracted core included. The benches that judge the function of the first landing run at gain 15 and offset 0.
+Every figure below comes from one `signoff run signoff/osastim.toml`, made by `bash .ci/run` in a fresh clone of commit f6338fc. The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 0 C) and fast (ff, 3.6 V, 70 C). The rows on full scale and phase mismatch, and their rows over 20 seeds, are simulated with the multibias core taken from its extracted layout. Every other block, and every other row, is simulated from its schematic with estimated wire loads. signoff's own table for this configuration marks every row "met on the schematic", those on the extracted core included. The benches that judge the function of the first landing run at gain 15 and offset 0.
 
 The table below gives every row of the specification and of the project, with the figure at each corner.
 
@@ -100,7 +100,7 @@ The benches print further figures beside the rows. The table below lists them fo
 | active power, cathodic / anodic phase (mW) | supply | 0.1228 / 0.5201 | 0.1103 / 0.471 | 0.1352 / 0.5696 |
 | electrode current after vdd rises without vdd_logic / after vdd_logic is lost (nA) | sequencing | 4.672e-06 / 4.997e-06 | 3.104e-06 / 1.344e-05 | 0.006113 / 0.006118 |
 | largest gate voltage on a full-swing net (V) | pulse | 3.458 | 3.159 | 3.755 |
-| INL, largest magnitude (LSB) | linearity-full | @INL_T@ | @INL_S@ | @INL_F@ |
+| INL, largest magnitude (LSB) | linearity-full | 0.062 | 0.071 | 0.124 |
 | largest electrode current within 20 us after a phase ends, against the settled current, gain 15 / gain 0 (%) | phase_start | 109.1 / 145.4 | 105.6 / 131.1 | 113.9 / 172.5 |
 
 The power-down row takes the larger of two readings, with every input low and with the phase and test inputs left high. At the fast corner 42.75 nA of it flows, 34.85 nA of it in vdd_logic through the thin-oxide input inverters of the sixteen code, gain and offset shifters. At the fast corner the full-swing gates see up to 3.75 V, which is over the 3.3 V VGS rating of the process specification. Every full-swing hv device uses at least the rated length (0.6 um NMOS, 0.5 um PMOS), and the specification's supply range stands. When a phase ends the electrode current rises for about 20 ns before it falls to zero, by up to 13.9 % at gain 15 and up to 72.5 % of the 3.76 uA phase at gain 0 at the fast corner. That spike is not judged by the phase-start row, which reads the start of each phase, and its charge is in the datasheet, section 7. In power-down the output stage holds both cascode bias lines at vmid, so a wake with its phase already asserted settles without overshoot in its own direction (wakeup_peak).
@@ -127,11 +127,12 @@ The table below lists the other targets.
 | `make gmid` | gm/ID tables of the hv devices in `build/gmid/` |
 | `make model` | compiles `models/osastim_channel.va` with OpenVAF into `build/models/` |
 | `make record` | regenerates `models/osastim_record.inc`, the model card of the record seed |
-| `make record-compare` | compares that record with the transistor linearity bench at the same seed, outside CI |
+| `make record-compare` | compares that record with the 256-code transistor linearity bench at the same seed, outside CI |
+| `make linearity-full` | runs the 256-code linearity bench, with the INL and the transfer curve, at one corner (`CORNER=...`), outside CI |
 | `make plain-pulse` | runs five biphasic pulses from a plain deck, with the kit's options and no breakpoint source, at one corner (`CORNER=typical`, `slow` or `fast`), outside CI |
 | `make edge-charge` | the charge of the spikes at each phase start and end with a 1 ns step limit, at one corner (`CORNER=...`), outside CI |
 | `make dwell` | runs the transistor channel in test mode through the sequencer's timing at one corner (`CORNER=typical`, `slow` or `fast`) and the tester procedure on its readings, outside CI |
-| `make plots` | writes the datasheet's curves from the run folders of the last `make test` |
+| `make plots` | writes the datasheet's curves from the run folders of the last `make test` and of `make linearity-full CORNER=typical` |
 
 A production tester reads the test pin while the sequencer (`rtl/sequencer.sv`) steps every code in both phases, and then runs `python3 -m tester READINGS` on the readings. The datasheet (`doc/datasheet.rst`, section 8) gives the sequencer's ports and timing, the CSV format and the exit codes.
 
@@ -143,11 +144,9 @@ On a fresh machine, `bash .ci/run` installs the packages the project uses (make 
 
 Two configurations are signed off. `signoff/osastim.toml` holds every row of the specification and of the project on the whole channel, with the core taken from its layout. `signoff/multibias_core.toml` holds the drawn core alone, with its DRC, LVS and one full-scale row on the channel built around the extracted core.
 
-Five planted faults are run in CI. `tests/faults/anodic_gain_three.patch` drops one output unit of the PMOS mirror, which the anodic full-scale row catches. `tests/faults/gate_switch_bit3_swapped.patch` exchanges the controls of bit 3's gate switch at the top level, so that branch stays off at code 255. The transistor full scale falls to 58.3 uA, still inside the full-scale rows, and the model's characterisation of the blocks does not see the top level's wiring, so the model row (model_full_scale) catches it. `tests/faults/core_cascode_well_vdd.patch` ties every branch cascode's n-well to vdd in the layout script, which LVS catches. `tests/faults/sequencer_no_gap.patch` removes the gap between the phases in the sequencer, which its d_cosim bench catches. `tests/faults/gain_group3_unit_missing.patch` drops one unit from the gain group of bit 3, so every gain from 8 to 15 loses a sixteenth of full scale, which the gain row (gain_error) must catch.
+Five planted faults are run in CI. `tests/faults/anodic_gain_three.patch` drops one output unit of the PMOS mirror, which the anodic full-scale row catches. `tests/faults/gate_switch_bit3_swapped.patch` exchanges the controls of bit 3's gate switch at the top level, so that branch stays off at code 255. The transistor full scale falls to 58.3 uA, still inside the full-scale rows, and the model's characterisation of the blocks does not see the top level's wiring, so the model row (model_full_scale) catches it. `tests/faults/core_cascode_well_vdd.patch` ties every branch cascode's n-well to vdd in the layout script, which LVS catches. `tests/faults/sequencer_no_gap.patch` removes the gap between the phases in the sequencer, which its d_cosim bench catches. `tests/faults/gain_group3_unit_missing.patch` drops one unit from the gain group of bit 3, so every gain from 8 to 15 loses a sixteenth of full scale, which the gain row (gain_error) catches. All five were caught in the CI run of commit f6338fc.
 
-In that run `bash .ci/run` took 1384 s of wall time on 8 cores and 168 minutes of CPU time (10016 s user and 75 s system), with every bench 18 to 38 % slower a run than in the CI run of commit aba9d2e. The CI run of commit 7092d9f, which adds a unit test and a bench outside CI, gave the same figures in 1138 s of wall time and 137 minutes of CPU time (8128 s user and 63 s system). There the longest single run was the sequencing bench at the slow corner, at 328 s, and the 23 linearity runs took 82 of those minutes, at most 237 s each (times from the run folders). The CPU time is over the 100 minutes that the project aims at, and stands on the pending list. Both configurations ended SIGNOFF PASS in both runs, and all four planted faults were caught.
-
-The gain and offset benches add CPU time that is over the 30 minutes allowed them. One development run a bench and corner, on the sources of commits 1283aec to fe814e4, took, in CPU seconds at typical, slow and fast: gain 116, 706 and 421, offset 71, 675 and 131 (operating points take 3 s at typical and about 13 s at slow), the gain-0 seeds about 38 a run for 21 runs, the gain-0 linearity 93 at fast, and the longer wakeup and phase-start benches about 45 and 100 more a corner, about 80 minutes in all with the planted gain fault's rerun of the gain row. These runs shared the machine with other work, so they read high. The CI run of commit fe814e4 had not finished when this was written, so its wall and CPU time are not recorded here, and both the CPU item and the 30-minute wall time stand on the pending list.
+In the CI run of commit f6338fc, `bash .ci/run` took 2832 s of wall time on 8 cores and 235 minutes of CPU time (14083 s user and 50 s system). The machine was shared for part of that run with other work, up to five ngspice jobs of the 256-code linearity bench, so both numbers read high. Both numbers are over the 30 minutes of wall time and the 100 minutes of CPU that the project aims at, and stand on the pending list. The run folders give, in seconds a bench over all its runs: linearity 2534 for 23 runs (about 110 a run, against about 440 for the 256-code bench), sequencing 1926, phase_start 1490, test_path 1405, full_scale 1289 for 23 runs, gain_zero 1136 for 20 runs, wakeup 690, linearity_zero 588, gain 525, model 488, offset 470, compliance 395, pulse 388 and supply 331 (CI run of commit a766a92, whose benches differ from this commit's only in the model bench's settings deck). The benches that gain and offset added (gain, offset, gain_zero and linearity_zero) took 2719 s, 45 minutes, against the 30 allowed them. Every bench takes about 40 % longer a run than before the prescaler and offset DAC, because the channel has 55 % more devices (failures document, section 2.23).
 
 ## 5. Files
 
@@ -158,7 +157,7 @@ The table below lists where things are.
 | `cells/` | one SPICE subcircuit a block, and the top level `osastim_channel` with its estimated wire loads |
 | `benches/` | sign-off benches, plain ngspice decks that include the top level, and their fixture |
 | `design/layout/` | the core's layout script, its PCell helper and its picture |
-| `design/` | block benches (`design/blocks.toml`), crossings (`design/crossings.toml`), mismatch budget, gm/ID sweep, the linearity hold comparison, the sequencer-timing bench, the plain pulse deck, the edge-charge deck, the carry-step check (`design/carry_check.toml`), the wake-spike deck with its attempts (`design/wake_spike.toml`) and the pulse plot |
+| `design/` | block benches (`design/blocks.toml`), crossings (`design/crossings.toml`), mismatch budget, gm/ID sweep, the linearity hold comparison, the sequencer-timing bench, the plain pulse deck, the edge-charge deck, the carry-step check (`design/carry_check.toml`), the 256-code linearity bench (`design/linearity_full.toml`) and its comparison with the carry-step bench (`design/carry_compare.py`), the wake-spike deck with its attempts (`design/wake_spike.toml`) and the pulse plot |
 | `models/` | the Verilog-A model of the channel and the generated model card of the record seed |
 | `rtl/` | the test sequencer and its co-simulation wrapper |
 | `flow/` | the sequencer's OpenROAD flow script, configuration and constraints |
