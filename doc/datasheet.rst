@@ -193,7 +193,8 @@ benches runs one transient from power-up (failures document, section
 code 0 and gain 15 the same way and reads code 255 at offset 15 between
 the phases. Each reading is the mean of the last 2 us of its hold. At
 typical they read within 0.001 % and 0.005 LSB of converged operating
-points.
+points (``signoff sim`` of each bench on commit 64e5ddf, against the
+operating points of the fresh-clone run of commit fe814e4).
 
 The table below gives the rows of the gain and offset settings from the
 CI run of commit f6338fc (``signoff run signoff/osastim.toml`` in ``bash

@@ -113,5 +113,6 @@ mid-scale is the floor of this sizing, and the worst of 20 seeds lies near
 1 LSB. A seed's draws follow the order of the devices in the netlist, so
 the prescaler's and offset DAC's devices changed the draws of every seed.
 With them, the step from 127 to 128 spreads by 0.46 LSB one sigma over
-the 20 seeds, and seed 12 reads -1.437 LSB there, over the stretch row's
+the 20 seeds, and seed 12 reads -1.437 LSB there (CI run of commit
+f6338fc), over the stretch row's
 1 LSB (failures document, section 2.23).

@@ -80,7 +80,7 @@ The table below gives every row of the specification and of the project, with th
 | power_down_every_corner (stretch) | <= 200 | nA | 1.14 | 0.35 | 42.8 | met |
 | active_power_every_corner (stretch) | <= 0.8 | mW | 0.520 | 0.471 | 0.570 | met |
 
-Two rows are not met. The wake peak at gain 0 is a spike against the phase's direction in the first nanoseconds of every wake, about 27 uA at every gain, which is 7.2 times the settled 3.76 uA at gain 0 (failures document, section 1.11). The current in the phase's own direction does not overshoot, and the row stands on the pending list with three attempts. The stretch row dnl_mismatch, which gates nothing, reads 1.437 LSB at mismatch seed 12, at the step from 127 to 128. The 256-code bench read that seed within 0.03 LSB, so the miss is the draw and not the method (failures document, section 2.23). It stands on the pending list too.
+Two rows are not met. The wake peak at gain 0 is a spike against the phase's direction in the first nanoseconds of every wake, about 27 uA at every gain, which is 7.2 times the settled 3.76 uA at gain 0 (failures document, section 1.11). The current in the phase's own direction does not overshoot, and the row stands on the pending list with three attempts. The stretch row dnl_mismatch, which gates nothing, reads 1.437 LSB at mismatch seed 12, at the step from 127 to 128. The 256-code bench read that seed at -1.414 LSB in the fresh-clone run of commit fe814e4, within 0.03 LSB, so the miss is the draw and not the method (failures document, section 2.23). It stands on the pending list too.
 
 The DNL rows read the lowest step of each carry length in each phase, which CI can afford, and the 256-code bench runs outside CI (`make linearity-full`). The gain, offset and gain-0 rows read transients from power-up, because operating points of the whole channel failed or were false at some settings (failures document, sections 2.20 and 2.21).
 
