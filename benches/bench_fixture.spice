@@ -84,6 +84,10 @@ xvmid       vmid      vmid_source vss rppd w=10u l=3.6u b=0 mm_ok=0
 * Breakpoints every few ns, for a time until from a time from, hold the
 * time step short while a supply ramps and devices are off. A longer step
 * there that failed to converge stalled the run with a time step too small.
+* The channel now powers up without them at every corner and seed that CI
+* runs (failures document, section 2.24), so they stay only where a deck
+* stopped without them: the loss of the logic supply in the sequencing
+* bench, and the wakes of the model bench's decks.
 .subckt bench_steps params: from=0 until=3u
 vpace       pace  0      pulse(0 1 {from} 4n 4n 2n 10n {until/10n})
 rpace       pace  0      1meg

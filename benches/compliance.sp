@@ -35,7 +35,6 @@ voffset     offset_in   0  0
 xsettings gain_in gain_in gain_in gain_in offset_in offset_in offset_in offset_in
 + gain0 gain1 gain2 gain3 offset0 offset1 offset2 offset3 bench_settings
 xreference iref vref_supply bench_reference
-xsteps_up bench_steps until=3u
 
 * forced electrode
 vforce      force       0  pwl(0 0 1u {vdd/2} 60u {vdd/2} 260u 0.7 280u 0.7 290u {vdd/2}

@@ -52,7 +52,6 @@ xdrivers code0_in code1_in code2_in code3_in code4_in code5_in code6_in code7_in
 xsettings gain_in gain_in gain_in gain_in offset_in offset_in offset_in offset_in
 + gain0 gain1 gain2 gain3 offset0 offset1 offset2 offset3 bench_settings
 xreference iref vref_supply bench_reference
-xsteps_up bench_steps until=3u
 xload electrode vmid vmid_source 0 bench_electrode
 
 xchannel vdd vdd_logic 0 vmid iref electrode test_pin

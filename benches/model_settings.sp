@@ -46,7 +46,6 @@ xdrivers code_in code_in code_in code_in code_in code_in code_in code_in
 xsettings gain_in gain_in gain_in gain_in offset_in offset_in offset_in offset_in
 + gain0 gain1 gain2 gain3 offset0 offset1 offset2 offset3 bench_settings
 xreference iref vref_supply bench_reference
-xsteps_up bench_steps until=3u
 
 * The first wake can stop a transient where the generator's cascodes start
 * (pending list, first_wake_stop), and this deck stopped there at the slow

@@ -67,7 +67,6 @@ venable     enable      0  pwl(0 0 {t_wake} 0 {t_wake + edge} {vdd})
 venable_b   enable_b    0  pwl(0 0 1u {vdd} {t_wake} {vdd} {t_wake + edge} 0)
 
 xreference iref vref_supply bench_reference
-xsteps_up bench_steps until=3u
 xwake bench_steps from={t_wake} until=200n
 xload electrode vmid vmid_source 0 bench_electrode
 

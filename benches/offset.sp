@@ -52,7 +52,6 @@ xdrivers code_in code_in code_in code_in code_in code_in code_in code_in
 xsettings gain_in gain_in gain_in gain_in offset0_in offset1_in offset2_in offset3_in
 + gain0 gain1 gain2 gain3 offset0 offset1 offset2 offset3 bench_settings
 xreference iref vref_supply bench_reference
-xsteps_up bench_steps until=3u
 xload electrode vmid vmid_source 0 bench_electrode
 
 xchannel vdd vdd_logic 0 vmid iref electrode test_pin

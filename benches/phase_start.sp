@@ -59,7 +59,6 @@ voffset     offset_in   0  0
 xsettings gain_in gain_in gain_in gain_in offset_in offset_in offset_in offset_in
 + gain0 gain1 gain2 gain3 offset0 offset1 offset2 offset3 bench_settings
 xreference iref vref_supply bench_reference
-xsteps_up bench_steps until=3u
 xload electrode vmid vmid_source 0 bench_electrode
 
 xchannel vdd vdd_logic 0 vmid iref electrode test_pin
@@ -77,7 +76,11 @@ vmark_a3 mark_a3 0 {a3}
 .option method=gear reltol=1e-4 itl4=100
 .control
 save i(v.xload.vmeter) v(mark_c1) v(mark_a1) v(mark_c2) v(mark_a2) v(mark_c3) v(mark_a3)
-tran 10n 325u 0 10n
+* The step is held to 100 ns, and each 1 ns input edge is a breakpoint of
+* its own. A 10 ns limit read the worst peak 0.37 points lower at the
+* typical corner and took about four times the CPU (failures document,
+* section 2.24).
+tran 10n 325u 0 100n
 
 * Current in the phase's own direction, sinking for cathodic and sourcing
 * for anodic. Each peak is taken over the first 20 us, against the mean of

@@ -35,8 +35,9 @@ voffset     offset_in   0  0
 xsettings gain_in gain_in gain_in gain_in offset_in offset_in offset_in offset_in
 + gain0 gain1 gain2 gain3 offset0 offset1 offset2 offset3 bench_settings
 xreference iref vref_supply bench_reference
-xsteps_up     bench_steps until=12u
-xsteps_logic  bench_steps from=100u until=12u
+* The slow run stopped with a time step too small at code1 as vdd_logic
+* fell at 303 us without breakpoints there, and ran through both supply
+* rises without them.
 xsteps_lost   bench_steps from=300u until=12u
 xload electrode vmid vmid_source 0 bench_electrode
 

@@ -662,6 +662,122 @@ named, and from the CI run of this commit where a row is named.
    signoff/osastim.toml model --corner CORNER --samples 0`` on the
    sources of commit 4a1b63e).
 
+2.23 Linearity bench time with the settings
+   With the gain prescaler and offset DAC the channel has about 55 % more
+   devices, and the 256-code linearity bench took 437 s of CPU a run at
+   the typical corner (``make linearity-full CORNER=typical`` on commit
+   766fd6b), near 170 minutes for the 23 runs of a CI run. The linearity
+   bench now reads each phase at gain 15 as the gain-0 bench does (section
+   2.21). It holds code 0 and then codes 255, 128, 127, 64, 63 and on to 2
+   and 1, and gives the DNL of the lowest step of each carry length
+   against the end-point LSB. The 256-code deck is now
+   ``design/linearity_full.sp``, run by ``make linearity-full`` outside
+   CI, and gives the INL and the transfer curve that ``make plots`` draws.
+   The INL cannot come from the carry steps, because the error of a lowest
+   step counts once for every step of its carry length (128 times for
+   code bit 0).
+
+   At gain 15 the carry check (``signoff sim design/carry_check.toml
+   carry_check --corner typical --samples 0 --at gain_level=1.2``, 60.19
+   uA at code 255) read steps of equal carry length with the upper bits
+   set within 0.0011 LSB of the lowest ones (0.0042 and 0.0031, -0.0095
+   and -0.0095, -0.0102 and -0.0102, -0.0547 and -0.0547 LSB).
+
+   The holds were set by trial at typical. Reached from code 0, code 1
+   read 3 nA instead of 236 nA after 20 us, because the sink's gates
+   charge from no current, so each phase steps down from code 255. Code 0
+   loses the previous phase's current only as 1/t. Held 100 us, it left
+   the anodic step from 0 to 1 0.035 LSB below the reading after 1 ms, so
+   code 0 is held 600 us and every other code 20 us. One-off copies of the
+   bench with code 0 held 1 ms and every other code 200 us read every step
+   within 0.0056 LSB of the bench at typical, 0.0020 LSB at slow, 0.0100
+   LSB at fast, and 0.0053 and 0.0062 LSB in mismatch seeds 12 and 2. A
+   step limit of 2 us or 5 us instead of 1 us moved readings by up to
+   0.003 and 0.009 LSB and saved no time that stood out from the machine's
+   load, so it was not kept.
+
+   The runs of the bench on commit 766fd6b (``signoff sim
+   signoff/osastim.toml linearity --corner CORNER --samples 0``, and with
+   ``--samples 20 -j 2`` at typical) took 112, 103 and 106 s of CPU at
+   typical, slow and fast and 93 to 130 s a seed, 43 minutes for the 23
+   runs (times from the run folders). The machine was shared with other
+   work, and one-off copies of the typical deck took 88 to 118 s at other
+   times. The table below compares the runs with the 256-code records of
+   the CI run of commit fe814e4, whose cells are those of this commit, in
+   LSB. Seeds 2 and 3 have no complete record there and are left out.
+
+   ================ ============= ============= ==================
+   Run              dnl_min_lsb   dnl_min_lsb   Largest difference
+                    carry steps   256 codes     of a lowest step
+   ================ ============= ============= ==================
+   typical          -0.0984       -0.0739       0.033 (127 to 128)
+   slow             -0.1127       -0.0851       0.032 (127 to 128)
+   fast             -0.0843       -0.1213       0.111 (15 to 16)
+   18 seeds         -1.4373 to    -1.4137 to    0.030 to 0.035
+                    -0.0612       -0.0540       (127 to 128)
+   ================ ============= ============= ==================
+
+   The differences come from the 256-code bench's holds, which were set at
+   gain 0. Each differs by at most 0.006 LSB from one seed to another.
+   Within one carry length the 256-code bench's steps swing between
+   neighbouring codes by up to 0.06 LSB at typical and 0.23 LSB at fast
+   (codes 8 to 26), where the operating points of the carry check agree
+   within 0.0011 LSB. At 127 to 128 the carry bench reads -0.098 LSB at
+   typical, near the operating point's -0.1008 (section 2.21), and the
+   256-code bench reads -0.074. At fast the 256-code bench reads -0.121
+   LSB at 15 to 16, where the carry bench reads -0.011 and its long-hold
+   copy -0.012. Every other lowest step lies within 0.025 LSB of the
+   256-code bench's at typical, at slow and in the seeds, and within 0.039
+   LSB at fast. ``python3 design/carry_compare.py FULL CARRY`` prints every
+   lowest step of both benches from their run folders.
+
+   The largest DNL magnitude over the 18 seeds is 0.163 to 1.437 LSB in
+   the carry bench and 0.170 to 1.414 LSB in the 256-code bench. Seeds 2
+   and 3, which stopped in the 256-code bench (section 2.22), went through
+   with 0.440 and 0.320 LSB. Seed 12 reads -1.437 LSB at 127 to 128 in
+   both phases, over the 1 LSB of the dnl_mismatch stretch row, which
+   stays on the pending list.
+
+2.24 Bench time without the power-up breakpoints
+   The channel's benches took 235 minutes of CPU in the CI run of commit
+   f6338fc. A copy of the typical full-scale deck of that commit, with
+   ngspice's rusage and every time point written out, took 5,392 points
+   over its 92 us, and 4,251 of them in the first 3 us, where bench_steps
+   puts four breakpoints in every 10 ns over the supply ramp (section
+   2.12). Device evaluation took 60 of its 72 s. Since the repairs of
+   section 1.9 the pulse bench powers up without those breakpoints at
+   every corner (section 2.19), so they were taken out of the power-up of
+   every bench.
+
+   Without them every bench at every corner, and the full-scale,
+   linearity and gain-0 benches over their 20 mismatch seeds at typical,
+   went through (``signoff sim signoff/osastim.toml BENCH --corner CORNER
+   --samples 0``, and ``--samples 20``, on this commit's sources), and
+   printed the same figures as the CI run of commit f6338fc to the digits
+   that the README gives in the full-scale, phase-mismatch, DNL (gain 15
+   and gain 0), compliance, wake-peak, supply, gain, offset, test-path,
+   model and sequencing rows. The first wake read 8.914 us and 9.132 us
+   at typical and slow, against 8.915 us and 9.130 us. The typical
+   full-scale run took 34 s instead of 80 s, with 1,342 time points. The
+   planted faults of the channel run on these benches in every CI run.
+
+   The sequencing bench keeps its breakpoints over the loss of the logic
+   supply. Without any, its slow run stopped with a time step too small
+   at code1 at 303.03 us, as vdd_logic fell, as in section 2.14; with the
+   breakpoints there alone, all three corners went through with the same
+   figures and the typical run took 262 s instead of 586 s. The model
+   bench's decks keep theirs over their wakes (section 2.22).
+
+   The phase-start bench held its step to 10 ns over all 325 us. With a
+   limit of 100 ns, each 1 ns input edge still a breakpoint, the worst
+   peak read 101.47 % instead of 101.10 % at typical (101.45 % at slow
+   and 101.64 % at fast, against 101.02 % and 101.09 %), so the coarser
+   step reads a little high and not low, and the run took 142 s instead
+   of 551 s of CPU on a loaded machine. The release peaks after each phase
+   moved by at most 0.02 points. The 1 ns step that the datasheet's edge
+   charges need stays in the edge-charge deck outside CI.
+
+
 3. DNL over mismatch
 ====================
 
