@@ -102,9 +102,10 @@ phases high the interlock blocks both.
 
 The table below gives every limit of the specification, and the project's
 two peak rows, with the figure at each corner. The figures come from the
-CI run of commit f6338fc (``signoff run signoff/osastim.toml`` in ``bash
+CI run of commit eeb3f45 (``signoff run signoff/osastim.toml`` in ``bash
 .ci/run`` on a fresh clone), except the INL, which comes from the 256-code
-bench outside CI (``make linearity-full CORNER=...`` on the same commit).
+bench outside CI (``make linearity-full CORNER=...`` on commit f6338fc,
+whose 256-code deck is unchanged).
 Full scale and phase mismatch are simulated with the multibias core taken
 from its extracted layout, every other figure from the schematic with
 estimated wire loads, all with nominal devices unless seeds are named.
@@ -118,11 +119,11 @@ Phase mismatch             at most 2     %      0.031     0.012     0.139     ex
 DNL, most negative         at least -0.9 LSB    -0.098    -0.113    -0.084    schematic
 INL, largest magnitude                   LSB    0.062     0.071     0.124     schematic
 Compliance drift           at most 2     %      0.021     0.019     0.023     schematic
-Wake-up to 1 %             at most 20    us     8.92      9.13      8.89      schematic
+Wake-up to 1 %             at most 20    us     8.91      9.13      8.89      schematic
 Power-down current         at most 200   nA     1.14      0.35      42.8      schematic
 Active power, full scale   at most 0.8   mW     0.520     0.471     0.570     schematic
 Charge error of a phase    at most 5     %      0.38      0.23      0.65      schematic
-Phase-start peak           at most 110   %      101.10    101.02    101.09    schematic
+Phase-start peak           at most 110   %      101.47    101.45    101.64    schematic
 Wake peak                  at most 110   %      100.01    100.01    100.00    schematic
 ========================== ============= ====== ========= ========= ========= ==========
 
@@ -197,7 +198,7 @@ points (``signoff sim`` of each bench on commit 64e5ddf, against the
 operating points of the fresh-clone run of commit fe814e4).
 
 The table below gives the rows of the gain and offset settings from the
-CI run of commit f6338fc (``signoff run signoff/osastim.toml`` in ``bash
+CI run of commit eeb3f45 (``signoff run signoff/osastim.toml`` in ``bash
 .ci/run`` on a fresh clone). Every figure is simulated with the multibias
 core taken from its extracted layout and every other block from its
 schematic.
@@ -211,8 +212,8 @@ Largest current, cathodic       70.4 to 77.8   uA     74.36     74.27     74.45
 Largest current, anodic         70.4 to 77.8   uA     74.38     74.28     74.55
 DNL at gain 0, most negative    at least -0.9  LSB    -0.124    -0.114    -0.157
 Active power, largest setting   at most 0.8    mW     0.625     0.567     0.685
-Phase-start peak, three pulses  at most 110    %      101.10    101.02    101.09
-Wake-up, seven wakes            at most 20     us     8.92      9.13      8.89
+Phase-start peak, three pulses  at most 110    %      101.47    101.45    101.64
+Wake-up, seven wakes            at most 20     us     8.91      9.13      8.89
 Wake peak at gain 0             at most 110    %      724       559       883
 =============================== ============== ====== ========= ========= =========
 
@@ -260,8 +261,8 @@ run.
 =================
 
 The curves below come from the run folders of the CI run of commit
-f6338fc (``make plots`` after ``make test``), and the transfer curve from
-``make linearity-full CORNER=typical`` on the same commit, with nominal
+eeb3f45 (``make plots`` after ``make test``), and the transfer curve from
+``make linearity-full CORNER=typical`` on commit f6338fc, with nominal
 devices. The pulse plot was made by ``make pulse`` in the clone of the
 CI run of commit 37b8c05.
 
@@ -307,7 +308,7 @@ slow wakeup run, so it was not kept (failures document, section 1.10).
 A wake after 9.5 ms of power-down settles within 2.05 to 3.40 us. The
 first wake after power-up, when every line charges from its rail, takes
 8.89 to 9.13 us, and a wake after a code change made in power-down takes
-3.09 to 3.97 us (wakeup bench, CI run of commit f6338fc). The 20 us lead of
+3.09 to 3.97 us (wakeup bench, CI run of commit eeb3f45). The 20 us lead of
 section 3 covers each of them. In each of these wakes the phase is
 asserted together with enable, and the electrode current in the phase's
 direction never exceeds its settled value by more than 0.01 % (row
@@ -348,7 +349,7 @@ after the phase input falls. It then rises for under 2 ns, by up to 13.9 %
 at code 90 at the fast corner (phase_start bench, same run), and falls to
 1 % of the phase current 62 to 71 ns after the edge. At gain 0 the same
 rise reaches 145 % of the 3.76 uA phase current at typical and 173 % at
-fast (phase_start bench, CI run of commit f6338fc). Each phase starts with
+fast (phase_start bench, CI run of commit eeb3f45). Each phase starts with
 a spike against its own direction, 2 to 12 ns after the phase input rises,
 of up to 16.6 uA at typical and 23.3 uA at fast, both at code 90.
 
@@ -544,7 +545,7 @@ to 1 %, full scale by the specification and the other two settings by the
 project. Full scale is read from the full-scale transient, the two other
 settings from a transient that changes them with the phase on, because an
 operating point failed at the fast corner (failures document, section
-2.20). The figures come from the CI run of commit f6338fc.
+2.20). The figures come from the CI run of commit eeb3f45.
 
 =============================== ======= ======= ======= =======
 Setting                         Unit    Typical Slow    Fast
@@ -610,9 +611,9 @@ The items below stand on the pending list.
   transient at reltol 1e-4, not every code from a dc sweep, because no dc
   sweep of the whole channel converged and the 256 codes cost too much CPU
   time for CI.
-- CI takes more than the 100 minutes of CPU time aimed at and more than
-  30 minutes of wall time (235 minutes and 2832 s in the CI run of
-  commit f6338fc), and the gain and offset benches take more than the 30
-  minutes of CPU allowed them.
+- CI takes more than the 100 minutes of CPU time aimed at (173 minutes,
+  in 1557 s of wall time, in the CI run of commit eeb3f45), and the gain
+  and offset benches take 30.4 minutes of CPU against the 30 allowed
+  them.
 - ``make dwell`` stops at the fast corner with its committed trtol of 100
   (section 8.1).

@@ -194,7 +194,7 @@ README, unless a bench run is named.
      - The output stage was rebuilt (M8): the mirrors stay biased while
        the channel is enabled and each phase only steers a settled current.
      - Project row ``phase_start`` (at most 110 %, codes 255 and 90, both
-       phases, 10 ns step) at every corner.
+       phases, 100 ns step limit) at every corner.
    * - M6
      - The power-down figure counted vdd alone. vdd_logic added 20 nA at
        the fast corner.
@@ -429,8 +429,10 @@ table lists the findings and what covers them.
      - medium
      - The new rows read transients, because operating points failed at
        some settings (finding G2). The linearity bench now reads carry
-       steps (finding W4). The CI run of commit f6338fc took 2832 s of wall
-       time and 235 minutes of CPU, and both stand on the pending list.
+       steps (finding W4), and the benches power up without breakpoints
+       (failures document, section 2.24). The CI run of commit eeb3f45
+       took 1557 s of wall time and 173 minutes of CPU, and the CPU time
+       stands on the pending list.
      - CI's CPU time in the README; pending list (ci_cpu_time).
 
 7. Findings while building the gain and offset

@@ -739,7 +739,7 @@ named, and from the CI run of this commit where a row is named.
    stays on the pending list.
 
 2.24 Bench time without the power-up breakpoints
-   The channel's benches took 235 minutes of CPU in the CI run of commit
+   CI took 235 minutes of CPU in its run of commit
    f6338fc. A copy of the typical full-scale deck of that commit, with
    ngspice's rusage and every time point written out, took 5,392 points
    over its 92 us, and 4,251 of them in the first 3 us, where bench_steps
@@ -776,6 +776,16 @@ named, and from the CI run of this commit where a row is named.
    of 551 s of CPU on a loaded machine. The release peaks after each phase
    moved by at most 0.02 points. The 1 ns step that the datasheet's edge
    charges need stays in the edge-charge deck outside CI.
+
+   The decks outside CI (the 256-code linearity, dwell, edge-charge and
+   wake-spike decks) keep their power-up breakpoints, as they were run.
+   The CI run of commit eeb3f45 took 1557 s of wall time and 173 minutes
+   of CPU, against 2832 s and 235 minutes for commit f6338fc, and printed
+   the figures of the README. It caught all four planted faults of the
+   channel by their rows: the sequencer's gap by 1283 failed checks, the
+   missing anodic output unit by 45.09 uA of anodic full scale at slow,
+   the missing gain unit by a gain error of 10.94 % at slow, and the
+   exchanged gate-switch controls by a model error of 3.24 % at slow.
 
 
 3. DNL over mismatch

@@ -31,7 +31,7 @@ The twins and branches are drawn by a gdstk script from the kit's PCells, each b
 
 ## 2. Results
 
-Every figure below comes from one `signoff run signoff/osastim.toml`, made by `bash .ci/run` in a fresh clone of commit f6338fc. The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 0 C) and fast (ff, 3.6 V, 70 C). The rows on full scale and phase mismatch, and their rows over 20 seeds, are simulated with the multibias core taken from its extracted layout. Every other block, and every other row, is simulated from its schematic with estimated wire loads. signoff's own table for this configuration marks every row "met on the schematic", those on the extracted core included. The benches that judge the function of the first landing run at gain 15 and offset 0.
+Every figure below comes from one `signoff run signoff/osastim.toml`, made by `bash .ci/run` in a fresh clone of commit eeb3f45. The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 0 C) and fast (ff, 3.6 V, 70 C). The rows on full scale and phase mismatch, and their rows over 20 seeds, are simulated with the multibias core taken from its extracted layout. Every other block, and every other row, is simulated from its schematic with estimated wire loads. signoff's own table for this configuration marks every row "met on the schematic", those on the extracted core included. The benches that judge the function of the first landing run at gain 15 and offset 0.
 
 The table below gives every row of the specification and of the project, with the figure at each corner.
 
@@ -42,7 +42,7 @@ The table below gives every row of the specification and of the project, with th
 | dnl | >= -0.9 | LSB | -0.098 | -0.113 | -0.084 | met |
 | phase_mismatch | <= 2 | % | 0.031 | 0.012 | 0.139 | met, extracted core |
 | compliance | <= 2 | % |  | 0.019 |  | met |
-| wakeup | <= 20 | us | 8.915 | 9.130 | 8.892 | met |
+| wakeup | <= 20 | us | 8.914 | 9.132 | 8.892 | met |
 | power_down_current | <= 200 | nA |  |  | 42.8 | met |
 | active_power | <= 0.8 | mW | 0.520 |  |  | met |
 | dnl_mismatch (stretch) | <= 1 | LSB | 0.163 to 1.437 over 20 seeds |  |  | missed at seed 12, stretch, pending |
@@ -66,7 +66,7 @@ The table below gives every row of the specification and of the project, with th
 | full_scale_anodic_seeds | >= 57, <= 63 | uA | 59.462 to 60.910 over 20 seeds |  |  | met, extracted core |
 | wakeup_peak | <= 110 | % | 100.01 | 100.01 | 100.00 | met |
 | wakeup_peak_gain_zero | <= 110 | % | 724.06 | 559.49 | 882.64 | not met, pending |
-| phase_start | <= 110 | % | 101.10 | 101.02 | 101.09 | met |
+| phase_start | <= 110 | % | 101.47 | 101.45 | 101.64 | met |
 | gain_error | <= 5 | % | 0.390 | 0.209 | 0.761 | met |
 | gain_zero_cathodic_seeds | >= 3.5625, <= 3.9375 | uA | 3.694 to 3.829 over 20 seeds |  |  | met |
 | gain_zero_anodic_seeds | >= 3.5625, <= 3.9375 | uA | 3.699 to 3.836 over 20 seeds |  |  | met |
@@ -84,14 +84,14 @@ Two rows are not met. The wake peak at gain 0 is a spike against the phase's dir
 
 The DNL rows read the lowest step of each carry length in each phase, which CI can afford, and the 256-code bench runs outside CI (`make linearity-full`). The gain, offset and gain-0 rows read transients from power-up, because operating points of the whole channel failed or were false at some settings (failures document, sections 2.20 and 2.21).
 
-The benches print further figures beside the rows. The table below lists them for the same run. The INL comes from `make linearity-full` on the same commit.
+The benches print further figures beside the rows. The table below lists them for the same run. The INL comes from `make linearity-full` on commit f6338fc, whose 256-code deck this commit did not change.
 
 | Figure | Bench | Typical | Slow | Fast |
 |---|---|---|---|---|
 | bit-7 generator unit headroom, VDS - Vdsat (V) | linearity | 0.1877 | 0.1776 | 0.1988 |
 | bit-7 generator cascode headroom, VDS - Vdsat (V) | linearity | 0.7357 | 0.3115 | 1.164 |
-| first wake after power-up (us) | wakeup | 8.915 | 9.13 | 8.892 |
-| wake after 9.5 ms, cathodic / anodic (us) | wakeup | 2.306 / 2.31 | 2.054 / 2.06 | 3.398 / 3.4 |
+| first wake after power-up (us) | wakeup | 8.914 | 9.132 | 8.892 |
+| wake after 9.5 ms, cathodic / anodic (us) | wakeup | 2.303 / 2.31 | 2.054 / 2.06 | 3.398 / 3.4 |
 | peak of those wakes, cathodic / anodic (%) | wakeup | 100 / 100 | 100 / 100 | 100 / 100 |
 | wake after a code change in power-down (us) | wakeup | 3.09 | 3.19 | 3.97 |
 | wake at gain 0, cathodic / anodic (us) | wakeup | 2.3 / 2.33 | 2.06 / 2.1 | 3.49 / 3.43 |
@@ -101,7 +101,7 @@ The benches print further figures beside the rows. The table below lists them fo
 | electrode current after vdd rises without vdd_logic / after vdd_logic is lost (nA) | sequencing | 4.672e-06 / 4.997e-06 | 3.104e-06 / 1.344e-05 | 0.006113 / 0.006118 |
 | largest gate voltage on a full-swing net (V) | pulse | 3.458 | 3.159 | 3.755 |
 | INL, largest magnitude (LSB) | linearity-full | 0.062 | 0.071 | 0.124 |
-| largest electrode current within 20 us after a phase ends, against the settled current, gain 15 / gain 0 (%) | phase_start | 109.1 / 145.4 | 105.6 / 131.1 | 113.9 / 172.5 |
+| largest electrode current within 20 us after a phase ends, against the settled current, gain 15 / gain 0 (%) | phase_start | 109.1 / 145.5 | 105.6 / 131.0 | 113.9 / 172.5 |
 
 The power-down row takes the larger of two readings, with every input low and with the phase and test inputs left high. At the fast corner 42.75 nA of it flows, 34.85 nA of it in vdd_logic through the thin-oxide input inverters of the sixteen code, gain and offset shifters. At the fast corner the full-swing gates see up to 3.75 V, which is over the 3.3 V VGS rating of the process specification. Every full-swing hv device uses at least the rated length (0.6 um NMOS, 0.5 um PMOS), and the specification's supply range stands. When a phase ends the electrode current rises for about 20 ns before it falls to zero, by up to 13.9 % at gain 15 and up to 72.5 % of the 3.76 uA phase at gain 0 at the fast corner. That spike is not judged by the phase-start row, which reads the start of each phase, and its charge is in the datasheet, section 7. In power-down the output stage holds both cascode bias lines at vmid, so a wake with its phase already asserted settles without overshoot in its own direction (wakeup_peak).
 
@@ -144,9 +144,9 @@ On a fresh machine, `bash .ci/run` installs the packages the project uses (make 
 
 Two configurations are signed off. `signoff/osastim.toml` holds every row of the specification and of the project on the whole channel, with the core taken from its layout. `signoff/multibias_core.toml` holds the drawn core alone, with its DRC, LVS and one full-scale row on the channel built around the extracted core.
 
-Five planted faults are run in CI. `tests/faults/anodic_gain_three.patch` drops one output unit of the PMOS mirror, which the anodic full-scale row catches. `tests/faults/gate_switch_bit3_swapped.patch` exchanges the controls of bit 3's gate switch at the top level, so that branch stays off at code 255. The transistor full scale falls to 58.3 uA, still inside the full-scale rows, and the model's characterisation of the blocks does not see the top level's wiring, so the model row (model_full_scale) catches it. `tests/faults/core_cascode_well_vdd.patch` ties every branch cascode's n-well to vdd in the layout script, which LVS catches. `tests/faults/sequencer_no_gap.patch` removes the gap between the phases in the sequencer, which its d_cosim bench catches. `tests/faults/gain_group3_unit_missing.patch` drops one unit from the gain group of bit 3, so every gain from 8 to 15 loses a sixteenth of full scale, which the gain row (gain_error) catches. All five were caught in the CI run of commit f6338fc.
+Five planted faults are run in CI. `tests/faults/anodic_gain_three.patch` drops one output unit of the PMOS mirror, which the anodic full-scale row catches. `tests/faults/gate_switch_bit3_swapped.patch` exchanges the controls of bit 3's gate switch at the top level, so that branch stays off at code 255. The transistor full scale falls to 58.3 uA, still inside the full-scale rows, and the model's characterisation of the blocks does not see the top level's wiring, so the model row (model_full_scale) catches it. `tests/faults/core_cascode_well_vdd.patch` ties every branch cascode's n-well to vdd in the layout script, which LVS catches. `tests/faults/sequencer_no_gap.patch` removes the gap between the phases in the sequencer, which its d_cosim bench catches. `tests/faults/gain_group3_unit_missing.patch` drops one unit from the gain group of bit 3, so every gain from 8 to 15 loses a sixteenth of full scale, which the gain row (gain_error) catches. All five were caught in the CI run of commit eeb3f45.
 
-In the CI run of commit f6338fc, `bash .ci/run` took 2832 s of wall time on 8 cores and 235 minutes of CPU time (14083 s user and 50 s system). The machine was shared for part of that run with other work, up to five ngspice jobs of the 256-code linearity bench, so both numbers read high. Both numbers are over the 30 minutes of wall time and the 100 minutes of CPU that the project aims at, and stand on the pending list. The run folders give, in seconds a bench over all its runs: linearity 2534 for 23 runs (about 110 a run, against about 440 for the 256-code bench), sequencing 1926, phase_start 1490, test_path 1405, full_scale 1289 for 23 runs, gain_zero 1136 for 20 runs, wakeup 690, linearity_zero 588, gain 525, model 488, offset 470, compliance 395, pulse 388 and supply 331 (CI run of commit a766a92, whose benches differ from this commit's only in the model bench's settings deck). The benches that gain and offset added (gain, offset, gain_zero and linearity_zero) took 2719 s, 45 minutes, against the 30 allowed them. Every bench takes about 40 % longer a run than before the prescaler and offset DAC, because the channel has 55 % more devices (failures document, section 2.23).
+In the CI run of commit eeb3f45, `bash .ci/run` took 1557 s of wall time on 8 cores and 173 minutes of CPU time (10337 s user and 40 s system). The wall time is within the 30 minutes that the project aims at, and the CPU time is over the 100 minutes aimed at and stands on the pending list. The run folders give, in seconds a bench over all its runs (the time from each run's deck to its last output, one ngspice thread a run): linearity 2196 for 23 runs, test_path 1117, sequencing 825, full_scale 659 for 23 runs, wakeup 625, model 615, gain_zero 538 for 20 runs, linearity_zero 497, pulse 405, phase_start 397, offset 397, gain 390, compliance 275 and supply 245, with the planted faults taking 274 s of wall time. The benches that gain and offset added (gain, offset, gain_zero and linearity_zero) took 1822 s, 30.4 minutes, against the 30 allowed them, and stand on the pending list. Commit eeb3f45 took the power-up breakpoints out of every bench but the sequencing bench's loss of the logic supply, and let the phase-start bench step up to 100 ns, which took about a quarter off the 235 minutes of CPU of the CI run of commit f6338fc (failures document, section 2.24).
 
 ## 5. Files
 
