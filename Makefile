@@ -2,7 +2,7 @@
 # Makefile   layout, plots, tests and sign-off
 # ---------------------------------------------------------------------------
 
-CONFIGS := signoff/osastim.toml signoff/multibias_core.toml
+CONFIGS := signoff/osastim.toml signoff/multibias_core.toml signoff/output_stage.toml
 PULSE   := build/signoff/osastim.sim.pulse/spec/pulse/typical/pulse.dat
 CORE    := build/gds/multibias_core.gds
 OUTPUT  := build/gds/output_stage.gds

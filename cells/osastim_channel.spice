@@ -90,13 +90,8 @@ xprescaler dac ncascode sink_drain
 * ---------------------------------------------------------------------------
 * Estimated wire loads
 * ---------------------------------------------------------------------------
-* The core's own lines come from its extracted layout. What is left is
-* estimated from the floorplan.
-cwire_dac      dac           vss 50f     $ core to output stage
-cwire_pbias    bias_output0  vss 50f     $ generator to output stage
-cwire_nbias    bias_output1  vss 50f     $ generator to output stage
-cwire_ncas     ncascode      vss 50f     $ output stage to prescaler
-cwire_sink     sink_drain    vss 50f     $ output stage to prescaler
+* The lines of the core and the output stage come from their extracted
+* layouts. What is left is estimated from the floorplan.
 * core lines 2 to 5 routed on to the offset DAC and its switches
 cwire_source2  bias_source2  vss 30f
 cwire_source3  bias_source3  vss 30f
