@@ -2,10 +2,11 @@
 # Makefile   layout, plots, tests and sign-off
 # ---------------------------------------------------------------------------
 
-CONFIGS := signoff/osastim.toml signoff/multibias_core.toml
-PULSE   := build/signoff/osastim.sim.pulse/spec/pulse/typical/pulse.dat
-CORE    := build/gds/multibias_core.gds
-MODEL   := build/models/osastim_channel.osdi
+CONFIGS   := signoff/osastim.toml signoff/multibias_core.toml signoff/gain_prescaler.toml
+PULSE     := build/signoff/osastim.sim.pulse/spec/pulse/typical/pulse.dat
+CORE      := build/gds/multibias_core.gds
+PRESCALER := build/gds/gain_prescaler.gds
+MODEL     := build/models/osastim_channel.osdi
 
 .PHONY: all pulse plots layout layout-plot model record record-compare dwell edge-charge plain-pulse linearity-full test gmid mismatch crossings clean
 
@@ -27,9 +28,10 @@ plots:
 	PYTHONPATH=. python3 design/plot_curves.py gain $(RUNS)/gain/typical/run.log doc/plots/gain.png
 	PYTHONPATH=. python3 design/plot_curves.py offset $(RUNS)/offset/typical/run.log doc/plots/offset.png
 
-# drawn multibias core, and its picture
+# drawn multibias core and gain prescaler, and their pictures
 layout:
 	python3 design/layout/multibias_core.py $(CORE)
+	python3 design/layout/gain_prescaler.py $(PRESCALER)
 
 # behavioural model, compiled for ngspice
 model: $(MODEL)
@@ -40,6 +42,7 @@ $(MODEL): models/osastim_channel.va
 
 layout-plot: layout
 	klayout -zz -r design/layout/plot_layout.py -rd gds=$(CORE) -rd png=doc/plots/multibias_core.png
+	klayout -zz -r design/layout/plot_layout.py -rd gds=$(PRESCALER) -rd png=doc/plots/gain_prescaler.png
 
 # CI's test command: every configuration, whole, side by side
 test: layout model

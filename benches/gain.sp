@@ -7,7 +7,21 @@ gain bench, code-255 current at every gain in both phases
 * not one operating point a setting, because operating points of the whole
 * channel found no solution at some settings (failures document, section
 * 2.20).
+
+* Every cell is included, so that the deck also serves the prescaler's own
+* configuration, which lists the prescaler alone. Signoff replaces the
+* copies of the cells that a configuration lists.
 .include ../cells/osastim_channel.spice
+.include ../cells/level_shifter.spice
+.include ../cells/control_shifter.spice
+.include ../cells/phase_control.spice
+.include ../cells/gate_switch.spice
+.include ../cells/multibias_generator.spice
+.include ../cells/multibias_core.spice
+.include ../cells/output_stage.spice
+.include ../cells/gain_prescaler.spice
+.include ../cells/offset_dac.spice
+.include ../cells/test_path.spice
 .include bench_fixture.spice
 
 .param high = {vdd_logic}

@@ -1,8 +1,8 @@
 # ---------------------------------------------------------------------------
 # plot_layout.py   picture of a GDS cell with the kit's layer colours
 # ---------------------------------------------------------------------------
-# Generator of doc/plots/multibias_core.png (make layout-plot), run by
-# klayout -zz with -rd gds=... -rd png=...
+# Generator of doc/plots/multibias_core.png and gain_prescaler.png (make
+# layout-plot), run by klayout -zz with -rd gds=... -rd png=...
 
 import pya
 
