@@ -45,6 +45,8 @@ CHANNEL = 0.80        # gate head or diffusion to the nearest track
 RING_W = 1.00         # ptap guard ring
 RING_GAP = 1.00       # ring to the nearest track
 RING_SIDE = 1.50      # ring to the row's end diffusion
+RING_CONT = 0.36      # contact pitch along the ring
+RING_CLEAR = 0.40     # ring contacts to the ends of their side
 PORT_RUN = 1.50       # dac and sink_drain tracks beyond the ring
 PSD_ENC = 0.03        # pSD around the ring's diffusion (pSD.c1)
 WELL_ENC = 0.62       # n-well around thick-oxide diffusion
@@ -118,10 +120,10 @@ def guard_ring(canvas, x0, y0, x1, y1):
     frame(canvas, PSD, x0, y0, x1, y1, RING_W, PSD_ENC)
     frame(canvas, M1, x0, y0, x1, y1, RING_W)
     for y in (y0 - RING_W / 2, y1 + RING_W / 2):
-        contacts(canvas, x0 - RING_W + 0.3, x1 + RING_W - 0.3, y)
-    count = int((y1 - y0 - 0.8) / 0.36) + 1
+        contacts(canvas, x0 - RING_W + RING_CLEAR, x1 + RING_W - RING_CLEAR, y)
+    count = int((y1 - y0 - 2 * RING_CLEAR) / RING_CONT) + 1
     for n in range(count):
-        y = (y0 + y1) / 2 + (n - (count - 1) / 2) * 0.36
+        y = (y0 + y1) / 2 + (n - (count - 1) / 2) * RING_CONT
         for x in (x0 - RING_W / 2, x1 + RING_W / 2):
             contacts(canvas, x, x, y)
 
