@@ -2,11 +2,12 @@
 # Makefile   layout, plots, tests and sign-off
 # ---------------------------------------------------------------------------
 
-CONFIGS := signoff/osastim.toml signoff/multibias_core.toml signoff/output_stage.toml
-PULSE   := build/signoff/osastim.sim.pulse/spec/pulse/typical/pulse.dat
-CORE    := build/gds/multibias_core.gds
-OUTPUT  := build/gds/output_stage.gds
-MODEL   := build/models/osastim_channel.osdi
+CONFIGS   := signoff/osastim.toml signoff/multibias_core.toml signoff/output_stage.toml signoff/gain_prescaler.toml
+PULSE     := build/signoff/osastim.sim.pulse/spec/pulse/typical/pulse.dat
+CORE      := build/gds/multibias_core.gds
+OUTPUT    := build/gds/output_stage.gds
+PRESCALER := build/gds/gain_prescaler.gds
+MODEL     := build/models/osastim_channel.osdi
 
 .PHONY: all pulse plots layout layout-plot model record record-compare dwell edge-charge plain-pulse linearity-full test gmid mismatch crossings clean
 
@@ -28,10 +29,11 @@ plots:
 	PYTHONPATH=. python3 design/plot_curves.py gain $(RUNS)/gain/typical/run.log doc/plots/gain.png
 	PYTHONPATH=. python3 design/plot_curves.py offset $(RUNS)/offset/typical/run.log doc/plots/offset.png
 
-# drawn multibias core and output stage, and their pictures
+# drawn blocks, and their pictures
 layout:
 	python3 design/layout/multibias_core.py $(CORE)
 	python3 design/layout/output_stage.py $(OUTPUT)
+	python3 design/layout/gain_prescaler.py $(PRESCALER)
 
 # behavioural model, compiled for ngspice
 model: $(MODEL)
@@ -43,6 +45,7 @@ $(MODEL): models/osastim_channel.va
 layout-plot: layout
 	klayout -zz -r design/layout/plot_layout.py -rd gds=$(CORE) -rd png=doc/plots/multibias_core.png
 	klayout -zz -r design/layout/plot_layout.py -rd gds=$(OUTPUT) -rd png=doc/plots/output_stage.png -rd width=1200
+	klayout -zz -r design/layout/plot_layout.py -rd gds=$(PRESCALER) -rd png=doc/plots/gain_prescaler.png
 
 # CI's test command: every configuration, whole, side by side
 test: layout model
