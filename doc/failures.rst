@@ -827,3 +827,32 @@ and the one that was built is judged by the linearity bench in CI.
    start-up path for the first wake, because each line would carry about
    10 pF. The built sizing stays at attempt 1, whose worst seed lies near
    1 LSB.
+
+
+4. Layout
+=========
+
+4.1 Output stage, Via1 spacing at the port bus
+   The first DRC run of the output stage found one V1.b error. A track of
+   the small devices and a track of the mirror arrays on the same net met
+   the same bus line 0.26 um apart in height, so their two Via1 cuts stood
+   too close. Tracks of one net now share one height, and so one via, or
+   keep at least 0.63 um apart.
+
+4.2 Output stage, tracks crossing inside the bus
+   With the vertical Metal1 bus in the port order of the schematic, no
+   height of the small PMOS devices kept their Metal2 tracks clear of the
+   PMOS array's tracks inside the bus. The bus now holds the arrays' nets
+   first, then the nets that both parts share, then the small devices'
+   nets, and the ring around the small devices grows by one track pitch
+   until a clear height is found.
+
+4.3 Output stage, floorplan
+   Four bands of the full width, one a device group, came to 236 x 110
+   um. The small devices were moved to the right of the bus, beside the
+   mirrors, which gives 273 x 64 um.
+
+4.4 Gain prescaler, pin shapes wider than their wires
+   The first DRC run of the prescaler found eight Pin.e errors. The
+   gain_b port pins were 0.3 um squares on 0.2 um Metal1 drops. The last
+   0.5 um of each drop is now drawn 0.3 um wide.
