@@ -1,4 +1,4 @@
-sequencer bench, the code sweep on the model's test load
+sequencer bench, the code, gain and offset sweep on the model's test load
 * ---------------------------------------------------------------------------
 * sequencer.sp   d_cosim sequencer driving the channel model
 * ---------------------------------------------------------------------------
@@ -39,32 +39,39 @@ abridge_in  [reset_in start_in] [reset_n start] logic_in
 
 asequencer  [start reset_n clock]
 + [d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
++  d_gain3 d_gain2 d_gain1 d_gain0 d_offset3 d_offset2 d_offset1 d_offset0
 +  d_cathodic d_anodic d_enable d_test d_sample d_done] sequencer
 
 abridge_out
 + [d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
++  d_gain3 d_gain2 d_gain1 d_gain0 d_offset3 d_offset2 d_offset1 d_offset0
 +  d_cathodic d_anodic d_enable d_test d_sample d_done]
 + [code7 code6 code5 code4 code3 code2 code1 code0
++  gain3 gain2 gain1 gain0 offset3 offset2 offset1 offset0
 +  cathodic anodic enable test sample done] logic_out
 
 * ---------------------------------------------------------------------------
 * Channel
 * ---------------------------------------------------------------------------
-* Gain 15 and offset 0. The model's own test load is the only load, and
-* the test pin is left open as at a high-impedance tester input.
-vgain       gain        0  {vdd_logic}
-voffset     offset      0  0
+* The model's own test load is the only load, and the test pin is left
+* open as at a high-impedance tester input.
 nchannel vdd vdd_logic 0 vmid iref electrode test_pin
 + code0 code1 code2 code3 code4 code5 code6 code7
 + cathodic anodic enable test
-+ gain gain gain gain offset offset offset offset osastim_record
++ gain0 gain1 gain2 gain3 offset0 offset1 offset2 offset3 osastim_record
+
+* Pad capacitance of the unconnected electrode pin. Without it, a phase
+* left on while enable falls drives a node that has no load once the test
+* gate opens, and the run stopped with a time step too small.
+celectrode  electrode   0  2p
 
 .control
 set filetype=binary
-* the default timing ends its sweep at 11.30 ms
-tran 0.1u 11.4m
+* the default timing raises done at 13.74 ms
+tran 0.1u 13.8m
 write sequencer.raw v(test_pin) v(vmid) v(cathodic) v(anodic) v(enable) v(test)
 + v(sample) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
-+ v(code6) v(code7)
++ v(code6) v(code7) v(gain0) v(gain1) v(gain2) v(gain3)
++ v(offset0) v(offset1) v(offset2) v(offset3)
 .endc
 .end

@@ -10,14 +10,15 @@ module sequencer_reset;
     logic       rst_n = 1'b1;
     logic       start = 1'b0;
     logic [7:0] code;
+    logic [3:0] gain, offset;
     logic       cathodic, anodic, enable, test, sample, done;
     int         in_reset, after_reset;
 
     sequencer sequencer (.*);
 
-    function automatic int unknown_bits(input logic [13:0] outputs);
+    function automatic int unknown_bits(input logic [21:0] outputs);
         int count = 0;
-        for (int bit_index = 0; bit_index < 14; bit_index++)
+        for (int bit_index = 0; bit_index < 22; bit_index++)
             if ($isunknown(outputs[bit_index]))
                 count++;
         return count;
@@ -31,12 +32,12 @@ module sequencer_reset;
     initial begin
         // reset with the clock stopped, to show it is asynchronous
         #100 rst_n = 1'b0;
-        #100 in_reset = unknown_bits({code, cathodic, anodic, enable, test, sample, done});
+        #100 in_reset = unknown_bits({code, gain, offset, cathodic, anodic, enable, test, sample, done});
 
         repeat (3) cycle();
         #250 rst_n = 1'b1;
         repeat (4) cycle();
-        after_reset = unknown_bits({code, cathodic, anodic, enable, test, sample, done});
+        after_reset = unknown_bits({code, gain, offset, cathodic, anodic, enable, test, sample, done});
 
         $display("unknown bits: %0d while reset is held, %0d four cycles after release",
                  in_reset, after_reset);
