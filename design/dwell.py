@@ -9,7 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tester import procedure
-from tester.bench import BenchError, read_table, write_readings
+from tester.bench import BenchError, read_table
 
 COLUMNS = ("code", "cathodic_v", "anodic_v", "cathodic_early_v", "anodic_early_v")
 CODES   = 256
@@ -33,13 +33,12 @@ def main():
         return 2
     folder = Path(sys.argv[1])
 
-    # readings in the tester's own format, through its own procedure
+    # The deck steps codes only, so its readings go through the code-sweep
+    # part of the procedure and no readings file is written.
     try:
         columns = read_table(folder / "dwell.dat", COLUMNS)
         settling = settling_lsb(columns)
-        readings = folder / "readings.csv"
-        write_readings(readings, columns)
-        result = procedure.evaluate(procedure.read_readings(readings))
+        result = procedure.code_sweep({phase: columns[f"{phase}_v"] for phase in procedure.PHASES})
     except (BenchError, procedure.Refused) as error:
         print(f"dwell: {error}", file=sys.stderr)
         return 1

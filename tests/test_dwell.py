@@ -103,3 +103,41 @@ def test_garbled_row_fails(tmp_path):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(dwell.BenchError, match="cannot read"):
         dwell.read_table(tmp_path / "dwell.dat", dwell.COLUMNS)
+
+
+# ---------------------------------------------------------------------------
+# Procedure on the code sweep
+# ---------------------------------------------------------------------------
+
+def run_main(folder, monkeypatch, capsys):
+    monkeypatch.setattr("sys.argv", ["dwell.py", str(folder)])
+    status = dwell.main()
+    captured = capsys.readouterr()
+    figures = {name: float(value) for name, value in
+               (line.split(" = ") for line in captured.out.splitlines() if " = " in line)}
+    return status, figures, captured
+
+
+def test_main_reads_the_code_sweep(tmp_path, monkeypatch, capsys):
+    # code 100 of the anodic ramp reads half an LSB high: DNL +0.5 then -0.5
+    table = columns(anodic_step=(40, 0.25))
+    table["anodic_v"][100] += 0.5 * LSB_V
+    table["anodic_early_v"][100] += 0.5 * LSB_V
+    write(tmp_path / "dwell.dat", table)
+    status, figures, captured = run_main(tmp_path, monkeypatch, capsys)
+    assert status == 0
+    assert figures["anodic_dnl_min_lsb"] == pytest.approx(-0.5, abs=1e-5)
+    assert figures["cathodic_dnl_min_lsb"] == pytest.approx(0.0, abs=1e-5)
+    assert figures["settling_lsb"] == pytest.approx(0.25, abs=1e-5)
+    assert "gain_error_abs_max_pct" not in figures
+    assert captured.out.endswith("procedure verdict: PASS\n")
+
+
+def test_main_refuses_a_halved_ramp(tmp_path, monkeypatch, capsys):
+    table = columns()
+    table["cathodic_v"] = [MIDDLE - 0.5 * (MIDDLE - value) for value in table["cathodic_v"]]
+    table["cathodic_early_v"] = list(table["cathodic_v"])
+    write(tmp_path / "dwell.dat", table)
+    status, _, captured = run_main(tmp_path, monkeypatch, capsys)
+    assert status == 1
+    assert "cathodic full scale" in captured.err
