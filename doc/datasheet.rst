@@ -392,9 +392,15 @@ takes half the current, which the tester procedure detects.
 8.1 Test sequencer
 ------------------
 
-``rtl/sequencer.sv`` steps every code in both phases onto the test load.
-It runs on a 1 MHz clock at 1.2 V, and every output comes straight from a
-register. Its ports are listed below.
+``rtl/sequencer.sv`` steps every code in both phases onto the test load,
+then every gain at code 255 and offset 0, then every offset at code 0 and
+gain 15, each setting in both phases. The code sweep runs in one power
+cycle, and each gain or offset step in a power cycle of its own. The
+sequencer lowers enable, changes the setting one cycle later, raises
+enable again after one more cycle and waits the same lead as at the start
+before the cathodic phase, so a setting never changes while the channel
+is awake. It runs on a 1 MHz clock at 1.2 V, and every output comes
+straight from a register. Its ports are listed below.
 
 =========== ===== ==========================================================
 Port        Dir   Function
@@ -402,13 +408,15 @@ Port        Dir   Function
 clk         in    1 MHz clock
 rst_n       in    reset, asserted low, asynchronous, released through two synchroniser stages
 start       in    a rising edge starts a sweep while the sequencer is idle
-code[7:0]   out   DAC code, changes only while both phases are low, 0 at the end
+code[7:0]   out   DAC code, changes only while both phases are low, 255 through the gain steps, 0 from the offset steps on
+gain[3:0]   out   gain, 15 through the code sweep, 0 to 15 in the gain steps, changes only while enable is low
+offset[3:0] out   offset, 0 through the code and gain steps, 0 to 15 in the offset steps, changes only while enable is low
 cathodic    out   cathodic phase request
 anodic      out   anodic phase request, never high with cathodic
-enable      out   raised with test at the start, lowered after the last phase
-test        out   test mode, with enable
+enable      out   high through the code sweep and through each gain or offset step, low between them
+test        out   test mode, high from the start of the sweep to the end of the last step
 sample      out   high in the last cycle of each dwell, when the tester reads the pin
-done        out   rises as the channel powers down, held until the next start or reset
+done        out   rises after the channel powers down, held until the next start or reset
 =========== ===== ==========================================================
 
 The timing below is set by the parameters LEAD, DWELL and GAP, in clock
@@ -418,20 +426,24 @@ cycles. A start edge passes two synchroniser stages, so enable rises 2 to
 ====================================== ====== =========== ================================
 Interval                               Cycles At 1 MHz    Reason
 ====================================== ====== =========== ================================
-enable and test to the first phase     30     30 us       over the 20 us wake-up limit
+enable to the first phase (LEAD)       30     30 us       over the 20 us wake-up limit, in every power cycle
 each phase (DWELL)                     20     20 us       equal for both phases
 both phases low between phases (GAP)   2      2 us        the interlock is combinational
+enable low between power cycles (GAP)  2      2 us        gain or offset changes in its middle
 sample window                          1      19 to 20 us after the phase starts
-last phase to power-down and done      2      2 us
-whole sweep, enable to done            11,294 11.294 ms
+last phase to enable low               2      2 us
+enable low to done                     2      2 us
+each gain or offset step               76     76 us
+whole sweep, enable to done            13,728 13.728 ms
 ====================================== ====== =========== ================================
 
 The channel settles within 14.5 us after a code edge in the linearity
 bench, so the sample falls 4.5 us later. ``make dwell`` runs the transistor
 channel in test mode through the sequencer's timing at one corner, outside
 CI (``design/dwell.sp``), reads the test pin 0.5 us before the end of each
-phase and 2 us before that, and runs the tester procedure on the readings.
-The table below gives the runs that went through, on the sources of commit
+phase and 2 us before that, and runs the code-sweep part of the tester
+procedure on the readings. Its deck steps the codes only, at gain 15 and
+offset 0. The table below gives the runs that went through, on the sources of commit
 7092d9f. The fast run with the committed deck stopped with a time step too
 small at the end of an anodic phase, so the fast figures come from the
 same deck with the linearity bench's trtol of 300.
@@ -450,47 +462,84 @@ The DNL agrees within 0.006 LSB with the -0.101, -0.117 and -0.092 LSB
 that the linearity bench of that commit, then a 256-code bench, read.
 
 The sequencer was checked three ways (``signoff sim`` of each bench at
-commit d1f3bd8). A d_cosim bench runs the Verilator build of the RTL around
-the behavioural model and its test load, and checks all 512 steps with no
+commit 10a71f4). A d_cosim bench runs the Verilator build of the RTL around
+the behavioural model and its test load, and checks all 576 steps with no
 failure: each test-pin reading against the model card and against the
-nominal ramp, every code in both phases once and in order, no overlap of
-the phases, a gap between them, no code change during a phase, equal
-dwells, a lead of over 20 us, and power-down at the end. An Icarus reset test finds no
-unknown output bit, during reset or after it. The stock ORFS flow on
-sg13g2_stdcell routes it with no violation (29 flip-flops, 3054 um2), with
-a worst setup slack of 798.4 ns and a worst hold slack of 0.145 ns over the
-slow and fast libraries with a 5 % derate.
+nominal transfer at its code, gain and offset, every step once and in
+order, no overlap of the phases, a gap between them, no code change during
+a phase, no gain or offset change while enable is above 10 % of its swing,
+equal dwells, one power cycle for the code sweep and one for each setting
+with the same lead of over 20 us, and power-down at the end with the
+code sweep's settings restored. An Icarus reset test finds no unknown
+output bit, during reset or after it. The stock ORFS flow on
+sg13g2_stdcell routes it with no violation (41 flip-flops, 4011 um2 after
+synthesis), with a worst setup slack of 798.4 ns and a worst hold slack
+of 0.131 ns over the slow and fast libraries with a 5 % derate.
 
 8.2 Tester procedure
 --------------------
 
-``python3 -m tester READINGS`` reads the test-pin voltages from a CSV file.
-The first line is ``phase,code,volts``, and each further line holds a phase
-(``cathodic`` or ``anodic``), a code from 0 to 255 and the voltage in V, for
-example ``anodic,17,1.6903``. Lines may come in any order, and all 512
-readings must appear exactly once.
+``python3 -m tester READINGS`` reads the test-pin voltages from a CSV file
+whose first line is ``setting,phase,step,volts``. Each further line holds
+one reading: the setting that its step varies, the phase (``cathodic`` or
+``anodic``), the step as a decimal number and the pin voltage in V, for
+example ``gain,anodic,7,1.9243``. The readings of the file are listed
+below. Lines may come in any order, and every one of the 576 readings
+must appear exactly once.
+
+======= =========== ===== ==========================================
+setting step        Lines Taken at
+======= =========== ===== ==========================================
+code    0 to 255    512   gain 15, offset 0, both phases
+gain    0 to 15     32    code 255, offset 0, both phases
+offset  0 to 15     32    code 0, gain 15, both phases
+======= =========== ===== ==========================================
 
 Each reading is taken as its distance from the same phase's code-0
-reading, below vmid for cathodic and above it for anodic. The ramp must
-rise in magnitude, and the code-255 reading must lie within 15 % of 60 uA
-times the nominal load (0.5976 V). DNL and INL are computed for each phase
-on the end-point line, and the mismatch compares the anodic with the
-cathodic full scale. The exit codes are listed below.
+reading, below vmid for cathodic and above it for anodic. The code ramp
+must rise in magnitude, and the code-255 reading must lie within 15 % of
+60 uA times the nominal load (0.5976 V). DNL and INL are computed for each
+phase on the end-point line, and the mismatch compares the anodic with
+the cathodic full scale. The error of gain G is
+100 x (d(G) / d(255) x 16 / (G+1) - 1) in %, where d(G) is the distance of
+the gain reading and d(255) that of the code-255 reading of the same
+phase. The error of offset O is d(O) / LSB - 4·O in LSB, where the LSB is
+the slope of the phase's end-point line. The gain distances must rise
+from gain to gain, and offsets 1 to 15 must read on the phase's side of
+code 0. The command prints the figures, then each gain's and offset's
+error in both phases with its verdict, then the verdict of the part. The
+exit codes are listed below.
 
 ==== ===============================================================
 Exit Meaning
 ==== ===============================================================
-0    PASS: worst DNL of either phase at least -0.9 LSB, mismatch at most 2 %
+0    PASS: worst DNL of either phase at least -0.9 LSB, mismatch at most 2 %, every gain error within 5 % and every offset error within 1 LSB
 1    FAIL: a limit is not met
-2    refused, no verdict: a missing, repeated, garbled or non-finite reading, a flat or reversed ramp (swapped phases give one), a full scale outside the 15 % window (an electrode left attached), an unreadable file
+2    refused, no verdict: a missing, repeated, garbled or non-finite reading, a flat or reversed code ramp (swapped phases give one), a full scale outside the 15 % window (an electrode left attached), a gain curve that does not rise (two gains exchanged give one), an offset reading on the wrong side of code 0, an unreadable file
 ==== ===============================================================
 
 The tester bench runs the behavioural model with the record seed's card
 through the sequence, once in test mode with no electrode and once into a
-10 kOhm electrode with an ammeter. The procedure's INL from the test-pin
-readings agrees with the INL of the output current within 0.00047 LSB at
-the typical corner (CI run of commit 37b8c05), against the stretch
-row's 0.25 LSB.
+10 kOhm electrode with an ammeter. After the 256 code slots it runs one
+frame for each gain and each offset, in which enable is low for 2 us, the
+setting changes 1 us into that time, and the phases follow enable by
+30 us as in the code sweep. The procedure's errors from the test-pin
+readings are compared with the same errors of the output current. The
+table below gives the largest differences (``signoff sim`` of the tester
+bench at each corner on commit 10a71f4).
+
+=============================== ======= ====== ========= ========= =========
+Difference                      Limit   Unit   Typical   Slow      Fast
+=============================== ======= ====== ========= ========= =========
+INL, 256 codes (stretch)        0.25    LSB    0.00044   0.00046   0.00038
+Gain error, 16 gains            0.5     %      0.00083   0.00083   0.00076
+Offset error, 16 offsets        0.25    LSB    0.00035   0.00027   0.00036
+=============================== ======= ====== ========= ========= =========
+
+On that card the procedure reads gain errors within 0.0025 % and offset
+errors within 0.229 LSB. The offset error is the card's own. Its offset
+weights are nominal, while its code weights carry the record seed's
+mismatch and set the LSB.
 
 9. Behavioural model
 ====================
@@ -567,7 +616,8 @@ kit's mismatch on the generator and core at seed 7. It carries the
 256-code INL and DNL record that follows from its branch weights: a largest
 INL of 0.774 LSB and a largest DNL of 1.110 LSB, at the mid-code step. That
 seed is a larger draw than any of the 20 seeds of section 4. The sequencer
-and tester benches run on this card at gain 15 and offset 0. A one-off comparison outside CI
+and tester benches run on this card, through every code, gain and offset
+step of the production test. A one-off comparison outside CI
 (``design/model_compare.py`` at commit ef8e7a7) ran the transistor
 linearity bench with the same seed, after checking that both decks draw
 the same threshold and mobility offsets for the generator and core
@@ -597,7 +647,6 @@ The items below stand on the pending list.
   direction of about 27 uA for about 5 ns reaches 7.2 times the settled
   3.76 uA in a cathodic wake (section 7). The current in the phase's own
   direction does not overshoot.
-- The production test does not step the gain and offset settings yet.
 - The output stage, gain prescaler, generator and offset DAC are simulated
   from their schematics with estimated wire loads, and are not drawn yet.
 - The stretch row on DNL over 20 mismatch seeds is missed at seed 12

@@ -31,7 +31,7 @@ The twins and branches are drawn by a gdstk script from the kit's PCells, each b
 
 ## 2. Results
 
-Every figure below comes from one `signoff run signoff/osastim.toml`, made by `bash .ci/run` in a fresh clone of commit f6338fc. The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 0 C) and fast (ff, 3.6 V, 70 C). The rows on full scale and phase mismatch, and their rows over 20 seeds, are simulated with the multibias core taken from its extracted layout. Every other block, and every other row, is simulated from its schematic with estimated wire loads. signoff's own table for this configuration marks every row "met on the schematic", those on the extracted core included. The benches that judge the function of the first landing run at gain 15 and offset 0.
+Every figure below comes from one `signoff run signoff/osastim.toml`, made by `bash .ci/run` in a fresh clone of commit f6338fc. The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 0 C) and fast (ff, 3.6 V, 70 C). The rows on full scale and phase mismatch, and their rows over 20 seeds, are simulated with the multibias core taken from its extracted layout. Every other block, and every other row, is simulated from its schematic with estimated wire loads. signoff's own table for this configuration marks every row "met on the schematic", those on the extracted core included. The benches that judge the function of the first landing run at gain 15 and offset 0. The sequencer rows and the tester's gain and offset rows changed with the production test of the settings after that run. Their figures come from `signoff sim` of each bench on commit 10a71f4, as their status says, and have not been through a CI run yet.
 
 The table below gives every row of the specification and of the project, with the figure at each corner.
 
@@ -47,15 +47,18 @@ The table below gives every row of the specification and of the project, with th
 | active_power | <= 0.8 | mW | 0.520 |  |  | met |
 | dnl_mismatch (stretch) | <= 1 | LSB | 0.163 to 1.437 over 20 seeds |  |  | missed at seed 12, stretch, pending |
 | tester_inl (stretch) | <= 0.25 | LSB | 0.00044 | 0.00046 | 0.00038 | met, model |
+| tester_gain | <= 0.5 | % | 0.00083 | 0.00083 | 0.00076 | met, model, `signoff sim` on 10a71f4 |
+| tester_offset | <= 0.25 | LSB | 0.00035 | 0.00027 | 0.00036 | met, model, `signoff sim` on 10a71f4 |
 | function_typical | <= 5 | % | 0.378 |  |  | met |
 | function | <= 5 | % | 0.378 | 0.225 | 0.652 | met |
 | model_full_scale | <= 1 | % | 0.0027 | 0.0035 | 0.0027 | met, model against extracted core |
-| sequencer_failures | <= 0 |  | 0 |  |  | met, around the model |
-| sequencer_steps | >= 512 |  | 512 |  |  | met, around the model |
-| sequencer_reset | <= 0 |  | 0 |  |  | met, Icarus |
-| sequencer_route | <= 0 |  | 0 |  |  | met, stock ORFS flow |
-| sequencer_setup | >= 0 | ns | 798.4 |  |  | met, slow and fast libraries, 5 % derate |
-| sequencer_hold | >= 0 | ns | 0.145 |  |  | met, slow and fast libraries, 5 % derate |
+| sequencer_failures | <= 0 |  | 0 |  |  | met, around the model, `signoff sim` on 10a71f4 |
+| sequencer_steps | >= 512 |  | 576 |  |  | met, around the model, `signoff sim` on 10a71f4 |
+| sequencer_settings_steps | >= 576 |  | 576 |  |  | met, around the model, `signoff sim` on 10a71f4 |
+| sequencer_reset | <= 0 |  | 0 |  |  | met, Icarus, `signoff sim` on 10a71f4 |
+| sequencer_route | <= 0 |  | 0 |  |  | met, stock ORFS flow, `signoff sim` on 10a71f4 |
+| sequencer_setup | >= 0 | ns | 798.4 |  |  | met, slow and fast libraries, 5 % derate, `signoff sim` on 10a71f4 |
+| sequencer_hold | >= 0 | ns | 0.131 |  |  | met, slow and fast libraries, 5 % derate, `signoff sim` on 10a71f4 |
 | model_gain_zero | <= 1 | % | 0.043 | 0.0075 | 0.175 | met, model |
 | model_largest | <= 1 | % | 0.0047 | 0.0077 | 0.010 | met, model |
 | sequencing | <= 10 | nA | 0.0000050 | 0.000013 | 0.0061 | met |
@@ -134,7 +137,7 @@ The table below lists the other targets.
 | `make dwell` | runs the transistor channel in test mode through the sequencer's timing at one corner (`CORNER=typical`, `slow` or `fast`) and the tester procedure on its readings, outside CI |
 | `make plots` | writes the datasheet's curves from the run folders of the last `make test` and of `make linearity-full CORNER=typical` |
 
-A production tester reads the test pin while the sequencer (`rtl/sequencer.sv`) steps every code in both phases, and then runs `python3 -m tester READINGS` on the readings. The datasheet (`doc/datasheet.rst`, section 8) gives the sequencer's ports and timing, the CSV format and the exit codes.
+A production tester reads the test pin while the sequencer (`rtl/sequencer.sv`) steps every code, then every gain at code 255 and every offset at code 0, each in both phases, and then runs `python3 -m tester READINGS` on the readings. The procedure reports INL, DNL, phase mismatch and each gain's and offset's error. The datasheet (`doc/datasheet.rst`, section 8) gives the sequencer's ports and timing, the CSV format and the exit codes.
 
 On a fresh machine, `bash .ci/run` installs the packages the project uses (make and patch from Debian, and the Python packages of `requirements.txt` from PyPI), prints the pending list and runs `make test`. The machine must provide ngspice 45 with the IHP SG13G2 kit in `$PDK_ROOT`, OpenVAF, Verilator, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`, a Python with the klayout module in `$PYTHON_EXE` for the kit's PCells, and the `signoff` command.
 
@@ -144,7 +147,7 @@ On a fresh machine, `bash .ci/run` installs the packages the project uses (make 
 
 Two configurations are signed off. `signoff/osastim.toml` holds every row of the specification and of the project on the whole channel, with the core taken from its layout. `signoff/multibias_core.toml` holds the drawn core alone, with its DRC, LVS and one full-scale row on the channel built around the extracted core.
 
-Five planted faults are run in CI. `tests/faults/anodic_gain_three.patch` drops one output unit of the PMOS mirror, which the anodic full-scale row catches. `tests/faults/gate_switch_bit3_swapped.patch` exchanges the controls of bit 3's gate switch at the top level, so that branch stays off at code 255. The transistor full scale falls to 58.3 uA, still inside the full-scale rows, and the model's characterisation of the blocks does not see the top level's wiring, so the model row (model_full_scale) catches it. `tests/faults/core_cascode_well_vdd.patch` ties every branch cascode's n-well to vdd in the layout script, which LVS catches. `tests/faults/sequencer_no_gap.patch` removes the gap between the phases in the sequencer, which its d_cosim bench catches. `tests/faults/gain_group3_unit_missing.patch` drops one unit from the gain group of bit 3, so every gain from 8 to 15 loses a sixteenth of full scale, which the gain row (gain_error) catches. All five were caught in the CI run of commit f6338fc.
+Five planted faults are run in CI. `tests/faults/anodic_gain_three.patch` drops one output unit of the PMOS mirror, which the anodic full-scale row catches. `tests/faults/gate_switch_bit3_swapped.patch` exchanges the controls of bit 3's gate switch at the top level, so that branch stays off at code 255. The transistor full scale falls to 58.3 uA, still inside the full-scale rows, and the model's characterisation of the blocks does not see the top level's wiring, so the model row (model_full_scale) catches it. `tests/faults/core_cascode_well_vdd.patch` ties every branch cascode's n-well to vdd in the layout script, which LVS catches. `tests/faults/sequencer_no_gap.patch` removes the gap between the phases in the sequencer, which its d_cosim bench catches. `tests/faults/gain_group3_unit_missing.patch` drops one unit from the gain group of bit 3, so every gain from 8 to 15 loses a sixteenth of full scale, which the gain row (gain_error) catches. All five were caught in the CI run of commit f6338fc. The no-gap patch was then regenerated for the sequencer's gain and offset steps. Applied to a copy of commit 10a71f4, it made the sequencer bench count 1412 failures (`signoff sim signoff/osastim.toml sequencer` in that copy), and it has not been through a CI run yet.
 
 In the CI run of commit f6338fc, `bash .ci/run` took 2832 s of wall time on 8 cores and 235 minutes of CPU time (14083 s user and 50 s system). The machine was shared for part of that run with other work, up to five ngspice jobs of the 256-code linearity bench, so both numbers read high. Both numbers are over the 30 minutes of wall time and the 100 minutes of CPU that the project aims at, and stand on the pending list. The run folders give, in seconds a bench over all its runs: linearity 2534 for 23 runs (about 110 a run, against about 440 for the 256-code bench), sequencing 1926, phase_start 1490, test_path 1405, full_scale 1289 for 23 runs, gain_zero 1136 for 20 runs, wakeup 690, linearity_zero 588, gain 525, model 488, offset 470, compliance 395, pulse 388 and supply 331 (CI run of commit a766a92, whose benches differ from this commit's only in the model bench's settings deck). The benches that gain and offset added (gain, offset, gain_zero and linearity_zero) took 2719 s, 45 minutes, against the 30 allowed them. Every bench takes about 40 % longer a run than before the prescaler and offset DAC, because the channel has 55 % more devices (failures document, section 2.23).
 
