@@ -443,10 +443,10 @@ channel in test mode through the sequencer's timing at one corner, outside
 CI (``design/dwell.sp``), reads the test pin 0.5 us before the end of each
 phase and 2 us before that, and runs the code-sweep part of the tester
 procedure on the readings. Its deck steps the codes only, at gain 15 and
-offset 0. The table below gives the runs that went through, on the sources of commit
-7092d9f. The fast run with the committed deck stopped with a time step too
-small at the end of an anodic phase, so the fast figures come from the
-same deck with the linearity bench's trtol of 300.
+offset 0. The table below gives the runs that went through, on the
+sources of commit 7092d9f. The fast run with the committed deck stopped
+with a time step too small at the end of an anodic phase, so the fast
+figures come from the same deck with the linearity bench's trtol of 300.
 
 =============================== ========= ========= =========
 Figure                          Typical   Slow      Fast

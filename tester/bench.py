@@ -8,11 +8,10 @@ from pathlib import Path
 
 from tester import linearity, procedure
 
-COLUMNS = ("code", "cathodic_v", "anodic_v", "cathodic_a", "anodic_a")
+COLUMNS         = ("code", "cathodic_v", "anodic_v", "cathodic_a", "anodic_a")
 SETTING_COLUMNS = ("step",
                    "gain_cathodic_v", "gain_anodic_v", "gain_cathodic_a", "gain_anodic_a",
                    "offset_cathodic_v", "offset_anodic_v", "offset_cathodic_a", "offset_anodic_a")
-SETTING_STEPS = procedure.STEPS["gain"]
 
 # the deck's mark of a failed measure
 UNREAD = 1e29
@@ -99,7 +98,7 @@ def largest_difference(first, second):
 
 def figures(run_dir):
     codes = read_table(Path(run_dir) / "tester.dat")
-    settings = read_table(Path(run_dir) / "settings.dat", SETTING_COLUMNS, SETTING_STEPS)
+    settings = read_table(Path(run_dir) / "settings.dat", SETTING_COLUMNS, procedure.SETTING_STEPS)
     readings = Path(run_dir) / "readings.csv"
     write_readings(readings, codes, settings)
     try:

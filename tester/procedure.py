@@ -8,10 +8,11 @@ from dataclasses import dataclass
 
 from tester import linearity
 
-PHASES   = ("cathodic", "anodic")
-SETTINGS = ("code", "gain", "offset")
-STEPS    = {"code": linearity.CODES, "gain": 16, "offset": 16}
-HEADER   = ("setting", "phase", "step", "volts")
+PHASES        = ("cathodic", "anodic")
+SETTINGS      = ("code", "gain", "offset")
+SETTING_STEPS = 16   # 4-bit gain and offset
+STEPS         = {"code": linearity.CODES, "gain": SETTING_STEPS, "offset": SETTING_STEPS}
+HEADER        = ("setting", "phase", "step", "volts")
 
 # cathodic pulls the pin below vmid, anodic above it
 SIGN = {"cathodic": -1.0, "anodic": +1.0}
