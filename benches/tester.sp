@@ -18,7 +18,8 @@ tester bench, test-pin procedure against the output current, on the model
 * gain 0 to 15 at code 255 and each offset 0 to 15 at code 0: enable is
 * low for down, the setting changes halfway through it, and the slot
 * follows enable by wake as code 0's does. Both channels see the same
-* schedule.
+* schedule. The last field of a pulse source is its number of pulses,
+* after which it rests at its first value.
 .param wake     = 30u       $ enable to the first slot of a power cycle
 .param start    = {10u + wake}
 .param slot     = 4u
