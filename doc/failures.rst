@@ -787,6 +787,27 @@ named, and from the CI run of this commit where a row is named.
    the missing gain unit by a gain error of 10.94 % at slow, and the
    exchanged gate-switch controls by a model error of 3.24 % at slow.
 
+2.25 Sequencer bench stopping under its planted fault
+   With the settings steps, the planted fault that removes the gap
+   between the phases leaves a phase on while enable falls, so the model
+   drove an electrode node with no load and ngspice stopped with a time
+   step too small, which gave no figure. The bench now carries 2 pF of pad
+   capacitance on the electrode, and the faulty run counts 1412 failed
+   checks (``signoff sim`` of the sequencer bench on a copy of commit
+   10a71f4 with the patch applied).
+
+2.26 Sequencer bench exit under a caught fault
+   The faulty run has 544 phases where 576 steps are expected, and the
+   bench exited 1 whenever steps were missing, so the faulty run ended as
+   a failed simulation and not with its figures. The bench now exits 0 once it has
+   counted failed checks, and still exits 1 when steps are missing with no
+   failed check.
+
+2.27 Tester bench reading at the wrong points
+   The tester deck's ``setscale code`` replaced time as the scale, so every
+   later ``meas`` read at the wrong point. Every measure now comes first,
+   then the scales and ``wrdata``.
+
 
 3. DNL over mismatch
 ====================
