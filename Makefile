@@ -9,7 +9,7 @@ OUTPUT    := build/gds/output_stage.gds
 PRESCALER := build/gds/gain_prescaler.gds
 MODEL     := build/models/osastim_channel.osdi
 
-.PHONY: all pulse plots layout layout-plot model record record-compare dwell edge-charge plain-pulse linearity-full test gmid mismatch crossings clean
+.PHONY: all pulse plots layout layout-plot extract model record record-compare dwell edge-charge plain-pulse linearity-full test gmid mismatch crossings clean
 
 all: layout pulse
 
@@ -35,6 +35,16 @@ layout:
 	python3 design/layout/output_stage.py $(OUTPUT)
 	python3 design/layout/gain_prescaler.py $(PRESCALER)
 
+# extracted netlists of the drawn output stage and gain prescaler, with
+# their fingers merged, for the channel's benches
+MERGED := output_stage gain_prescaler
+extract: layout
+	for cell in $(MERGED); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
+	mkdir -p build/extracted/merged
+	for cell in $(MERGED); do \
+	    python3 design/layout/merge_fingers.py build/extracted/$$cell.spice build/extracted/merged/$$cell.spice || exit 1; \
+	done
+
 # behavioural model, compiled for ngspice
 model: $(MODEL)
 
@@ -48,7 +58,7 @@ layout-plot: layout
 	klayout -zz -r design/layout/plot_layout.py -rd gds=$(PRESCALER) -rd png=doc/plots/gain_prescaler.png
 
 # CI's test command: every configuration, whole, side by side
-test: layout model
+test: layout model extract
 	python3 -m pytest -q tests
 	mkdir -p build/logs
 	status=0; pids=""; \

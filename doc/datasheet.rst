@@ -44,7 +44,7 @@ The block diagram below shows the signal path.
    [gate_switch x8] <-- bias_source[7:0]     |    [offset_dac] 4 to 32 steps a bit
         | gate[7:0]      ^                   |         | dac                +--> electrode
         v                |                   v         v                    |
-   [multibias_core, drawn] --dac--> [output_stage + gain_prescaler] -------+--> [test_path] --> test_pin
+   [multibias_core, drawn] --dac--> [output_stage + gain_prescaler, drawn] +--> [test_path] --> test_pin
         ^ bias_cascode[7:0]           1 always-on and 15 switched sink units     10 kOhm rppd load
         |
    [multibias_generator]  iref 1 uA, held gate line, 255-unit binary DAC

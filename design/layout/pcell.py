@@ -5,7 +5,14 @@
 # The device is flattened into one static cell that gdstk can read.
 
 import os
+import shutil
 import sys
+import tempfile
+
+# The kit's PCell library writes and deletes fixed file names in the
+# temporary folder while it loads, so two builds at once broke each other.
+# Each draw loads it in a folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="pcell-")
 
 KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
 sys.path[:0] = [KIT, os.path.join(KIT, "pycell4klayout-api", "source", "python")]
@@ -29,4 +36,7 @@ def draw(out, name, pcell, params):
 if __name__ == "__main__":
     if len(sys.argv) < 4:
         sys.exit("usage: pcell.py OUT.gds CELL PCELL key=value ...")
-    draw(sys.argv[1], sys.argv[2], sys.argv[3], dict(arg.split("=", 1) for arg in sys.argv[4:]))
+    try:
+        draw(sys.argv[1], sys.argv[2], sys.argv[3], dict(arg.split("=", 1) for arg in sys.argv[4:]))
+    finally:
+        shutil.rmtree(tempfile.tempdir, ignore_errors=True)

@@ -6,7 +6,7 @@ The amplitude is set by a multibias DAC. Eight identical, fully cascoded sg13_hv
 
 Two static 4-bit settings set the range, so that I = (G+1)/16 x (code + 4·O) x 235.3 nA. The gain prescaler switches groups of 1, 2, 4 and 8 of the sink's sixteen equal output units beside one that is always on, so full scale runs from 3.75 uA at gain 0 to 60 uA at gain 15 while the generator and core keep their currents. The offset DAC is four more branches like the core's on bias lines 2 to 5, which add 4 to 60 steps ahead of the gain, up to 74.1 uA at the largest setting.
 
-The twins and branches are drawn by a gdstk script from the kit's PCells, each bit's twin and branch placed common-centroid, and every bench of the channel simulates that core from its extraction.
+The multibias core, the output stage and the gain prescaler are drawn by gdstk scripts from the kit's PCells, with each block's matched units placed common-centroid, and every bench of the channel simulates the three from their extraction.
 
 ## 1. Block diagram
 
@@ -22,7 +22,7 @@ The twins and branches are drawn by a gdstk script from the kit's PCells, each b
       v                |                   | dac                            +--> electrode (10 kOhm to vmid)
  [multibias_core, drawn] --dac--+----------+                                |
       ^ bias_cascode[7:0]       v                                           |
-      |                  [output_stage] + [gain_prescaler] ----------------+--> [test_path] --> test_pin
+      |                  [output_stage, drawn] + [gain_prescaler, drawn] --+--> [test_path] --> test_pin
  [multibias_generator]    NMOS sink, 4 input units, 1 always-on   10 kOhm rppd load
   iref 1 uA, 17-unit      and 15 switched output units (1+2+4+8) --> electrode, or PMOS mirror
   reference, 255-unit     PMOS source x1 --> electrode, or vss
@@ -159,12 +159,12 @@ The table below lists where things are.
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and the top level `osastim_channel` with its estimated wire loads |
 | `benches/` | sign-off benches, plain ngspice decks that include the top level, and their fixture |
-| `design/layout/` | the core's layout script, its PCell helper and its picture |
+| `design/layout/` | the layout scripts of the core, the output stage and the gain prescaler, the PCell helper and the picture script |
 | `design/` | block benches (`design/blocks.toml`), crossings (`design/crossings.toml`), mismatch budget, gm/ID sweep, the linearity hold comparison, the sequencer-timing bench, the plain pulse deck, the edge-charge deck, the carry-step check (`design/carry_check.toml`), the 256-code linearity bench (`design/linearity_full.toml`) and its comparison with the carry-step bench (`design/carry_compare.py`), the wake-spike deck with its attempts (`design/wake_spike.toml`) and the pulse plot |
 | `models/` | the Verilog-A model of the channel and the generated model card of the record seed |
 | `rtl/` | the test sequencer and its co-simulation wrapper |
 | `flow/` | the sequencer's OpenROAD flow script, configuration and constraints |
 | `tester/` | the tester procedure (`python3 -m tester`) and the linearity arithmetic that the benches share |
 | `tests/` | pytest tests, test cases and the planted faults |
-| `signoff/` | the locked limits, both configurations and the pending list |
+| `signoff/` | the locked limits, the four configurations and the pending list |
 | `doc/` | datasheet, design review, failures, mismatch budget, crossings and plots |
