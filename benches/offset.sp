@@ -5,7 +5,21 @@ offset bench, offset steps at gain 15 and the largest current
 
 * A transient from power-up that steps the offset while the phase is on, for
 * the same reason as the gain bench (failures document, section 2.20).
+
+* Every cell is included, so that the deck also serves the offset DAC's own
+* configuration, which lists the offset DAC alone. Signoff replaces the
+* copies of the cells that a configuration lists.
 .include ../cells/osastim_channel.spice
+.include ../cells/level_shifter.spice
+.include ../cells/control_shifter.spice
+.include ../cells/phase_control.spice
+.include ../cells/gate_switch.spice
+.include ../cells/multibias_generator.spice
+.include ../cells/multibias_core.spice
+.include ../cells/output_stage.spice
+.include ../cells/gain_prescaler.spice
+.include ../cells/offset_dac.spice
+.include ../cells/test_path.spice
 .include bench_fixture.spice
 
 .param high = {vdd_logic}
