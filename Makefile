@@ -2,7 +2,8 @@
 # Makefile   layout, plots, tests and sign-off
 # ---------------------------------------------------------------------------
 
-CONFIGS   := signoff/osastim.toml signoff/multibias_core.toml signoff/output_stage.toml signoff/gain_prescaler.toml
+CONFIGS   := signoff/osastim.toml signoff/multibias_core.toml signoff/output_stage.toml signoff/gain_prescaler.toml \
+             signoff/offset_dac.toml
 PULSE     := build/signoff/osastim.sim.pulse/spec/pulse/typical/pulse.dat
 CORE      := build/gds/multibias_core.gds
 OUTPUT    := build/gds/output_stage.gds
@@ -37,9 +38,9 @@ layout:
 	python3 design/layout/gain_prescaler.py $(PRESCALER)
 	python3 design/layout/offset_dac.py $(OFFSET)
 
-# extracted netlists of the drawn output stage and gain prescaler, with
-# their fingers merged, for the channel's benches
-MERGED := output_stage gain_prescaler
+# extracted netlists of the drawn output stage, gain prescaler and offset
+# DAC, with their fingers merged, for the channel's benches
+MERGED := output_stage gain_prescaler offset_dac
 extract: layout
 	for cell in $(MERGED); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
 	mkdir -p build/extracted/merged

@@ -1,9 +1,9 @@
 # ---------------------------------------------------------------------------
 # plot_layout.py   picture of a GDS cell with the kit's layer colours
 # ---------------------------------------------------------------------------
-# Generator of doc/plots/multibias_core.png, output_stage.png and
-# gain_prescaler.png (make layout-plot), run by klayout -zz with -rd gds=...
-# -rd png=...
+# Generator of doc/plots/multibias_core.png, output_stage.png,
+# gain_prescaler.png and offset_dac.png (make layout-plot), run by klayout
+# -zz with -rd gds=... -rd png=...
 
 import pya
 
