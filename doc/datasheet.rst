@@ -639,6 +639,56 @@ as the one made at commit 5a54605.
 
 .. image:: plots/multibias_core.png
 
+The output stage is drawn by ``design/layout/output_stage.py``. The NMOS
+input units and the always-on sink unit sit in one row as D A A B A A D,
+each cascode over its bottom, and the PMOS mirror's input and output
+units as A B B A A B B A, with dummies at the ends. The mirrors lie left
+of a vertical port bus and the bias, steering and clamp devices right of
+it. A ptap ring at vss surrounds each NMOS part and an ntap ring at vdd
+each PMOS part, so rings stand between the NMOS and PMOS devices.
+
+.. image:: plots/output_stage.png
+
+The gain prescaler is drawn by ``design/layout/gain_prescaler.py``. Its
+fifteen units and four dummies sit in one row, each cascode over its
+bottom, in the order below, where a number is a unit's gain group and D a
+dummy. Groups 1 to 3 are mirrored about the centre slot, which is kept
+for the output stage's always-on unit and holds a dummy here, and group
+0 sits one slot beside it. A ptap ring at vss surrounds the row, and the
+pass and pull-down devices of each group stand beside it.
+
+::
+
+   D 3 2 3 1 3 2 3 D D 0 3 2 3 1 3 2 3 D
+
+.. image:: plots/gain_prescaler.png
+
+The offset DAC is drawn by ``design/layout/offset_dac.py`` from the core's
+branch stacks: its four branches in one row with a dummy at each end,
+under one n-well at vdd, and each cascode in its own n-well tied to its
+source.
+
+.. image:: plots/offset_dac.png
+
+The table below gives the area of each drawn block and its sign-off, each
+configuration with zero DRC errors, an LVS match and its row at every
+corner on the block's extraction.
+
+================ ========= ========================= ==================
+Block            Area um2  Row on the extraction     Run
+================ ========= ========================= ==================
+multibias_core   7981      full_scale, error_pct     CI, AREACOMMIT
+output_stage     AREAOUT   full_scale, error_pct     CI, AREACOMMIT
+gain_prescaler   AREAPRE   gain, error_pct           CI, AREACOMMIT
+offset_dac       AREAOFF   offset, error_lsb         CI, AREACOMMIT
+================ ========= ========================= ==================
+
+The channel's configuration takes the output stage, prescaler and offset
+DAC from Magic's netlists with their parallel fingers merged into one
+device each (``make extract``), every wiring capacitance kept, because a
+device a finger made every bench about 70 % slower (failures document,
+section 4.6). The core is taken from Magic's netlist as it stands.
+
 11. Open items
 ==============
 

@@ -496,3 +496,86 @@ channel.
        for the INL and the transfer curve (failures document, section
        2.23).
      - ``dnl`` and ``dnl_mismatch`` rows; CI's CPU time in the README.
+
+8. Findings while drawing the output stage and prescaler and testing the settings
+=================================================================================
+
+The table lists what the drawn output stage and gain prescaler, the
+production test of the settings and their CI runs found. The runs named
+are the CI runs of commits 0d93431 and df1bb21.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - No.
+     - Case
+     - Severity
+     - Result
+     - Covered by
+   * - D1
+     - The extracted output stage and prescaler give the full-scale and
+       gain figures of their schematics to every printed digit, so rows
+       on settled currents check their devices and wiring, not a
+       gradient across them.
+     - low
+     - The output stage places its NMOS units as D A A B A A D and its
+       PMOS mirror as A B B A A B B A, and the prescaler spreads every
+       group about its centre slot (datasheet, section 10). Gradients
+       are not simulated.
+     - ``full_scale`` row of the output stage's configuration and
+       ``gain`` row of the prescaler's, on Magic's extraction; LVS.
+   * - D2
+     - The prescaler's one-unit group sits one slot off its centre, and
+       the always-on unit, which sets full scale at gain 0, is drawn in
+       the output stage and not at the prescaler's centre slot, which
+       holds a dummy. A gradient between the two blocks reaches the gain
+       error.
+     - low
+     - Stated. Both blocks use the same unit, and the gain-0 rows over
+       20 seeds hold with the kit's mismatch.
+     - ``gain_error`` and ``gain_zero`` seed rows, not a gradient run.
+   * - D3
+     - Magic writes each finger as a device, which made every bench of
+       the channel about 70 % slower and CI 2,531 s long (run of commit
+       0d93431).
+     - medium
+     - The channel simulates each drawn block's extraction with its
+       parallel fingers merged, every wiring capacitance kept (failures
+       document, section 4.6).
+     - CI's wall and CPU time in the README.
+   * - D4
+     - The planted faults that patch the schematics of the output stage
+       and prescaler were not caught (run of commit 0d93431), because
+       the channel takes both blocks from their layouts.
+     - medium
+     - Both stay as listed misses. The same unit dropped in schematic
+       and layout alike is planted in each block's configuration
+       (failures document, section 4.8).
+     - Faults output_unit_dropped_drawn and gain_unit_dropped_drawn;
+       pending list.
+   * - D5
+     - A gain or offset that changes while the channel is awake would
+       reach the electrode unsettled.
+     - medium
+     - The sequencer changes a setting one cycle after enable falls and
+       waits its full lead after enable rises. Its bench checks that no
+       setting moves while enable is above 10 % of its swing.
+     - ``sequencer_failures`` and ``sequencer_settings_steps`` rows; the
+       wakeup bench's wake after a gain and offset change.
+   * - D6
+     - On the model card the tester reads offset errors of up to 0.229
+       LSB, because the card's offset weights are nominal while its code
+       step carries the record seed's mismatch.
+     - low
+     - Stated in the datasheet, section 8. The row compares the tester
+       with the model's own currents.
+     - ``tester_offset`` and ``tester_gain`` rows.
+   * - D7
+     - No bench runs the transistor channel through the sequencer's 2 us
+       power-downs with a setting change inside them. ``make dwell``
+       steps the codes alone.
+     - low
+     - Not built. The wakeup bench covers one wake after a gain and
+       offset change made in power-down.
+     - Pending list (settings_dwell); ``wakeup`` row.

@@ -877,3 +877,55 @@ and the one that was built is judged by the linearity bench in CI.
    The first DRC run of the prescaler found eight Pin.e errors. The
    gain_b port pins were 0.3 um squares on 0.2 um Metal1 drops. The last
    0.5 um of each drop is now drawn 0.3 um wide.
+
+4.5 Parallel PCell draws breaking each other
+   In the CI run of commit 0d93431 the build of the core's planted fault
+   failed. The kit's PCell library writes and deletes fixed file names in
+   the temporary folder while it loads (bondpad_code_pre.py), and the
+   prescaler's fault build loaded it at the same moment. ``pcell.py`` now
+   gives each draw a temporary folder of its own.
+
+4.6 Channel benches slowed by the extracted fingers
+   In the same run every bench of the channel took about 70 % longer than
+   in the run of commit eeb3f45 (14,554 s against 8,570 s over all runs,
+   and 2,531 s of CI wall time), because Magic writes each gate finger as
+   a device of its own. The output stage came to 175 devices against the
+   schematic's 40, and the prescaler to 126 against 42. ``make extract``
+   now takes Magic's netlist of each block from the block's own
+   configuration and merges the fingers that share all four nets and
+   their length (``design/layout/merge_fingers.py``), keeping every wiring
+   capacitance, and the channel's configuration simulates that netlist.
+   The merged output stage has 22 devices. signoff checks that it matches
+   the schematic. The offset bench at the slow corner took 251 s with the
+   merged netlists against 211 s from the schematics (``signoff sim`` on
+   commit 8a6604e, one run each).
+
+4.7 Offset bench stopping at the slow corner
+   In the same run the offset bench stopped at the slow corner with a time
+   step too small at code0, 7.51 us in, as the channel woke. That run took
+   the output stage and prescaler from Magic's netlists, one device a
+   finger. With the merged netlists the same bench went through at the
+   slow corner
+   (``signoff sim`` on commit 8a6604e). The cause was not traced further,
+   and the stop belongs with the first-wake stops on the pending list
+   (first_wake_stop).
+
+4.8 Schematic faults of drawn blocks
+   In the same run the planted faults that drop a unit from the
+   schematics of the output stage (anodic_gain_three) and the prescaler
+   (gain_group3_unit_missing) were not caught. The channel takes both
+   blocks from their layouts, so a patched schematic no longer reaches its
+   benches. Both stay in the channel's configuration as listed misses. The
+   same unit dropped in the schematic and the layout script alike is
+   planted in each block's own configuration (output_unit_dropped_drawn
+   and gain_unit_dropped_drawn), where the block's row must catch it.
+
+4.9 Output-stage fault stopping at power-up
+   In the CI run of commit df1bb21 the output stage's planted fault
+   (output_unit_dropped_drawn) read 45.26 uA and 45.09 uA of anodic full
+   scale at slow and fast, but its typical run stopped with a time step
+   too small at code2, 0.39 us into the supply ramp. The clean block ran
+   at every corner. The full-scale deck no longer carries the power-up
+   breakpoints (section 2.24), and the faulty netlist, with a dummy in
+   place of a source unit, met the ramp differently. The fault stands on
+   the pending list as a listed miss, and the stop is not traced.

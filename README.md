@@ -143,9 +143,9 @@ On a fresh machine, `bash .ci/run` installs the packages the project uses (make 
 
 ## 4. Sign-off
 
-`signoff` is the project's sign-off tool, and the project needs it. It runs every bench at the three corners, with 20 fixed mismatch seeds where a row asks for them, and holds each figure to its limit. For the drawn core it also requires zero DRC errors and an LVS match, and simulates the extracted netlist. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every row not yet met and every part of the specification not yet built.
+`signoff` is the project's sign-off tool, and the project needs it. It runs every bench at the three corners, with 20 fixed mismatch seeds where a row asks for them, and holds each figure to its limit. For every drawn block it also requires zero DRC errors and an LVS match, and simulates the extracted netlist. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every row not yet met and every part of the specification not yet built.
 
-Two configurations are signed off. `signoff/osastim.toml` holds every row of the specification and of the project on the whole channel, with the core taken from its layout. `signoff/multibias_core.toml` holds the drawn core alone, with its DRC, LVS and one full-scale row on the channel built around the extracted core.
+Five configurations are signed off. `signoff/osastim.toml` holds every row of the specification and of the project on the whole channel, with the multibias core, the output stage, the gain prescaler and the offset DAC taken from their layouts. The last three are simulated from Magic's netlists with their parallel fingers merged (`make extract`, failures document, section 4.6). `signoff/multibias_core.toml`, `signoff/output_stage.toml`, `signoff/gain_prescaler.toml` and `signoff/offset_dac.toml` each hold one drawn block alone, with its DRC, LVS and one row (full scale, full scale, gain and offset) on the channel built around the block's extraction.
 
 Five planted faults are run in CI. `tests/faults/anodic_gain_three.patch` drops one output unit of the PMOS mirror, which the anodic full-scale row catches. `tests/faults/gate_switch_bit3_swapped.patch` exchanges the controls of bit 3's gate switch at the top level, so that branch stays off at code 255. The transistor full scale falls to 58.3 uA, still inside the full-scale rows, and the model's characterisation of the blocks does not see the top level's wiring, so the model row (model_full_scale) catches it. `tests/faults/core_cascode_well_vdd.patch` ties every branch cascode's n-well to vdd in the layout script, which LVS catches. `tests/faults/sequencer_no_gap.patch` removes the gap between the phases in the sequencer, which its d_cosim bench catches. `tests/faults/gain_group3_unit_missing.patch` drops one unit from the gain group of bit 3, so every gain from 8 to 15 loses a sixteenth of full scale, which the gain row (gain_error) catches. All five were caught in the CI run of commit eeb3f45. The no-gap patch was then regenerated for the sequencer's gain and offset steps. Applied to a copy of commit 10a71f4, it made the sequencer bench count 1412 failures (`signoff sim signoff/osastim.toml sequencer` in that copy), and it has not been through a CI run yet.
 
