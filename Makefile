@@ -7,6 +7,7 @@ PULSE     := build/signoff/osastim.sim.pulse/spec/pulse/typical/pulse.dat
 CORE      := build/gds/multibias_core.gds
 OUTPUT    := build/gds/output_stage.gds
 PRESCALER := build/gds/gain_prescaler.gds
+GENERATOR := build/gds/multibias_generator.gds
 MODEL     := build/models/osastim_channel.osdi
 
 .PHONY: all pulse plots layout layout-plot model record record-compare dwell edge-charge plain-pulse linearity-full test gmid mismatch crossings clean
@@ -34,6 +35,7 @@ layout:
 	python3 design/layout/multibias_core.py $(CORE)
 	python3 design/layout/output_stage.py $(OUTPUT)
 	python3 design/layout/gain_prescaler.py $(PRESCALER)
+	python3 design/layout/multibias_generator.py $(GENERATOR)
 
 # behavioural model, compiled for ngspice
 model: $(MODEL)
@@ -46,6 +48,7 @@ layout-plot: layout
 	klayout -zz -r design/layout/plot_layout.py -rd gds=$(CORE) -rd png=doc/plots/multibias_core.png
 	klayout -zz -r design/layout/plot_layout.py -rd gds=$(OUTPUT) -rd png=doc/plots/output_stage.png -rd width=1200
 	klayout -zz -r design/layout/plot_layout.py -rd gds=$(PRESCALER) -rd png=doc/plots/gain_prescaler.png
+	klayout -zz -r design/layout/plot_layout.py -rd gds=$(GENERATOR) -rd png=doc/plots/multibias_generator.png
 
 # CI's test command: every configuration, whole, side by side
 test: layout model

@@ -3,7 +3,20 @@ linearity bench, DNL at gain 15 at every carry
 * linearity.sp   DNL of both phases at every carry length
 * ---------------------------------------------------------------------------
 
+* Every cell is included, so that the deck also serves the generator's own
+* configuration, which lists the generator alone. Signoff replaces the
+* copies of the cells that a configuration lists.
 .include ../cells/osastim_channel.spice
+.include ../cells/level_shifter.spice
+.include ../cells/control_shifter.spice
+.include ../cells/phase_control.spice
+.include ../cells/gate_switch.spice
+.include ../cells/multibias_generator.spice
+.include ../cells/multibias_core.spice
+.include ../cells/output_stage.spice
+.include ../cells/gain_prescaler.spice
+.include ../cells/offset_dac.spice
+.include ../cells/test_path.spice
 .include bench_fixture.spice
 
 .param high = {vdd_logic}
