@@ -84,6 +84,7 @@ LINE_CLEAR = 0.80     # stack lines from unit lines
 GATE_LINE = 0.60      # unit_gate Metal2 line, left of the leftmost bar
 CONT, CONT_PITCH = 0.16, 0.36
 VIA, VIA_PAD = 0.19, 0.37
+PAD_LENGTH = 0.45     # a lone Metal2 pad, for M2.d (0.144 um2)
 SMALL_GAP = 1.00      # small device to small device
 BRIDGE_GAP = 0.60     # switch to its cascode
 WELL_GAP = 2.00       # NMOS to the PMOS n-well
@@ -316,6 +317,7 @@ def small_devices(canvas, folder, devices, x, y, ring_y, top, lines, tracks):
             if net.endswith("_unit"):
                 via1(canvas, column, y + 0.30)
                 via2(canvas, column, y + 0.30)
+                rect(canvas, M2, column - VIA_PAD / 2, y + 0.30 - VIA_PAD / 2, column + VIA_PAD / 2, y + 0.30 + PAD_LENGTH - VIA_PAD / 2)
                 lines[net] = column
             elif net.endswith("_switched"):
                 bridges.setdefault(net, []).append(column)
@@ -434,7 +436,8 @@ def multibias_generator(folder):
 
     # every track, then the ports on Metal2 and the unused enable_b
     for (net, level), xs in tracks.items():
-        rect(canvas, M2, min(xs) - VIA_PAD / 2, level - TRACK_W / 2, max(xs) + VIA_PAD / 2, level + TRACK_W / 2)
+        reach = max(VIA_PAD, PAD_LENGTH - (max(xs) - min(xs))) / 2
+        rect(canvas, M2, min(xs) - reach, level - TRACK_W / 2, max(xs) + reach, level + TRACK_W / 2)
     enable_y = y + BELOW["enable"]
     port(canvas, M2_LABEL, M2_PIN, "enable", min(tracks[("enable", enable_y)]), enable_y)
     vdd_y = y + tallest + ABOVE["vdd"]
