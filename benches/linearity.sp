@@ -154,16 +154,20 @@ tran 1u $&time 0 1u
 let magnitude = abs(i(v.xload.vmeter))
 
 * Headroom of the generator's bit 7 at code 255, cathodic. The unit is the
-* upper device of the stack, whose lower device works in triode.
-let index = 0
-while sequence[index] < 255
-  let index = index + 1
+* upper device of the stack, whose lower device works in triode. The
+* generator's own configuration sets generator_extracted and skips it,
+* because the extraction renumbers the devices and has no xbit7_unit.
+if $?generator_extracted = 0
+  let index = 0
+  while sequence[index] < 255
+    let index = index + 1
+  end
+  let at = begin[index + 1] - lead
+  let unit_headroom = v(xchannel.xgenerator.bit7_unit) - v(xchannel.xgenerator.bit7_stack) - @n.xchannel.xgenerator.xbit7_unit.nsg13_hv_nmos[vdss]
+  let cascode_headroom = v(xchannel.bias_cascode7) - v(xchannel.xgenerator.bit7_switched) - @n.xchannel.xgenerator.xbit7_cascode.nsg13_hv_nmos[vdss]
+  meas tran bit7_unit_headroom_v find unit_headroom at=$&at
+  meas tran bit7_cascode_headroom_v find cascode_headroom at=$&at
 end
-let at = begin[index + 1] - lead
-let unit_headroom = v(xchannel.xgenerator.bit7_unit) - v(xchannel.xgenerator.bit7_stack) - @n.xchannel.xgenerator.xbit7_unit.nsg13_hv_nmos[vdss]
-let cascode_headroom = v(xchannel.bias_cascode7) - v(xchannel.xgenerator.bit7_switched) - @n.xchannel.xgenerator.xbit7_cascode.nsg13_hv_nmos[vdss]
-meas tran bit7_unit_headroom_v find unit_headroom at=$&at
-meas tran bit7_cascode_headroom_v find cascode_headroom at=$&at
 
 * readings, by phase in the order taken
 let cathodic = vector(points)

@@ -16,8 +16,9 @@
 # A slot (row, column) counts from the centre stack. Bit 0 holds the centre,
 # each 17-unit group one triplet (0, 2a) (-1, -a) (+1, -a), and every other
 # unit comes in a pair (r, c) (-r, -c). Every group's centroid is therefore
-# the centre slot in x and in y, and a linear gradient in either direction
-# shifts every group's mean current alike, which the reference cancels.
+# the centre slot in x and in y, so a linear gradient in either direction
+# moves the mean unit current of every group, the reference included, by
+# the same fraction, and the bit ratios hold.
 # The reference takes the pairs next to the centre; the other groups' pairs
 # are dealt out in proportion to their weights, nearest the centre first,
 # so each group spreads evenly from the centre to the ends.
@@ -102,7 +103,6 @@ TGO_ENC = 0.50
 # GDS layers (layer, datatype)
 ACTIV, POLY, CONTACT, PSD, NWELL, TGO = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (44, 0)
 M1, M1_PIN, M1_LABEL = (8, 0), (8, 2), (8, 25)
-VIA1 = (19, 0)
 M2, M2_PIN, M2_LABEL = (10, 0), (10, 2), (10, 25)
 VIA2, M3 = (29, 0), (30, 0)
 BOUNDARY = (189, 0)
