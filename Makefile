@@ -3,12 +3,13 @@
 # ---------------------------------------------------------------------------
 
 CONFIGS   := signoff/osastim.toml signoff/multibias_core.toml signoff/output_stage.toml signoff/gain_prescaler.toml \
-             signoff/offset_dac.toml
+             signoff/offset_dac.toml signoff/multibias_generator.toml
 PULSE     := build/signoff/osastim.sim.pulse/spec/pulse/typical/pulse.dat
 CORE      := build/gds/multibias_core.gds
 OUTPUT    := build/gds/output_stage.gds
 PRESCALER := build/gds/gain_prescaler.gds
 OFFSET    := build/gds/offset_dac.gds
+GENERATOR := build/gds/multibias_generator.gds
 MODEL     := build/models/osastim_channel.osdi
 
 .PHONY: all pulse plots layout layout-plot extract model record record-compare dwell edge-charge plain-pulse linearity-full test gmid mismatch crossings clean
@@ -37,6 +38,7 @@ layout:
 	python3 design/layout/output_stage.py $(OUTPUT)
 	python3 design/layout/gain_prescaler.py $(PRESCALER)
 	python3 design/layout/offset_dac.py $(OFFSET)
+	python3 design/layout/multibias_generator.py $(GENERATOR)
 
 # extracted netlists of the drawn output stage, gain prescaler and offset
 # DAC, with their fingers merged, for the channel's benches
@@ -60,6 +62,7 @@ layout-plot: layout
 	klayout -zz -r design/layout/plot_layout.py -rd gds=$(OUTPUT) -rd png=doc/plots/output_stage.png -rd width=1200
 	klayout -zz -r design/layout/plot_layout.py -rd gds=$(PRESCALER) -rd png=doc/plots/gain_prescaler.png
 	klayout -zz -r design/layout/plot_layout.py -rd gds=$(OFFSET) -rd png=doc/plots/offset_dac.png -rd width=1200
+	klayout -zz -r design/layout/plot_layout.py -rd gds=$(GENERATOR) -rd png=doc/plots/multibias_generator.png
 
 # CI's test command: every configuration, whole, side by side
 test: layout model extract

@@ -90,8 +90,8 @@ xprescaler dac ncascode sink_drain
 * ---------------------------------------------------------------------------
 * Estimated wire loads
 * ---------------------------------------------------------------------------
-* The lines of the core, the output stage and the gain prescaler come from
-* their extracted layouts. What is left is estimated from the floorplan.
+* The lines of the core, output stage, gain prescaler and offset DAC come
+* from their extracted layouts. What is left is estimated from the floorplan.
 * core lines 2 to 5 routed on to the offset DAC and its switches
 cwire_source2  bias_source2  vss 30f
 cwire_source3  bias_source3  vss 30f
