@@ -929,3 +929,16 @@ and the one that was built is judged by the linearity bench in CI.
    breakpoints (section 2.24), and the faulty netlist, with a dummy in
    place of a source unit, met the ramp differently. The fault stands on
    the pending list as a listed miss, and the stop is not traced.
+
+4.10 Generator in the channel
+   With the generator's extraction merged like the other blocks (1,138
+   devices into 52) and taken by the channel's configuration, the linearity
+   bench stopped at typical with a time step too small at code0, 0.40 us
+   into the supply ramp. With Magic's netlist as it stands, one device a
+   finger, the same bench went through at typical with the DNL of the
+   schematic (-0.0983 LSB), but the generator would then hold more devices
+   than the rest of the channel (``signoff sim`` of the linearity bench at
+   typical, on the sources of commit a335353 with the generator's layout key
+   added). The stop is not traced. The channel takes the generator from its
+   schematic for now, and its own configuration judges the drawn generator
+   on Magic's netlist.
