@@ -116,3 +116,43 @@ With them, the step from 127 to 128 spreads by 0.46 LSB one sigma over
 the 20 seeds, and seed 12 reads -1.437 LSB there (CI run of commit
 f6338fc), over the stretch row's
 1 LSB (failures document, section 2.23).
+
+
+3. Drawn generator against its schematic
+========================================
+
+The drawn generator was compared with its schematic in the linearity bench
+over mismatch seeds at typical, outside CI. The extraction holds each of
+the 646 unit devices apart, each with a mismatch draw of its own, where
+the schematic draws once for each bit's device of 2^k fingers. The seeds
+of the two runs are therefore different draws of the same statistics, and
+only their spread can be compared. The extracted run was stopped after 9
+of its 20 seeds, because each took about 4 minutes of CPU.
+
+The table below gives the largest DNL magnitude of each seed, both phases,
+from ``signoff sim signoff/multibias_generator.toml linearity --corner
+typical --samples 20`` (extracted generator) and ``signoff sim
+signoff/osastim.toml linearity --corner typical --samples 20`` (generator
+from its schematic), both on commit d7b8b3c.
+
+========= ============= =============
+Seed      Extracted     Schematic
+========= ============= =============
+1         0.333         0.465
+2         0.883         0.443
+3         0.256         0.320
+4         0.497         0.790
+5         0.201         0.258
+6         0.848         0.202
+7         0.404         0.509
+8         0.387         0.209
+9         0.576         0.436
+10 to 20  not run       0.157 to 1.438
+========= ============= =============
+
+Over seeds 1 to 9 the extracted generator reads 0.20 to 0.88 LSB, with a
+mean of 0.49 LSB, and the schematic 0.20 to 0.79 LSB, with a mean of 0.40
+LSB. The schematic's worst of 20 seeds is seed 12 at 1.438 LSB, the miss
+of the stretch row. Nine seeds are too few to tell the two spreads apart,
+and the comparison over all 20 seeds stays open on the pending list
+(generator_seed_comparison).
