@@ -102,13 +102,14 @@ phases high the interlock blocks both.
 
 The table below gives every limit of the specification, and the project's
 two peak rows, with the figure at each corner. The figures come from the
-CI run of commit eeb3f45 (``signoff run signoff/osastim.toml`` in ``bash
+CI run of commit bb193a0 (``signoff run signoff/osastim.toml`` in ``bash
 .ci/run`` on a fresh clone), except the INL, which comes from the 256-code
 bench outside CI (``make linearity-full CORNER=...`` on commit f6338fc,
 whose 256-code deck is unchanged).
-Full scale and phase mismatch are simulated with the multibias core taken
-from its extracted layout, every other figure from the schematic with
-estimated wire loads, all with nominal devices unless seeds are named.
+Every figure is simulated with the multibias core, output stage, gain
+prescaler and offset DAC taken from their extracted layouts and the other
+blocks from their schematics with estimated wire loads, all with nominal
+devices unless seeds are named.
 
 ========================== ============= ====== ========= ========= ========= ==========
 Parameter                  Limit         Unit   Typical   Slow      Fast      Source
@@ -118,12 +119,12 @@ Full scale, anodic         57 to 63      uA     60.207    60.120    60.348    ex
 Phase mismatch             at most 2     %      0.031     0.012     0.139     extracted
 DNL, most negative         at least -0.9 LSB    -0.098    -0.113    -0.084    schematic
 INL, largest magnitude                   LSB    0.062     0.071     0.124     schematic
-Compliance drift           at most 2     %      0.021     0.019     0.023     schematic
-Wake-up to 1 %             at most 20    us     8.91      9.13      8.89      schematic
-Power-down current         at most 200   nA     1.14      0.35      42.8      schematic
+Compliance drift           at most 2     %      0.022     0.019     0.024     schematic
+Wake-up to 1 %             at most 20    us     8.93      9.13      8.90      schematic
+Power-down current         at most 200   nA     1.14      0.35      42.4      schematic
 Active power, full scale   at most 0.8   mW     0.520     0.471     0.570     schematic
-Charge error of a phase    at most 5     %      0.38      0.23      0.65      schematic
-Phase-start peak           at most 110   %      101.47    101.45    101.64    schematic
+Charge error of a phase    at most 5     %      0.38      0.22      0.65      schematic
+Phase-start peak           at most 110   %      100.89    100.97    100.75    schematic
 Wake peak                  at most 110   %      100.01    100.01    100.00    schematic
 ========================== ============= ====== ========= ========= ========= ==========
 
@@ -145,16 +146,18 @@ range over the seeds.
 =============================== ============= ====== ================== ==========
 Parameter                       Limit         Unit   20 seeds           Source
 =============================== ============= ====== ================== ==========
-Full scale, cathodic            57 to 63      uA     59.50 to 60.93     extracted
-Full scale, anodic              57 to 63      uA     59.46 to 60.91     extracted
-Phase mismatch                  at most 2     %      0.023 to 0.514     extracted
-DNL, largest magnitude          at most 1     LSB    0.163 to 1.437     schematic
+Full scale, cathodic            57 to 63      uA     59.48 to 61.01     extracted
+Full scale, anodic              57 to 63      uA     59.51 to 61.29     extracted
+Phase mismatch                  at most 2     %      0.007 to 0.522     extracted
+DNL, largest magnitude          at most 1     LSB    0.155 to 1.438     schematic
 =============================== ============= ====== ================== ==========
 
 The DNL over mismatch is a stretch row of the specification, which gates
 nothing. It is missed at seed 12, whose step from 127 to 128 reads
--1.437 LSB in both phases, and stands on the pending list. The other 19
-seeds read at most 0.790 LSB (failures document, section 2.23).
+-1.437 LSB in both phases, and stands on the pending list. Seed 14
+stopped with a time step too small after the first wake, so the row read
+19 seeds, and the other 18 read at most 0.790 LSB (failures document,
+sections 2.23 and 4.7).
 
 5. Gain and offset
 ==================
@@ -198,10 +201,8 @@ points (``signoff sim`` of each bench on commit 64e5ddf, against the
 operating points of the fresh-clone run of commit fe814e4).
 
 The table below gives the rows of the gain and offset settings from the
-CI run of commit eeb3f45 (``signoff run signoff/osastim.toml`` in ``bash
-.ci/run`` on a fresh clone). Every figure is simulated with the multibias
-core taken from its extracted layout and every other block from its
-schematic.
+CI run of commit bb193a0 (``signoff run signoff/osastim.toml`` in ``bash
+.ci/run`` on a fresh clone), simulated as in section 4.
 
 =============================== ============== ====== ========= ========= =========
 Parameter                       Limit          Unit   Typical   Slow      Fast
@@ -210,11 +211,11 @@ Gain error, 16 gains            at most 5      %      0.390     0.209     0.761
 Offset error, offsets 1 to 15   at most 1      LSB    0.264     0.175     0.433
 Largest current, cathodic       70.4 to 77.8   uA     74.36     74.27     74.45
 Largest current, anodic         70.4 to 77.8   uA     74.38     74.28     74.55
-DNL at gain 0, most negative    at least -0.9  LSB    -0.124    -0.114    -0.157
+DNL at gain 0, most negative    at least -0.9  LSB    -0.127    -0.114    -0.159
 Active power, largest setting   at most 0.8    mW     0.625     0.567     0.685
-Phase-start peak, three pulses  at most 110    %      101.47    101.45    101.64
-Wake-up, seven wakes            at most 20     us     8.91      9.13      8.89
-Wake peak at gain 0             at most 110    %      724       559       883
+Phase-start peak, three pulses  at most 110    %      100.89    100.97    100.75
+Wake-up, seven wakes            at most 20     us     8.93      9.13      8.90
+Wake peak at gain 0             at most 110    %      851       628       1055
 =============================== ============== ====== ========= ========= =========
 
 The wake peak at gain 0 is not met and stands on the pending list. It is
@@ -307,8 +308,8 @@ slow wakeup run, so it was not kept (failures document, section 1.10).
 
 A wake after 9.5 ms of power-down settles within 2.05 to 3.40 us. The
 first wake after power-up, when every line charges from its rail, takes
-8.89 to 9.13 us, and a wake after a code change made in power-down takes
-3.09 to 3.97 us (wakeup bench, CI run of commit eeb3f45). The 20 us lead of
+8.90 to 9.13 us, and a wake after a code change made in power-down takes
+3.09 to 3.97 us (wakeup bench, CI run of commit bb193a0). The 20 us lead of
 section 3 covers each of them. In each of these wakes the phase is
 asserted together with enable, and the electrode current in the phase's
 direction never exceeds its settled value by more than 0.01 % (row
@@ -349,7 +350,7 @@ after the phase input falls. It then rises for under 2 ns, by up to 13.9 %
 at code 90 at the fast corner (phase_start bench, same run), and falls to
 1 % of the phase current 62 to 71 ns after the edge. At gain 0 the same
 rise reaches 145 % of the 3.76 uA phase current at typical and 173 % at
-fast (phase_start bench, CI run of commit eeb3f45). Each phase starts with
+fast (phase_start bench, CI run of commit bb193a0). Each phase starts with
 a spike against its own direction, 2 to 12 ns after the phase input rises,
 of up to 16.6 uA at typical and 23.3 uA at fast, both at code 90.
 
@@ -594,7 +595,7 @@ to 1 %, full scale by the specification and the other two settings by the
 project. Full scale is read from the full-scale transient, the two other
 settings from a transient that changes them with the phase on, because an
 operating point failed at the fast corner (failures document, section
-2.20). The figures come from the CI run of commit eeb3f45.
+2.20). The figures come from the CI run of commit bb193a0.
 
 =============================== ======= ======= ======= =======
 Setting                         Unit    Typical Slow    Fast
@@ -670,18 +671,35 @@ source.
 
 .. image:: plots/offset_dac.png
 
+The generator is drawn by ``design/layout/multibias_generator.py``. Its
+323 unit stacks (255 binary, 17 reference, 17 cascode-bias and two
+output sinks of 17) stand in three rows of 107, 109 and 107, each stack
+one PCell of two 0.3 um fingers of 10 um in series, with a dummy at each
+row end, dummy rows above and below, and ptap bands between the rows
+inside a ptap ring. Bit 0 holds the centre slot, and every group's units
+are placed in pairs mirrored through the centre, the 17-unit groups with
+one triplet, so every group's centroid lies exactly at the centre in
+both directions and a linear gradient moves every bit and the reference
+alike. The script prints the placement map and asserts every centroid.
+The switches, cascodes and bias devices stand in one row above the
+array. The channel's configuration still takes the generator from its
+schematic (section 11).
+
+.. image:: plots/multibias_generator.png
+
 The table below gives the area of each drawn block and its sign-off, each
 configuration with zero DRC errors, an LVS match and its row at every
 corner on the block's extraction.
 
-================ ========= ========================= ==================
-Block            Area um2  Row on the extraction     Run
-================ ========= ========================= ==================
-multibias_core   7981      full_scale, error_pct     CI, AREACOMMIT
-output_stage     AREAOUT   full_scale, error_pct     CI, AREACOMMIT
-gain_prescaler   AREAPRE   gain, error_pct           CI, AREACOMMIT
-offset_dac       AREAOFF   offset, error_lsb         CI, AREACOMMIT
-================ ========= ========================= ==================
+=================== ========= ========================= ==================
+Block               Area um2  Row on the extraction     Run
+=================== ========= ========================= ==================
+multibias_core      7981      full_scale, error_pct     CI, bb193a0
+output_stage        17378     full_scale, error_pct     CI, bb193a0
+gain_prescaler      14124     gain, error_pct           CI, bb193a0
+offset_dac          2507      offset, error_lsb         CI, bb193a0
+multibias_generator 8108      linearity, dnl_min_lsb    CI, bb193a0
+=================== ========= ========================= ==================
 
 The channel's configuration takes the output stage, prescaler and offset
 DAC from Magic's netlists with their parallel fingers merged into one
@@ -695,24 +713,33 @@ section 4.6). The core is taken from Magic's netlist as it stands.
 The items below stand on the pending list.
 
 - The wake peak at gain 0 is not met. A spike against the phase's
-  direction of about 27 uA for about 5 ns reaches 7.2 times the settled
-  3.76 uA in a cathodic wake (section 7). The current in the phase's own
-  direction does not overshoot.
-- The output stage, gain prescaler, generator and offset DAC are simulated
-  from their schematics with estimated wire loads, and are not drawn yet.
+  direction of about 32 uA for about 5 ns reaches 8.5 times the settled
+  3.76 uA in a cathodic wake at typical and 10.5 times at fast (section
+  7). The current in the phase's own direction does not overshoot.
+- The channel takes the generator from its schematic with estimated wire
+  loads. With the generator's merged extraction the linearity bench
+  stopped in the supply ramp (failures document, section 4.10).
+- The comparison of the drawn generator with its schematic over 20
+  mismatch seeds ran 9 seeds of the extracted generator (mismatch
+  document, section 3).
 - The stretch row on DNL over 20 mismatch seeds is missed at seed 12
-  (1.437 LSB against 1 LSB, section 4).
+  (1.438 LSB against 1 LSB, section 4).
 - The first wake after power-up can stop a transient with a time step too
-  small where the generator's cascodes start. The 256-code linearity bench
-  stopped two seeds there, and the model bench's settings deck holds its
-  step short over that wake (failures document, section 2.22).
+  small where the generator's cascodes start. Benches stopped there for
+  some seeds and netlists (failures document, sections 2.22 and 4.7), and
+  the model bench's settings deck holds its step short over that wake.
+- Two planted faults that patch the schematics of the output stage and
+  prescaler are no longer reached, because the channel takes both blocks
+  from their layouts, and the output stage's own dropped-unit fault read
+  its miss at slow and fast while its typical run stopped in the supply
+  ramp (failures document, sections 4.8 and 4.9).
 - The linearity bench reads the lowest step of each carry length from a
   transient at reltol 1e-4, not every code from a dc sweep, because no dc
   sweep of the whole channel converged and the 256 codes cost too much CPU
   time for CI.
-- CI takes more than the 100 minutes of CPU time aimed at (173 minutes,
-  in 1557 s of wall time, in the CI run of commit eeb3f45), and the gain
-  and offset benches take 30.4 minutes of CPU against the 30 allowed
-  them.
+- CI takes 2287 s of wall time and 256 minutes of CPU time (CI run of
+  commit bb193a0), over the 30 minutes and 100 minutes aimed at.
+- No bench runs the transistor channel through the sequencer's gain and
+  offset steps with their 2 us power-downs (section 8.1).
 - ``make dwell`` stops at the fast corner with its committed trtol of 100
   (section 8.1).

@@ -31,56 +31,56 @@ The multibias core, the output stage and the gain prescaler are drawn by gdstk s
 
 ## 2. Results
 
-Every figure below comes from one `signoff run signoff/osastim.toml`, made by `bash .ci/run` in a fresh clone of commit eeb3f45. The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 0 C) and fast (ff, 3.6 V, 70 C). The rows on full scale and phase mismatch, and their rows over 20 seeds, are simulated with the multibias core taken from its extracted layout. Every other block, and every other row, is simulated from its schematic with estimated wire loads. signoff's own table for this configuration marks every row "met on the schematic", those on the extracted core included. The benches that judge the function of the first landing run at gain 15 and offset 0. The sequencer rows and the tester's gain and offset rows changed with the production test of the settings after that run. Their figures come from `signoff sim` of each bench on commit 10a71f4, as their status says, and have not been through a CI run yet.
+Every figure below comes from one `signoff run signoff/osastim.toml`, made by `bash .ci/run` in a fresh clone of commit bb193a0. The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 0 C) and fast (ff, 3.6 V, 70 C). Every bench simulates the multibias core, the output stage, the gain prescaler and the offset DAC from their extracted layouts, the last three with their parallel fingers merged (section 4). The generator, the gate switches, the shifters, the phase control and the test path are simulated from their schematics with estimated wire loads. signoff's own table marks every row "met on the schematic", because part of the channel is still taken from its schematic. The benches that judge the function of the first landing run at gain 15 and offset 0.
 
 The table below gives every row of the specification and of the project, with the figure at each corner.
 
 | Row | Limit | Unit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|---|
-| full_scale_cathodic | >= 57, <= 63 | uA | 60.189 | 60.113 | 60.265 | met, extracted core |
-| full_scale_anodic | >= 57, <= 63 | uA | 60.207 | 60.120 | 60.348 | met, extracted core |
+| full_scale_cathodic | >= 57, <= 63 | uA | 60.189 | 60.113 | 60.265 | met |
+| full_scale_anodic | >= 57, <= 63 | uA | 60.207 | 60.120 | 60.348 | met |
 | dnl | >= -0.9 | LSB | -0.098 | -0.113 | -0.084 | met |
-| phase_mismatch | <= 2 | % | 0.031 | 0.012 | 0.139 | met, extracted core |
+| phase_mismatch | <= 2 | % | 0.031 | 0.012 | 0.139 | met |
 | compliance | <= 2 | % |  | 0.019 |  | met |
-| wakeup | <= 20 | us | 8.914 | 9.132 | 8.892 | met |
-| power_down_current | <= 200 | nA |  |  | 42.8 | met |
+| wakeup | <= 20 | us | 8.926 | 9.131 | 8.904 | met |
+| power_down_current | <= 200 | nA |  |  | 42.4 | met |
 | active_power | <= 0.8 | mW | 0.520 |  |  | met |
-| dnl_mismatch (stretch) | <= 1 | LSB | 0.163 to 1.437 over 20 seeds |  |  | missed at seed 12, stretch, pending |
+| dnl_mismatch (stretch) | <= 1 | LSB | 0.155 to 1.438 over 19 seeds, seed 14 stopped |  |  | missed at seed 12, stretch, pending |
 | tester_inl (stretch) | <= 0.25 | LSB | 0.00044 | 0.00046 | 0.00038 | met, model |
-| tester_gain | <= 0.5 | % | 0.00083 | 0.00083 | 0.00076 | met, model, `signoff sim` on 10a71f4 |
-| tester_offset | <= 0.25 | LSB | 0.00035 | 0.00027 | 0.00036 | met, model, `signoff sim` on 10a71f4 |
-| function_typical | <= 5 | % | 0.378 |  |  | met |
-| function | <= 5 | % | 0.378 | 0.225 | 0.652 | met |
-| model_full_scale | <= 1 | % | 0.0027 | 0.0035 | 0.0027 | met, model against extracted core |
-| sequencer_failures | <= 0 |  | 0 |  |  | met, around the model, `signoff sim` on 10a71f4 |
-| sequencer_steps | >= 512 |  | 576 |  |  | met, around the model, `signoff sim` on 10a71f4 |
-| sequencer_settings_steps | >= 576 |  | 576 |  |  | met, around the model, `signoff sim` on 10a71f4 |
-| sequencer_reset | <= 0 |  | 0 |  |  | met, Icarus, `signoff sim` on 10a71f4 |
-| sequencer_route | <= 0 |  | 0 |  |  | met, stock ORFS flow, `signoff sim` on 10a71f4 |
-| sequencer_setup | >= 0 | ns | 798.4 |  |  | met, slow and fast libraries, 5 % derate, `signoff sim` on 10a71f4 |
-| sequencer_hold | >= 0 | ns | 0.131 |  |  | met, slow and fast libraries, 5 % derate, `signoff sim` on 10a71f4 |
+| tester_gain | <= 0.5 | % | 0.00083 | 0.00083 | 0.00076 | met, model |
+| tester_offset | <= 0.25 | LSB | 0.00035 | 0.00027 | 0.00036 | met, model |
+| function_typical | <= 5 | % | 0.377 |  |  | met |
+| function | <= 5 | % | 0.377 | 0.225 | 0.651 | met |
+| model_full_scale | <= 1 | % | 0.0027 | 0.0035 | 0.0027 | met, model |
+| sequencer_failures | <= 0 |  | 0 |  |  | met, around the model |
+| sequencer_steps | >= 512 |  | 576 |  |  | met, around the model |
+| sequencer_settings_steps | >= 576 |  | 576 |  |  | met, around the model |
+| sequencer_reset | <= 0 |  | 0 |  |  | met, Icarus |
+| sequencer_route | <= 0 |  | 0 |  |  | met, stock ORFS flow |
+| sequencer_setup | >= 0 | ns | 798.4 |  |  | met, slow and fast libraries, 5 % derate |
+| sequencer_hold | >= 0 | ns | 0.131 |  |  | met, slow and fast libraries, 5 % derate |
 | model_gain_zero | <= 1 | % | 0.043 | 0.0075 | 0.175 | met, model |
 | model_largest | <= 1 | % | 0.0047 | 0.0077 | 0.010 | met, model |
-| sequencing | <= 10 | nA | 0.0000050 | 0.000013 | 0.0061 | met |
+| sequencing | <= 10 | nA | 0.0001087 | 0.000100 | 0.0047 | met |
 | test_path_current | <= 0.25 | LSB | 0.0100 | 0.0097 | 0.010 | met |
 | test_path_sense | <= 0.1 | LSB | 0.0025 | 0.0030 | 0.0019 | met |
-| phase_mismatch_seeds | <= 2 | % | 0.023 to 0.514 over 20 seeds |  |  | met, extracted core |
-| full_scale_cathodic_seeds | >= 57, <= 63 | uA | 59.499 to 60.934 over 20 seeds |  |  | met, extracted core |
-| full_scale_anodic_seeds | >= 57, <= 63 | uA | 59.462 to 60.910 over 20 seeds |  |  | met, extracted core |
+| phase_mismatch_seeds | <= 2 | % | 0.007 to 0.522 over 20 seeds |  |  | met |
+| full_scale_cathodic_seeds | >= 57, <= 63 | uA | 59.478 to 61.005 over 20 seeds |  |  | met |
+| full_scale_anodic_seeds | >= 57, <= 63 | uA | 59.506 to 61.290 over 20 seeds |  |  | met |
 | wakeup_peak | <= 110 | % | 100.01 | 100.01 | 100.00 | met |
-| wakeup_peak_gain_zero | <= 110 | % | 724.06 | 559.49 | 882.64 | not met, pending |
-| phase_start | <= 110 | % | 101.47 | 101.45 | 101.64 | met |
+| wakeup_peak_gain_zero | <= 110 | % | 850.53 | 628.20 | 1054.78 | not met, pending |
+| phase_start | <= 110 | % | 100.89 | 100.97 | 100.75 | met |
 | gain_error | <= 5 | % | 0.390 | 0.209 | 0.761 | met |
-| gain_zero_cathodic_seeds | >= 3.5625, <= 3.9375 | uA | 3.694 to 3.829 over 20 seeds |  |  | met |
-| gain_zero_anodic_seeds | >= 3.5625, <= 3.9375 | uA | 3.699 to 3.836 over 20 seeds |  |  | met |
-| gain_zero_mismatch_seeds | <= 2 | % | 0.020 to 1.154 over 20 seeds |  |  | met |
+| gain_zero_cathodic_seeds | >= 3.5625, <= 3.9375 | uA | 3.685 to 3.861 over 20 seeds |  |  | met |
+| gain_zero_anodic_seeds | >= 3.5625, <= 3.9375 | uA | 3.662 to 3.886 over 20 seeds |  |  | met |
+| gain_zero_mismatch_seeds | <= 2 | % | 0.013 to 0.925 over 20 seeds |  |  | met |
 | offset_error | <= 1 | LSB | 0.264 | 0.175 | 0.433 | met |
 | largest_cathodic | >= 70.395, <= 77.805 | uA | 74.360 | 74.266 | 74.453 | met |
 | largest_anodic | >= 70.395, <= 77.805 | uA | 74.383 | 74.277 | 74.550 | met |
-| dnl_gain_zero | >= -0.9 | LSB | -0.124 | -0.114 | -0.157 | met |
+| dnl_gain_zero | >= -0.9 | LSB | -0.127 | -0.114 | -0.159 | met |
 | active_power_largest | <= 0.8 | mW | 0.625 | 0.567 | 0.685 | met |
-| compliance_every_corner (stretch) | <= 2 | % | 0.021 | 0.019 | 0.023 | met |
-| power_down_every_corner (stretch) | <= 200 | nA | 1.14 | 0.35 | 42.8 | met |
+| compliance_every_corner (stretch) | <= 2 | % | 0.022 | 0.019 | 0.024 | met |
+| power_down_every_corner (stretch) | <= 200 | nA | 1.14 | 0.35 | 42.4 | met |
 | active_power_every_corner (stretch) | <= 0.8 | mW | 0.520 | 0.471 | 0.570 | met |
 
 Two rows are not met. The wake peak at gain 0 is a spike against the phase's direction in the first nanoseconds of every wake, about 27 uA at every gain, which is 7.2 times the settled 3.76 uA at gain 0 (failures document, section 1.11). The current in the phase's own direction does not overshoot, and the row stands on the pending list with three attempts. The stretch row dnl_mismatch, which gates nothing, reads 1.437 LSB at mismatch seed 12, at the step from 127 to 128. The 256-code bench read that seed at -1.414 LSB in the fresh-clone run of commit fe814e4, within 0.03 LSB, so the miss is the draw and not the method (failures document, section 2.23). It stands on the pending list too.
@@ -108,7 +108,17 @@ The benches print further figures beside the rows. The table below lists them fo
 
 The power-down row takes the larger of two readings, with every input low and with the phase and test inputs left high. At the fast corner 42.75 nA of it flows, 34.85 nA of it in vdd_logic through the thin-oxide input inverters of the sixteen code, gain and offset shifters. At the fast corner the full-swing gates see up to 3.75 V, which is over the 3.3 V VGS rating of the process specification. Every full-swing hv device uses at least the rated length (0.6 um NMOS, 0.5 um PMOS), and the specification's supply range stands. When a phase ends the electrode current rises for about 20 ns before it falls to zero, by up to 13.9 % at gain 15 and up to 72.5 % of the 3.76 uA phase at gain 0 at the fast corner. That spike is not judged by the phase-start row, which reads the start of each phase, and its charge is in the datasheet, section 7. In power-down the output stage holds both cascode bias lines at vmid, so a wake with its phase already asserted settles without overshoot in its own direction (wakeup_peak).
 
-The core's own configuration, `signoff/multibias_core.toml`, ended SIGNOFF PASS in the same run: zero DRC errors, an LVS match, and its full-scale row (error_pct, at most 5 %) at 0.346 % (typical), 0.200 % (slow) and 0.580 % (fast) on the extracted core. Its planted layout fault was caught.
+The drawn blocks' own configurations ran in the same CI run. The table below gives each block's row on its extraction (Magic's netlist, one device a finger) and its area.
+
+| Configuration | Row | Limit | Typical | Slow | Fast | Area (um2) | Verdict |
+|---|---|---|---|---|---|---|---|
+| multibias_core | full_scale.error_pct | <= 5 % | 0.346 | 0.200 | 0.580 | 7981 | SIGNOFF PASS |
+| output_stage | full_scale.error_pct | <= 5 % | 0.346 | 0.200 | 0.580 | 17378 | SIGNOFF OPEN, planted fault listed as a miss |
+| gain_prescaler | gain.error_pct | <= 5 % | 0.390 | 0.209 | 0.761 | 14124 | SIGNOFF PASS |
+| offset_dac | offset.error_lsb | <= 1 LSB | 0.264 | 0.175 | 0.433 | 2507 | SIGNOFF PASS |
+| multibias_generator | linearity.dnl_min_lsb | >= -0.9 LSB | -0.098 | -0.113 | -0.084 | 8108 | SIGNOFF PASS |
+
+Each configuration had zero DRC errors and an LVS match. The further figures of the table above come from the CI run of commit eeb3f45, except the first wake, which reads 8.926 us (typical), 9.131 us (slow) and 8.904 us (fast) in the run of commit bb193a0, and the linearity bench's bit-7 headroom, which that run printed unchanged.
 
 ## 3. Use
 
@@ -147,9 +157,23 @@ On a fresh machine, `bash .ci/run` installs the packages the project uses (make 
 
 Five configurations are signed off. `signoff/osastim.toml` holds every row of the specification and of the project on the whole channel, with the multibias core, the output stage, the gain prescaler and the offset DAC taken from their layouts. The last three are simulated from Magic's netlists with their parallel fingers merged (`make extract`, failures document, section 4.6). `signoff/multibias_core.toml`, `signoff/output_stage.toml`, `signoff/gain_prescaler.toml` and `signoff/offset_dac.toml` each hold one drawn block alone, with its DRC, LVS and one row (full scale, full scale, gain and offset) on the channel built around the block's extraction.
 
-Five planted faults are run in CI. `tests/faults/anodic_gain_three.patch` drops one output unit of the PMOS mirror, which the anodic full-scale row catches. `tests/faults/gate_switch_bit3_swapped.patch` exchanges the controls of bit 3's gate switch at the top level, so that branch stays off at code 255. The transistor full scale falls to 58.3 uA, still inside the full-scale rows, and the model's characterisation of the blocks does not see the top level's wiring, so the model row (model_full_scale) catches it. `tests/faults/core_cascode_well_vdd.patch` ties every branch cascode's n-well to vdd in the layout script, which LVS catches. `tests/faults/sequencer_no_gap.patch` removes the gap between the phases in the sequencer, which its d_cosim bench catches. `tests/faults/gain_group3_unit_missing.patch` drops one unit from the gain group of bit 3, so every gain from 8 to 15 loses a sixteenth of full scale, which the gain row (gain_error) catches. All five were caught in the CI run of commit eeb3f45. The no-gap patch was then regenerated for the sequencer's gain and offset steps. Applied to a copy of commit 10a71f4, it made the sequencer bench count 1412 failures (`signoff sim signoff/osastim.toml sequencer` in that copy), and it has not been through a CI run yet.
+Nine planted faults are run in CI. The table below lists them with the check that must catch each, and their result in the CI run of commit bb193a0.
 
-In the CI run of commit eeb3f45, `bash .ci/run` took 1557 s of wall time on 8 cores and 173 minutes of CPU time (10337 s user and 40 s system). The wall time is within the 30 minutes that the project aims at, and the CPU time is over the 100 minutes aimed at and stands on the pending list. The run folders give, in seconds a bench over all its runs (the time from each run's deck to its last output, one ngspice thread a run): linearity 2196 for 23 runs, test_path 1117, sequencing 825, full_scale 659 for 23 runs, wakeup 625, model 615, gain_zero 538 for 20 runs, linearity_zero 497, pulse 405, phase_start 397, offset 397, gain 390, compliance 275 and supply 245, with the planted faults taking 274 s of wall time. The benches that gain and offset added (gain, offset, gain_zero and linearity_zero) took 1822 s, 30.4 minutes, against the 30 allowed them, and stand on the pending list. Commit eeb3f45 took the power-up breakpoints out of every bench but the sequencing bench's loss of the logic supply, and let the phase-start bench step up to 100 ns, which took about a quarter off the 235 minutes of CPU of the CI run of commit f6338fc (failures document, section 2.24).
+| Fault | Configuration | Planted bug | Caught by | Result |
+|---|---|---|---|---|
+| `anodic_gain_three` | osastim | one PMOS output unit dropped from the output stage's schematic alone | full_scale_anodic | listed miss: no value, the merged netlist is no extraction of the patched schematic |
+| `gain_group3_unit_missing` | osastim | one unit of gain group 3 dropped from the prescaler's schematic alone | gain_error | listed miss: no value, as above |
+| `gate_switch_bit3_swapped` | osastim | the controls of bit 3's gate switch exchanged at the top level, so that branch stays off at code 255 (full scale 58.3 uA, still inside the full-scale rows) | model_full_scale, because the model's block runs do not see the top level's wiring | caught |
+| `sequencer_no_gap` | osastim | no gap between the phases in the sequencer | sequencer_failures | caught |
+| `core_cascode_well_vdd` | multibias_core | every branch cascode's n-well tied to vdd in the layout script | LVS | caught |
+| `output_unit_dropped_drawn` | output_stage | one PMOS output unit dropped from the schematic and the layout script alike | full_scale | listed miss: 45.26 and 45.09 uA at slow and fast, typical stopped in the supply ramp |
+| `prescaler_unit_wrong_group` | gain_prescaler | one unit of group 3 wired into group 2 in the layout script | LVS | caught |
+| `gain_unit_dropped_drawn` | gain_prescaler | one unit of group 3 dropped from the schematic and the layout script alike | gain | caught |
+| `generator_bit6_unit_on_bit5` | multibias_generator | one unit of bit 6 wired into bit 5 in the layout script | LVS | caught |
+
+The first two patch schematics that the channel no longer simulates, because it takes both blocks from their layouts, and they stand on the pending list as listed misses (failures document, section 4.8). The output stage's dropped-unit fault fails its row at slow and fast, but its typical run stopped with a time step too small in the supply ramp, so signoff does not count the catch, and it stands on the pending list too (section 4.9).
+
+In the CI run of commit bb193a0, `bash .ci/run` took 2287 s of wall time on 8 cores and 256 minutes of CPU time (15267 s user and 93 s system), with no other work on the machine. Both are over the 30 minutes of wall time and the 100 minutes of CPU that the project aims at, and stand on the pending list. Six configurations run side by side, and the five drawn blocks each simulate the whole channel at three corners on Magic's netlist. In the run of commit eeb3f45, with two configurations, CI took 1557 s and 173 minutes. The channel's benches take the output stage, prescaler and offset DAC with their fingers merged, because Magic's netlists made every bench about 70 % slower (failures document, section 4.6).
 
 ## 5. Files
 
