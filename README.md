@@ -118,11 +118,11 @@ The drawn blocks' own configurations ran in the same CI run. The table below giv
 | offset_dac | offset.error_lsb | <= 1 LSB | 0.264 | 0.175 | 0.433 | 2507 | SIGNOFF PASS |
 | multibias_generator | linearity.dnl_min_lsb | >= -0.9 LSB | -0.098 | -0.113 | -0.084 | 8108 | SIGNOFF PASS |
 
-Each configuration had zero DRC errors and an LVS match. The further figures of the table above come from the CI run of commit eeb3f45, except the first wake, which reads 8.926 us (typical), 9.131 us (slow) and 8.904 us (fast) in the run of commit bb193a0, and the linearity bench's bit-7 headroom, which that run printed unchanged.
+Each configuration had zero DRC errors and an LVS match. The further figures of the second table of this section come from the CI run of commit eeb3f45, except the first wake, which reads 8.926 us (typical), 9.131 us (slow) and 8.904 us (fast) in the run of commit bb193a0, and the linearity bench's bit-7 headroom, which that run printed unchanged.
 
 ## 3. Use
 
-The main job draws the core and simulates two biphasic pulses at the typical corner, writing `doc/plots/pulse.png`. The test command runs the unit tests, draws the core and then runs `signoff run` on both configurations in `signoff/`, side by side.
+The main job draws the core and simulates two biphasic pulses at the typical corner, writing `doc/plots/pulse.png`. The test command runs the unit tests, draws the five blocks, merges the fingers of their extractions (`make extract`) and then runs `signoff run` on every configuration in `signoff/`, side by side.
 
 ```
 make
@@ -155,7 +155,7 @@ On a fresh machine, `bash .ci/run` installs the packages the project uses (make 
 
 `signoff` is the project's sign-off tool, and the project needs it. It runs every bench at the three corners, with 20 fixed mismatch seeds where a row asks for them, and holds each figure to its limit. For every drawn block it also requires zero DRC errors and an LVS match, and simulates the extracted netlist. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every row not yet met and every part of the specification not yet built.
 
-Five configurations are signed off. `signoff/osastim.toml` holds every row of the specification and of the project on the whole channel, with the multibias core, the output stage, the gain prescaler and the offset DAC taken from their layouts. The last three are simulated from Magic's netlists with their parallel fingers merged (`make extract`, failures document, section 4.6). `signoff/multibias_core.toml`, `signoff/output_stage.toml`, `signoff/gain_prescaler.toml` and `signoff/offset_dac.toml` each hold one drawn block alone, with its DRC, LVS and one row (full scale, full scale, gain and offset) on the channel built around the block's extraction.
+Six configurations are signed off. `signoff/osastim.toml` holds every row of the specification and of the project on the whole channel, with the multibias core, the output stage, the gain prescaler and the offset DAC taken from their layouts. The last three are simulated from Magic's netlists with their parallel fingers merged (`make extract`, failures document, section 4.6). `signoff/multibias_core.toml`, `signoff/output_stage.toml`, `signoff/gain_prescaler.toml` and `signoff/offset_dac.toml` each hold one drawn block alone, with its DRC, LVS and one row (full scale, full scale, gain and offset) on the channel built around the block's extraction.
 
 Nine planted faults are run in CI. The table below lists them with the check that must catch each, and their result in the CI run of commit bb193a0.
 
