@@ -136,8 +136,9 @@ at the fast corner and active power at the typical corner. The other
 corners' figures are printed beside them. Compliance is the largest change
 of full scale as the forced electrode moves from VDD/2 to within 0.7 V of
 the rail that the phase drives toward. The power-down current is the sum of
-the vdd and vdd_logic currents. At the fast corner 20.3 nA of it flows in
-vdd_logic, through the thin-oxide input inverters of the code shifters.
+the vdd and vdd_logic currents. At the fast corner 40.66 nA of the 42.45
+nA flows in vdd_logic, through the thin-oxide input inverters of the
+sixteen code, gain and offset shifters (supply bench, same run).
 
 The kit's mismatch was drawn on every device of the channel in 20 fixed
 seeds at the typical corner, in the same run. The table below gives the
@@ -306,24 +307,24 @@ reference returns was tried, and left the step within 1.4 mV of its value.
 It slowed every wake after power-down by 0.04 to 0.48 us and stopped the
 slow wakeup run, so it was not kept (failures document, section 1.10).
 
-A wake after 9.5 ms of power-down settles within 2.05 to 3.40 us. The
+A wake after 9.5 ms of power-down settles within 2.07 to 3.42 us. The
 first wake after power-up, when every line charges from its rail, takes
 8.90 to 9.13 us, and a wake after a code change made in power-down takes
-3.09 to 3.97 us (wakeup bench, CI run of commit bb193a0). The 20 us lead of
+3.10 to 3.97 us (wakeup bench, CI run of commit bb193a0). The 20 us lead of
 section 3 covers each of them. In each of these wakes the phase is
 asserted together with enable, and the electrode current in the phase's
 direction never exceeds its settled value by more than 0.01 % (row
 wakeup_peak, at most 110 %).
 
 The wakeup bench adds a cathodic and an anodic wake at gain 0 and a wake
-after gain 15 and offset 15 are set in power-down. They settle in 2.06 to
-3.49 us and 3.14 to 3.93 us over the three corners (same run). In the phase's own
+after gain 15 and offset 15 are set in power-down. They settle in 2.08 to
+3.46 us and 3.19 to 3.94 us over the three corners (same run). In the phase's own
 direction none rises above 100.005 % of its settled current.
 Each wake, at every gain, starts with a spike against the phase's
-direction about 7 ns after enable, about 27 uA in a cathodic wake and
-11 uA in an anodic one for about 5 ns at typical. At gain 15 that is 47 %
-and 18 % of full scale, and at gain 0 it is 7.2 and 2.9 times the settled
-3.76 uA, so the wake-peak row at gain 0 is not met. The spike is the
+direction about 7 ns after enable, about 32 uA in a cathodic wake and
+14 uA in an anodic one for about 5 ns at typical. At gain 15 that is 54 %
+and 23 % of full scale, and at gain 0 it is 8.5 and 3.7 times the settled
+3.76 uA (same run), so the wake-peak row at gain 0 is not met. The spike is the
 charge of the output switch's node, which waits at vdd (sink) or vss
 (source) in power-down, passing through the electrode as the switch
 closes. Three attempts to remove it are in the failures document, section
@@ -346,11 +347,12 @@ least the rated length (0.6 um NMOS, 0.5 um PMOS), and the specification's
 supply range stands.
 
 When a phase ends the electrode current holds its value for about 17 ns
-after the phase input falls. It then rises for under 2 ns, by up to 13.9 %
-at code 90 at the fast corner (phase_start bench, same run), and falls to
+after the phase input falls. It then rises for under 2 ns, by up to 21.2 %
+at code 90 at the fast corner (phase_start bench, CI run of commit
+bb193a0, 100 ns step limit), and falls to
 1 % of the phase current 62 to 71 ns after the edge. At gain 0 the same
-rise reaches 145 % of the 3.76 uA phase current at typical and 173 % at
-fast (phase_start bench, CI run of commit bb193a0). Each phase starts with
+rise reaches 204 % of the 3.76 uA phase current at typical and 230 % at
+fast (same run). Each phase starts with
 a spike against its own direction, 2 to 12 ns after the phase input rises,
 of up to 16.6 uA at typical and 23.3 uA at fast, both at code 90.
 

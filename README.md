@@ -83,7 +83,7 @@ The table below gives every row of the specification and of the project, with th
 | power_down_every_corner (stretch) | <= 200 | nA | 1.14 | 0.35 | 42.4 | met |
 | active_power_every_corner (stretch) | <= 0.8 | mW | 0.520 | 0.471 | 0.570 | met |
 
-Two rows are not met. The wake peak at gain 0 is a spike against the phase's direction in the first nanoseconds of every wake, about 27 uA at every gain, which is 7.2 times the settled 3.76 uA at gain 0 (failures document, section 1.11). The current in the phase's own direction does not overshoot, and the row stands on the pending list with three attempts. The stretch row dnl_mismatch, which gates nothing, reads 1.437 LSB at mismatch seed 12, at the step from 127 to 128. The 256-code bench read that seed at -1.414 LSB in the fresh-clone run of commit fe814e4, within 0.03 LSB, so the miss is the draw and not the method (failures document, section 2.23). It stands on the pending list too.
+Two rows are not met. The wake peak at gain 0 is a spike against the phase's direction in the first nanoseconds of every wake, about 32 uA at every gain in a cathodic wake, which is 8.5 times the settled 3.76 uA at gain 0 at typical and 10.5 times at fast (failures document, section 1.11). The current in the phase's own direction does not overshoot, and the row stands on the pending list with three attempts. The stretch row dnl_mismatch, which gates nothing, reads 1.438 LSB at mismatch seed 12, at the step from 127 to 128, and seed 14 stopped with a time step too small after the first wake, so the row read 19 seeds (pending list, first_wake_stop). The 256-code bench read that seed at -1.414 LSB in the fresh-clone run of commit fe814e4, within 0.03 LSB, so the miss is the draw and not the method (failures document, section 2.23). It stands on the pending list too.
 
 The DNL rows read the lowest step of each carry length in each phase, which CI can afford, and the 256-code bench runs outside CI (`make linearity-full`). The gain, offset and gain-0 rows read transients from power-up, because operating points of the whole channel failed or were false at some settings (failures document, sections 2.20 and 2.21).
 
@@ -106,7 +106,7 @@ The benches print further figures beside the rows. The table below lists them fo
 | INL, largest magnitude (LSB) | linearity-full | 0.062 | 0.071 | 0.124 |
 | largest electrode current within 20 us after a phase ends, against the settled current, gain 15 / gain 0 (%) | phase_start | 109.1 / 145.5 | 105.6 / 131.0 | 113.9 / 172.5 |
 
-The power-down row takes the larger of two readings, with every input low and with the phase and test inputs left high. At the fast corner 42.75 nA of it flows, 34.85 nA of it in vdd_logic through the thin-oxide input inverters of the sixteen code, gain and offset shifters. At the fast corner the full-swing gates see up to 3.75 V, which is over the 3.3 V VGS rating of the process specification. Every full-swing hv device uses at least the rated length (0.6 um NMOS, 0.5 um PMOS), and the specification's supply range stands. When a phase ends the electrode current rises for about 20 ns before it falls to zero, by up to 13.9 % at gain 15 and up to 72.5 % of the 3.76 uA phase at gain 0 at the fast corner. That spike is not judged by the phase-start row, which reads the start of each phase, and its charge is in the datasheet, section 7. In power-down the output stage holds both cascode bias lines at vmid, so a wake with its phase already asserted settles without overshoot in its own direction (wakeup_peak).
+The power-down row takes the larger of two readings, with every input low and with the phase and test inputs left high. At the fast corner 42.45 nA of it flows, 40.66 nA of it in vdd_logic through the thin-oxide input inverters of the sixteen code, gain and offset shifters (supply bench, CI run of commit bb193a0). At the fast corner the full-swing gates see up to 3.75 V, which is over the 3.3 V VGS rating of the process specification. Every full-swing hv device uses at least the rated length (0.6 um NMOS, 0.5 um PMOS), and the specification's supply range stands. When a phase ends the electrode current rises for about 20 ns before it falls to zero, by up to 21.2 % at gain 15 and up to 130 % of the 3.76 uA phase at gain 0 at the fast corner (phase_start bench, CI run of commit bb193a0). That spike is not judged by the phase-start row, which reads the start of each phase, and its charge is in the datasheet, section 7. In power-down the output stage holds both cascode bias lines at vmid, so a wake with its phase already asserted settles without overshoot in its own direction (wakeup_peak).
 
 The drawn blocks' own configurations ran in the same CI run. The table below gives each block's row on its extraction (Magic's netlist, one device a finger) and its area.
 
