@@ -24,8 +24,12 @@ xmp_outb  out_b      node_reset vdd       vdd       sg13_hv_pmos w=2u   l=0.5u  
 * node_set follows vdd as it ramps, so the latch comes up at zero before
 * vdd_logic can drive it. Left free, it could come up the other way and
 * flip late against a barely driven pull-down, where transients stopped
-* with a time step too small (failures document, section 1.9).
-cpreset      node_set   vdd 10f  ; twice the node's wire load, wins the ramp
+* with a time step too small (failures document, section 1.9). The MIM's
+* bottom plate (MINUS) sits on vdd, so its substrate capacitance loads the
+* supply and not the latch. It draws no mismatch (mm_ok=0) because its
+* 0.4 % spread sets no figure, and a draw of its own would renumber the
+* draws of every channel device after the shifters.
+xpreset   node_set   vdd        cap_cmim w=2.53u l=2.53u mm_ok=0 ; 10 fF, twice the node's wire load, wins the ramp
 
 * estimated wire loads
 cwire_in_b   in_b       vss 5f
