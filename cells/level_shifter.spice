@@ -29,7 +29,7 @@ xmp_outb  out_b      node_reset vdd       vdd       sg13_hv_pmos w=2u   l=0.5u  
 * supply and not the latch. It draws no mismatch (mm_ok=0) because its
 * 0.4 % spread sets no figure, and a draw of its own would renumber the
 * draws of every channel device after the shifters.
-xpreset   node_set   vdd        cap_cmim w=2.6u  l=2.6u  mm_ok=0 ; 10.6 fF, twice the node's wire load, wins the ramp
+xpreset   node_set   vdd        cap_cmim w=2.5u  l=2.5u  mm_ok=0 ; 9.8 fF, twice the node's wire load, wins the ramp
 
 * estimated wire loads
 cwire_in_b   in_b       vss 5f

@@ -62,7 +62,7 @@ def ideal_elements(text):
     (".subckt a x vdd vss\ncwire_x x vdd 5f\n.ends", ["a: cwire_x (capacitor)"]),
     (".subckt a x vdd vss\nrload x\n+ vss 10k\n.ends", ["a: rload (resistor)"]),
     (".subckt a x vdd vss\nebuffer x vss vdd vss 1\n.ends", ["a: ebuffer (voltage amplifier)"]),
-    (".subckt a x vdd vss\nxcap x vdd cap_cmim w=2.6u l=2.6u\n.ends", []),
+    (".subckt a x vdd vss\nxcap x vdd cap_cmim w=2.5u l=2.5u\n.ends", []),
     (".subckt a x vdd vss\n* cpreset x vdd 10f\n.ends", []),
 ], ids=["wire_load", "wire_load_reversed", "preset_to_vdd", "wire_load_to_vdd",
         "resistor_continued", "amplifier", "kit_capacitor", "comment"])
