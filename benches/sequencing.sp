@@ -16,7 +16,9 @@ sequencing bench, supply order, loss of the logic supply and power-up latch stat
 *
 * Three more runs ramp vdd over 1 us, 10 us and 1 ms with the logic supply
 * absent and every input low, so that nothing but its preset sets each code,
-* gain and offset latch. Each latch is read 20 us after vdd is up.
+* gain and offset latch. Each latch is read 20 us after vdd is up. A control
+* output counts as raised if it is above half of vdd at any time from when
+* vdd passes 1 V, where every hv device can conduct, until then.
 .param ramp     = 10u
 .param logic_on = 100u
 .param inputs   = {high}
@@ -65,6 +67,10 @@ save i(v.xload.vmeter) v(vdd)
 foreach latch $latches
   save v(xchannel.$latch) v(xchannel.{$latch}_b)
 end
+set controls = ( en cat ano tst )
+foreach control $controls
+  save v(xchannel.$control)
+end
 tran 0.2u 340u
 
 let current = i(v.xload.vmeter)
@@ -80,11 +86,12 @@ echo "phase_ua = $&phase_ua"
 echo "logic_lost_na = $&logic_lost_na"
 echo "electrode_na = $&electrode_na"
 
-* power-up latch states
+* power-up states
 * Each run makes a new plot, so the totals are kept in variables.
 alterparam inputs = 0
 alterparam logic_on = 1
 set worst = 0
+set raised_worst = 0
 foreach ramp_us 1 10 1000
   let ramp = $ramp_us*1e-6
   alterparam ramp = $&ramp
@@ -108,7 +115,20 @@ foreach ramp_us 1 10 1000
   echo "latches_not_at_zero_{$ramp_us}us = $&count"
   let worst = ($worst + count + abs($worst - count))/2
   set worst = $&worst
+  meas tran working_at when v(vdd)=1
+  let raised = 0
+  foreach control $controls
+    let excess = v(xchannel.$control) - v(vdd)/2
+    meas tran excess_v max excess from=$&working_at to=$read_at
+    if excess_v > 0
+      let raised = raised + 1
+    end
+  end
+  echo "controls_raised_{$ramp_us}us = $&raised"
+  let raised_worst = ($raised_worst + raised + abs($raised_worst - raised))/2
+  set raised_worst = $&raised_worst
 end
 echo "latches_not_at_zero = $worst"
+echo "controls_raised = $raised_worst"
 .endc
 .end

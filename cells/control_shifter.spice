@@ -26,4 +26,13 @@ xmp_out    out         node_comp vdd         vdd sg13_hv_pmos w=2u   l=0.5u ng=1
 xmn_outb   out_b       node_true vss         vss sg13_hv_nmos w=1u   l=0.6u ng=1 ; as xmn_out
 xmp_outb   out_b       node_true vdd         vdd sg13_hv_pmos w=2u   l=0.5u ng=1 ; as xmn_out
 
+* power-up preset
+* node_pull follows vdd as it ramps, so every output comes up off. On the
+* weak load alone it lagged a 1 us ramp, the outputs followed vdd high and
+* all four shifters flipped together near 1.3 V, where transients stopped
+* with a time step too small (failures document, section 1.12). The MIM's
+* bottom plate sits on vdd, and it draws no mismatch (mm_ok=0) for the
+* reason given in the level shifter.
+xpreset    node_pull   vdd                   cap_cmim w=1.5u l=1.5u mm_ok=0 ; 3.6 fF, about the node's own load, 6 ns on the release
+
 .ends control_shifter
