@@ -87,7 +87,8 @@ xvmid       vmid      vmid_source vss rppd w=10u l=3.6u b=0 mm_ok=0
 * The channel now powers up without them at every corner and seed that CI
 * runs (failures document, section 2.24), so they stay only where a deck
 * stopped without them: the loss of the logic supply in the sequencing
-* bench, and the wakes of the model bench's decks.
+* bench, the wakes of the model bench's decks and the first wake of the
+* gain-0 linearity bench.
 .subckt bench_steps params: from=0 until=3u
 vpace       pace  0      pulse(0 1 {from} 4n 4n 2n 10n {until/10n})
 rpace       pace  0      1meg

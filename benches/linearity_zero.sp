@@ -52,6 +52,11 @@ xdrivers code0_in code1_in code2_in code3_in code4_in code5_in code6_in code7_in
 xsettings gain_in gain_in gain_in gain_in offset_in offset_in offset_in offset_in
 + gain0 gain1 gain2 gain3 offset0 offset1 offset2 offset3 bench_settings
 xreference iref vref_supply bench_reference
+
+* The first wake can stop a transient where the generator's cascodes start
+* (pending list, first_wake_stop), and this deck stopped there at the slow
+* corner, so the step is held short over that wake, as in the model bench.
+xsteps_wake bench_steps from=5u until=5u
 xload electrode vmid vmid_source 0 bench_electrode
 
 xchannel vdd vdd_logic 0 vmid iref electrode test_pin
