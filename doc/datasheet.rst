@@ -102,7 +102,7 @@ phases high the interlock blocks both.
 
 The table below gives every limit of the specification, and the project's
 two peak rows, with the figure at each corner. The figures come from the
-CI run of commit bb193a0 (``signoff run signoff/osastim.toml`` in ``bash
+CI run of commit 14f6b48 (``signoff run signoff/osastim.toml`` in ``bash
 .ci/run`` on a fresh clone), except the INL, which comes from the 256-code
 bench outside CI (``make linearity-full CORNER=...`` on commit f6338fc,
 whose 256-code deck is unchanged).
@@ -120,12 +120,12 @@ Phase mismatch             at most 2     %      0.031     0.012     0.139     ex
 DNL, most negative         at least -0.9 LSB    -0.098    -0.113    -0.084    schematic
 INL, largest magnitude                   LSB    0.062     0.071     0.124     schematic
 Compliance drift           at most 2     %      0.022     0.019     0.024     schematic
-Wake-up to 1 %             at most 20    us     8.93      9.13      8.90      schematic
+Wake-up to 1 %             at most 20    us     8.96      9.16      8.94      schematic
 Power-down current         at most 200   nA     1.14      0.35      42.4      schematic
 Active power, full scale   at most 0.8   mW     0.520     0.471     0.570     schematic
-Charge error of a phase    at most 5     %      0.38      0.22      0.65      schematic
-Phase-start peak           at most 110   %      100.89    100.97    100.75    schematic
-Wake peak                  at most 110   %      100.01    100.01    100.00    schematic
+Charge error of a phase    at most 5     %      0.38      0.23      0.65      schematic
+Phase-start peak           at most 110   %      100.87    100.96    100.76    schematic
+Wake peak                  at most 110   %      100.01    100.01    100.01    schematic
 ========================== ============= ====== ========= ========= ========= ==========
 
 The DNL row reads the lowest step of each carry length in each phase, and
@@ -155,10 +155,8 @@ DNL, largest magnitude          at most 1     LSB    0.155 to 1.438     schemati
 
 The DNL over mismatch is a stretch row of the specification, which gates
 nothing. It is missed at seed 12, whose step from 127 to 128 reads
--1.437 LSB in both phases, and stands on the pending list. Seed 14
-stopped with a time step too small after the first wake, so the row read
-19 seeds, and the other 18 read at most 0.790 LSB (failures document,
-sections 2.23 and 4.7).
+-1.437 LSB in both phases, and stands on the pending list. The other 19
+seeds read at most 0.790 LSB (failures document, section 2.23).
 
 5. Gain and offset
 ==================
@@ -202,7 +200,7 @@ points (``signoff sim`` of each bench on commit 64e5ddf, against the
 operating points of the fresh-clone run of commit fe814e4).
 
 The table below gives the rows of the gain and offset settings from the
-CI run of commit bb193a0 (``signoff run signoff/osastim.toml`` in ``bash
+CI run of commit 14f6b48 (``signoff run signoff/osastim.toml`` in ``bash
 .ci/run`` on a fresh clone), simulated as in section 4.
 
 =============================== ============== ====== ========= ========= =========
@@ -212,19 +210,19 @@ Gain error, 16 gains            at most 5      %      0.390     0.209     0.761
 Offset error, offsets 1 to 15   at most 1      LSB    0.264     0.175     0.433
 Largest current, cathodic       70.4 to 77.8   uA     74.36     74.27     74.45
 Largest current, anodic         70.4 to 77.8   uA     74.38     74.28     74.55
-DNL at gain 0, most negative    at least -0.9  LSB    -0.127    -0.114    -0.159
+DNL at gain 0, most negative    at least -0.9  LSB    -0.126    -0.114    -0.159
 Active power, largest setting   at most 0.8    mW     0.625     0.567     0.685
-Phase-start peak, three pulses  at most 110    %      100.89    100.97    100.75
-Wake-up, seven wakes            at most 20     us     8.93      9.13      8.90
-Wake peak at gain 0             at most 110    %      851       628       1055
+Phase-start peak, three pulses  at most 110    %      100.87    100.96    100.76
+Wake-up, seven wakes            at most 20     us     8.96      9.16      8.94
+Wake peak at gain 0             at most 110    %      851       630       1055
 =============================== ============== ====== ========= ========= =========
 
 The wake peak at gain 0 is not met and stands on the pending list. It is
 a spike against the phase's direction at the wake's first nanoseconds
-(section 7). The current in the phase's own direction peaks at 100.005 %
+(section 7). The current in the phase's own direction peaks at 100.006 %
 of its settled value in both wakes at gain 0 at typical. Each wake at gain
-0 settles within 2.06 to 3.49 us, and the wake after a gain and offset
-change in power-down within 3.14 to 3.93 us, over the three corners.
+0 settles within 2.08 to 3.46 us, and the wake after a gain and offset
+change in power-down within 3.19 to 3.93 us, over the three corners.
 
 The gain error is the largest deviation of the code-255 current at
 offset 0, over all sixteen gains and both phases, from (G+1)/16 x 60 uA.
@@ -245,10 +243,10 @@ typical corner, in the same CI run.
 =============================== ============== ====== ==================
 Parameter                       Limit          Unit   20 seeds
 =============================== ============== ====== ==================
-Full scale, cathodic            3.5625 to      uA     3.694 to 3.829
+Full scale, cathodic            3.5625 to      uA     3.685 to 3.861
                                 3.9375
-Full scale, anodic              same           uA     3.699 to 3.836
-Phase mismatch                  at most 2      %      0.020 to 1.154
+Full scale, anodic              same           uA     3.662 to 3.886
+Phase mismatch                  at most 2      %      0.013 to 0.925
 =============================== ============== ====== ==================
 
 The plots below were drawn by ``design/plot_curves.py``, which ``make
@@ -309,8 +307,8 @@ slow wakeup run, so it was not kept (failures document, section 1.10).
 
 A wake after 9.5 ms of power-down settles within 2.07 to 3.42 us. The
 first wake after power-up, when every line charges from its rail, takes
-8.90 to 9.13 us, and a wake after a code change made in power-down takes
-3.10 to 3.97 us (wakeup bench, CI run of commit bb193a0). The 20 us lead of
+8.94 to 9.16 us, and a wake after a code change made in power-down takes
+3.11 to 3.97 us (wakeup bench, CI run of commit 14f6b48). The 20 us lead of
 section 3 covers each of them. In each of these wakes the phase is
 asserted together with enable, and the electrode current in the phase's
 direction never exceeds its settled value by more than 0.01 % (row
@@ -318,8 +316,8 @@ wakeup_peak, at most 110 %).
 
 The wakeup bench adds a cathodic and an anodic wake at gain 0 and a wake
 after gain 15 and offset 15 are set in power-down. They settle in 2.08 to
-3.46 us and 3.19 to 3.94 us over the three corners (same run). In the phase's own
-direction none rises above 100.005 % of its settled current.
+3.46 us and 3.19 to 3.93 us over the three corners (same run). In the phase's own
+direction none rises above 100.006 % of its settled current.
 Each wake, at every gain, starts with a spike against the phase's
 direction about 7 ns after enable, about 32 uA in a cathodic wake and
 14 uA in an anodic one for about 5 ns at typical. At gain 15 that is 54 %
@@ -337,28 +335,29 @@ than nominal (plain deck, same section).
 
 When vdd rises with vdd_logic absent, and when vdd_logic is lost during a
 cathodic phase at code 255, the electrode current 20 us later is at most
-0.0061 nA (sequencing bench, same run).
+0.0047 nA (sequencing bench, same run).
 
 The process specification rates hv gates at 3.3 V. Full-swing gates see
 the whole supply, so at 3.6 V they are overstressed. The largest gate
-voltage of any full-swing hv device is 3.46 V at typical, 3.16 V at slow and
+voltage of any full-swing hv device is 3.45 V at typical, 3.15 V at slow and
 3.75 V at fast (pulse bench, same run). Every full-swing hv device uses at
 least the rated length (0.6 um NMOS, 0.5 um PMOS), and the specification's
 supply range stands.
 
-When a phase ends the electrode current holds its value for about 17 ns
+When a phase ends the electrode current holds its value for 22 to 25 ns
 after the phase input falls. It then rises for under 2 ns, by up to 21.2 %
 at code 90 at the fast corner (phase_start bench, CI run of commit
-bb193a0, 100 ns step limit), and falls to
-1 % of the phase current 62 to 71 ns after the edge. At gain 0 the same
-rise reaches 204 % of the 3.76 uA phase current at typical and 230 % at
-fast (same run). Each phase starts with
-a spike against its own direction, 2 to 12 ns after the phase input rises,
-of up to 16.6 uA at typical and 23.3 uA at fast, both at code 90.
+14f6b48, 100 ns step limit), and falls to 1 % of the phase current 68 to
+80 ns after the edge. At gain 0 the same rise reaches 204 % of the 3.76 uA
+phase current at typical and 230 % at fast (same run). Each phase starts
+with a spike against its own direction, 3 to 14 ns after the phase input
+rises, of up to 20.2 uA at typical and 28.4 uA at fast, both at code 90.
+These times and the start spikes' peaks come from the edge-charge runs
+of the table below.
 
 The table below gives the charge of each spike in one biphasic pulse at
 code 255 and one at code 90, run with a 1 ns step limit (``make
-edge-charge`` at each corner, on the deck of commit 8ccffa7). The start
+edge-charge`` at each corner, on commit 14f6b48). The start
 charge is the current against the phase in its first 200 ns. The release
 charge flows from the falling edge of the phase input until the current
 stays under 1 % of the phase current, and the excess is its part above the
@@ -368,20 +367,20 @@ corners in ppm of a 100 us phase at the phase's settled current.
 ========= ========= ===== ======== ======== ======== =======
 Spike     Phase     Code  Typical  Slow     Fast     Share
 ========= ========= ===== ======== ======== ======== =======
-start     cathodic  255   0.0233   0.0101   0.0403   6.7
-start     anodic    255   0.0088   0.0045   0.0140   2.3
-start     cathodic  90    0.0699   0.0405   0.1057   49.7
-start     anodic    90    0.0271   0.0166   0.0378   17.7
-release   cathodic  255   1.666    1.761    1.660    293
-release   anodic    255   1.683    1.777    1.679    296
-release   cathodic  90    0.599    0.630    0.600    297
-release   anodic    90    0.604    0.632    0.610    298
-excess    any       both  0.0018   0.0014   0.0030   1.4
+start     cathodic  255   0.0370   0.0174   0.0631   10.5
+start     anodic    255   0.0140   0.0074   0.0211   3.5
+start     cathodic  90    0.1049   0.0631   0.1554   73.0
+start     anodic    90    0.0421   0.0266   0.0563   26.4
+release   cathodic  255   2.060    2.232    2.012    371
+release   anodic    255   2.034    2.210    1.987    368
+release   cathodic  90    0.755    0.811    0.743    382
+release   anodic    90    0.728    0.785    0.716    370
+excess    any       both  0.0043   0.0030   0.0061   2.9
 ========= ========= ===== ======== ======== ======== =======
 
 The release charge is the phase current flowing on after the input edge,
-27.5 to 29.8 ns of it at each code and corner. The part above the phase
-current stays under 0.003 pC.
+32.9 to 38.2 ns of it at each code and corner. The part above the phase
+current stays under 0.007 pC.
 
 8. Test mode and tester procedure
 =================================
@@ -716,7 +715,7 @@ The items below stand on the pending list.
 
 - The wake peak at gain 0 is not met. A spike against the phase's
   direction of about 32 uA for about 5 ns reaches 8.5 times the settled
-  3.76 uA in a cathodic wake at typical and 10.5 times at fast (section
+  3.76 uA in a cathodic wake at typical and 10.6 times at fast (section
   7). The current in the phase's own direction does not overshoot.
 - The channel takes the generator from its schematic with estimated wire
   loads. With the generator's merged extraction the linearity bench
@@ -728,19 +727,20 @@ The items below stand on the pending list.
   (1.438 LSB against 1 LSB, section 4).
 - The first wake after power-up can stop a transient with a time step too
   small where the generator's cascodes start. Benches stopped there for
-  some seeds and netlists (failures document, sections 2.22 and 4.7), and
-  the model bench's settings deck holds its step short over that wake.
+  some seeds and netlists (failures document, sections 1.12, 2.22 and
+  4.7), and the model bench's settings deck and the gain-0 linearity deck
+  hold their step short over that wake.
 - Two planted faults that patch the schematics of the output stage and
   prescaler are no longer reached, because the channel takes both blocks
-  from their layouts, and the output stage's own dropped-unit fault read
-  its miss at slow and fast while its typical run stopped in the supply
-  ramp (failures document, sections 4.8 and 4.9).
+  from their layouts (failures document, section 4.8).
 - The linearity bench reads the lowest step of each carry length from a
   transient at reltol 1e-4, not every code from a dc sweep, because no dc
   sweep of the whole channel converged and the 256 codes cost too much CPU
   time for CI.
-- CI takes 2287 s of wall time and 256 minutes of CPU time (CI run of
-  commit bb193a0), over the 30 minutes and 100 minutes aimed at.
+- CI took 2144 s of wall time and 184 minutes of CPU time in the CI run
+  of commit 14f6b48, with three edge-charge runs sharing the machine, and
+  2287 s and 256 minutes alone in the run of commit bb193a0, over the 30
+  minutes and 100 minutes aimed at.
 - No bench runs the transistor channel through the sequencer's gain and
   offset steps with their 2 us power-downs (section 8.1).
 - ``make dwell`` stops at the fast corner with its committed trtol of 100

@@ -579,3 +579,11 @@ are the CI runs of commits 0d93431 and df1bb21.
      - Not built. The wakeup bench covers one wake after a gain and
        offset change made in power-down.
      - Pending list (settings_dwell); ``wakeup`` row.
+   * - D8
+     - Every code, gain and offset shifter's power-up preset was an ideal
+       10 fF capacitor.
+     - low
+     - Kit MIMs now preset the level and control shifters (failures
+       document, section 1.12).
+     - ``test_cells.py``; ``power_up_latches`` and ``power_up_controls``
+       rows.

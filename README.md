@@ -31,7 +31,7 @@ The multibias core, the output stage and the gain prescaler are drawn by gdstk s
 
 ## 2. Results
 
-Every figure below comes from one `signoff run signoff/osastim.toml`, made by `bash .ci/run` in a fresh clone of commit bb193a0. The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 0 C) and fast (ff, 3.6 V, 70 C). Every bench simulates the multibias core, the output stage, the gain prescaler and the offset DAC from their extracted layouts, the last three with their parallel fingers merged (section 4). The generator, the gate switches, the shifters, the phase control and the test path are simulated from their schematics with estimated wire loads. signoff's own table marks every row "met on the schematic", because part of the channel is still taken from its schematic. The benches that judge the function of the first landing run at gain 15 and offset 0.
+Every figure below comes from one `signoff run signoff/osastim.toml`, made by `bash .ci/run` in a fresh clone of commit 14f6b48. The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 0 C) and fast (ff, 3.6 V, 70 C). Every bench simulates the multibias core, the output stage, the gain prescaler and the offset DAC from their extracted layouts, the last three with their parallel fingers merged (section 4). The generator, the gate switches, the shifters, the phase control and the test path are simulated from their schematics with estimated wire loads. signoff's own table marks every row "met on the schematic", because part of the channel is still taken from its schematic. The benches that judge the function of the first landing run at gain 15 and offset 0.
 
 The table below gives every row of the specification and of the project, with the figure at each corner.
 
@@ -42,15 +42,15 @@ The table below gives every row of the specification and of the project, with th
 | dnl | >= -0.9 | LSB | -0.098 | -0.113 | -0.084 | met |
 | phase_mismatch | <= 2 | % | 0.031 | 0.012 | 0.139 | met |
 | compliance | <= 2 | % |  | 0.019 |  | met |
-| wakeup | <= 20 | us | 8.926 | 9.131 | 8.904 | met |
+| wakeup | <= 20 | us | 8.959 | 9.164 | 8.935 | met |
 | power_down_current | <= 200 | nA |  |  | 42.4 | met |
 | active_power | <= 0.8 | mW | 0.520 |  |  | met |
-| dnl_mismatch (stretch) | <= 1 | LSB | 0.155 to 1.438 over 19 seeds, seed 14 stopped |  |  | missed at seed 12, stretch, pending |
+| dnl_mismatch (stretch) | <= 1 | LSB | 0.155 to 1.438 over 20 seeds |  |  | missed at seed 12, stretch, pending |
 | tester_inl (stretch) | <= 0.25 | LSB | 0.00044 | 0.00046 | 0.00038 | met, model |
 | tester_gain | <= 0.5 | % | 0.00083 | 0.00083 | 0.00076 | met, model |
 | tester_offset | <= 0.25 | LSB | 0.00035 | 0.00027 | 0.00036 | met, model |
-| function_typical | <= 5 | % | 0.377 |  |  | met |
-| function | <= 5 | % | 0.377 | 0.225 | 0.651 | met |
+| function_typical | <= 5 | % | 0.379 |  |  | met |
+| function | <= 5 | % | 0.379 | 0.226 | 0.652 | met |
 | model_full_scale | <= 1 | % | 0.0027 | 0.0035 | 0.0027 | met, model |
 | sequencer_failures | <= 0 |  | 0 |  |  | met, around the model |
 | sequencer_steps | >= 512 |  | 576 |  |  | met, around the model |
@@ -62,14 +62,16 @@ The table below gives every row of the specification and of the project, with th
 | model_gain_zero | <= 1 | % | 0.043 | 0.0075 | 0.175 | met, model |
 | model_largest | <= 1 | % | 0.0047 | 0.0077 | 0.010 | met, model |
 | sequencing | <= 10 | nA | 0.0001087 | 0.000100 | 0.0047 | met |
+| power_up_latches | <= 0 |  | 0 | 0 | 0 | met |
+| power_up_controls | <= 0 |  | 0 | 0 | 0 | met |
 | test_path_current | <= 0.25 | LSB | 0.0100 | 0.0097 | 0.010 | met |
 | test_path_sense | <= 0.1 | LSB | 0.0025 | 0.0030 | 0.0019 | met |
 | phase_mismatch_seeds | <= 2 | % | 0.007 to 0.522 over 20 seeds |  |  | met |
 | full_scale_cathodic_seeds | >= 57, <= 63 | uA | 59.478 to 61.005 over 20 seeds |  |  | met |
 | full_scale_anodic_seeds | >= 57, <= 63 | uA | 59.506 to 61.290 over 20 seeds |  |  | met |
-| wakeup_peak | <= 110 | % | 100.01 | 100.01 | 100.00 | met |
-| wakeup_peak_gain_zero | <= 110 | % | 850.53 | 628.20 | 1054.78 | not met, pending |
-| phase_start | <= 110 | % | 100.89 | 100.97 | 100.75 | met |
+| wakeup_peak | <= 110 | % | 100.01 | 100.01 | 100.01 | met |
+| wakeup_peak_gain_zero | <= 110 | % | 851.03 | 629.76 | 1055.02 | not met, pending |
+| phase_start | <= 110 | % | 100.87 | 100.96 | 100.76 | met |
 | gain_error | <= 5 | % | 0.390 | 0.209 | 0.761 | met |
 | gain_zero_cathodic_seeds | >= 3.5625, <= 3.9375 | uA | 3.685 to 3.861 over 20 seeds |  |  | met |
 | gain_zero_anodic_seeds | >= 3.5625, <= 3.9375 | uA | 3.662 to 3.886 over 20 seeds |  |  | met |
@@ -77,13 +79,13 @@ The table below gives every row of the specification and of the project, with th
 | offset_error | <= 1 | LSB | 0.264 | 0.175 | 0.433 | met |
 | largest_cathodic | >= 70.395, <= 77.805 | uA | 74.360 | 74.266 | 74.453 | met |
 | largest_anodic | >= 70.395, <= 77.805 | uA | 74.383 | 74.277 | 74.550 | met |
-| dnl_gain_zero | >= -0.9 | LSB | -0.127 | -0.114 | -0.159 | met |
+| dnl_gain_zero | >= -0.9 | LSB | -0.126 | -0.114 | -0.159 | met |
 | active_power_largest | <= 0.8 | mW | 0.625 | 0.567 | 0.685 | met |
 | compliance_every_corner (stretch) | <= 2 | % | 0.022 | 0.019 | 0.024 | met |
 | power_down_every_corner (stretch) | <= 200 | nA | 1.14 | 0.35 | 42.4 | met |
 | active_power_every_corner (stretch) | <= 0.8 | mW | 0.520 | 0.471 | 0.570 | met |
 
-Two rows are not met. The wake peak at gain 0 is a spike against the phase's direction in the first nanoseconds of every wake, about 32 uA at every gain in a cathodic wake, which is 8.5 times the settled 3.76 uA at gain 0 at typical and 10.5 times at fast (failures document, section 1.11). The current in the phase's own direction does not overshoot, and the row stands on the pending list with three attempts. The stretch row dnl_mismatch, which gates nothing, reads 1.438 LSB at mismatch seed 12, at the step from 127 to 128, and seed 14 stopped with a time step too small after the first wake, so the row read 19 seeds (pending list, first_wake_stop). The 256-code bench read that seed at -1.414 LSB in the fresh-clone run of commit fe814e4, within 0.03 LSB, so the miss is the draw and not the method (failures document, section 2.23). It stands on the pending list too.
+Two rows are not met. The wake peak at gain 0 is a spike against the phase's direction in the first nanoseconds of every wake, about 32 uA at every gain in a cathodic wake, which is 8.5 times the settled 3.76 uA at gain 0 at typical and 10.6 times at fast (failures document, section 1.11). The current in the phase's own direction does not overshoot, and the row stands on the pending list with three attempts. The stretch row dnl_mismatch, which gates nothing, reads 1.438 LSB at mismatch seed 12, at the step from 127 to 128, over its 20 seeds. The 256-code bench read that seed at -1.414 LSB in the fresh-clone run of commit fe814e4, within 0.03 LSB, so the miss is the draw and not the method (failures document, section 2.23). It stands on the pending list too.
 
 The DNL rows read the lowest step of each carry length in each phase, which CI can afford, and the 256-code bench runs outside CI (`make linearity-full`). The gain, offset and gain-0 rows read transients from power-up, because operating points of the whole channel failed or were false at some settings (failures document, sections 2.20 and 2.21).
 
@@ -93,32 +95,32 @@ The benches print further figures beside the rows. The table below lists them fo
 |---|---|---|---|---|
 | bit-7 generator unit headroom, VDS - Vdsat (V) | linearity | 0.1877 | 0.1776 | 0.1988 |
 | bit-7 generator cascode headroom, VDS - Vdsat (V) | linearity | 0.7357 | 0.3115 | 1.164 |
-| first wake after power-up (us) | wakeup | 8.914 | 9.132 | 8.892 |
-| wake after 9.5 ms, cathodic / anodic (us) | wakeup | 2.303 / 2.31 | 2.054 / 2.06 | 3.398 / 3.4 |
+| first wake after power-up (us) | wakeup | 8.959 | 9.164 | 8.935 |
+| wake after 9.5 ms, cathodic / anodic (us) | wakeup | 2.329 / 2.34 | 2.074 / 2.08 | 3.408 / 3.42 |
 | peak of those wakes, cathodic / anodic (%) | wakeup | 100 / 100 | 100 / 100 | 100 / 100 |
-| wake after a code change in power-down (us) | wakeup | 3.09 | 3.19 | 3.97 |
-| wake at gain 0, cathodic / anodic (us) | wakeup | 2.3 / 2.33 | 2.06 / 2.1 | 3.49 / 3.43 |
-| wake after gain and offset change in power-down (us) | wakeup | 3.29 | 3.14 | 3.93 |
-| power-down current, inputs low / phase and test inputs high (nA) | supply | 0.9316 / 1.138 | 0.2399 / 0.3473 | 34.85 / 42.75 |
+| wake after a code change in power-down (us) | wakeup | 3.11 | 3.2 | 3.97 |
+| wake at gain 0, cathodic / anodic (us) | wakeup | 2.31 / 2.34 | 2.08 / 2.11 | 3.46 / 3.44 |
+| wake after gain and offset change in power-down (us) | wakeup | 3.32 | 3.19 | 3.93 |
+| power-down current, inputs low / phase and test inputs high (nA) | supply | 0.9324 / 1.143 | 0.2451 / 0.3543 | 34.51 / 42.45 |
 | active power, cathodic / anodic phase (mW) | supply | 0.1228 / 0.5201 | 0.1103 / 0.471 | 0.1352 / 0.5696 |
-| electrode current after vdd rises without vdd_logic / after vdd_logic is lost (nA) | sequencing | 4.672e-06 / 4.997e-06 | 3.104e-06 / 1.344e-05 | 0.006113 / 0.006118 |
-| largest gate voltage on a full-swing net (V) | pulse | 3.458 | 3.159 | 3.755 |
+| electrode current after vdd rises without vdd_logic / after vdd_logic is lost (nA) | sequencing | 0.0001087 / 4.171e-05 | 9.964e-05 / 2.905e-05 | 0.004504 / 0.004682 |
+| largest gate voltage on a full-swing net (V) | pulse | 3.446 | 3.147 | 3.748 |
 | INL, largest magnitude (LSB) | linearity-full | 0.062 | 0.071 | 0.124 |
-| largest electrode current within 20 us after a phase ends, against the settled current, gain 15 / gain 0 (%) | phase_start | 109.1 / 145.5 | 105.6 / 131.0 | 113.9 / 172.5 |
+| largest electrode current within 20 us after a phase ends, against the settled current, gain 15 / gain 0 (%) | phase_start | 116.6 / 203.8 | 112.7 / 181.8 | 121.2 / 230.3 |
 
-The power-down row takes the larger of two readings, with every input low and with the phase and test inputs left high. At the fast corner 42.45 nA of it flows, 40.66 nA of it in vdd_logic through the thin-oxide input inverters of the sixteen code, gain and offset shifters (supply bench, CI run of commit bb193a0). At the fast corner the full-swing gates see up to 3.75 V, which is over the 3.3 V VGS rating of the process specification. Every full-swing hv device uses at least the rated length (0.6 um NMOS, 0.5 um PMOS), and the specification's supply range stands. When a phase ends the electrode current rises for about 20 ns before it falls to zero, by up to 21.2 % at gain 15 and up to 130 % of the 3.76 uA phase at gain 0 at the fast corner (phase_start bench, CI run of commit bb193a0). That spike is not judged by the phase-start row, which reads the start of each phase, and its charge is in the datasheet, section 7. In power-down the output stage holds both cascode bias lines at vmid, so a wake with its phase already asserted settles without overshoot in its own direction (wakeup_peak).
+The power-down row takes the larger of two readings, with every input low and with the phase and test inputs left high. At the fast corner 42.45 nA of it flows, 40.66 nA of it in vdd_logic through the thin-oxide input inverters of the sixteen code, gain and offset shifters (supply bench, CI run of commit 14f6b48). At the fast corner the full-swing gates see up to 3.75 V, which is over the 3.3 V VGS rating of the process specification. Every full-swing hv device uses at least the rated length (0.6 um NMOS, 0.5 um PMOS), and the specification's supply range stands. When a phase ends the electrode current rises for about 20 ns before it falls to zero, by up to 21.2 % at gain 15 and up to 130 % of the 3.76 uA phase at gain 0 at the fast corner (phase_start bench, same run). That spike is not judged by the phase-start row, which reads the start of each phase, and its charge is in the datasheet, section 7. In power-down the output stage holds both cascode bias lines at vmid, so a wake with its phase already asserted settles without overshoot in its own direction (wakeup_peak).
 
 The drawn blocks' own configurations ran in the same CI run. The table below gives each block's row on its extraction (Magic's netlist, one device a finger) and its area.
 
 | Configuration | Row | Limit | Typical | Slow | Fast | Area (um2) | Verdict |
 |---|---|---|---|---|---|---|---|
 | multibias_core | full_scale.error_pct | <= 5 % | 0.346 | 0.200 | 0.580 | 7981 | SIGNOFF PASS |
-| output_stage | full_scale.error_pct | <= 5 % | 0.346 | 0.200 | 0.580 | 17378 | SIGNOFF OPEN, planted fault listed as a miss |
+| output_stage | full_scale.error_pct | <= 5 % | 0.346 | 0.200 | 0.580 | 17378 | SIGNOFF PASS |
 | gain_prescaler | gain.error_pct | <= 5 % | 0.390 | 0.209 | 0.761 | 14124 | SIGNOFF PASS |
 | offset_dac | offset.error_lsb | <= 1 LSB | 0.264 | 0.175 | 0.433 | 2507 | SIGNOFF PASS |
 | multibias_generator | linearity.dnl_min_lsb | >= -0.9 LSB | -0.098 | -0.113 | -0.084 | 8108 | SIGNOFF PASS |
 
-Each configuration had zero DRC errors and an LVS match. The further figures of the second table of this section come from the CI run of commit eeb3f45, except the first wake, which reads 8.926 us (typical), 9.131 us (slow) and 8.904 us (fast) in the run of commit bb193a0, and the linearity bench's bit-7 headroom, which that run printed unchanged.
+Each configuration had zero DRC errors and an LVS match.
 
 ## 3. Use
 
@@ -157,7 +159,7 @@ On a fresh machine, `bash .ci/run` installs the packages the project uses (make 
 
 Six configurations are signed off. `signoff/osastim.toml` holds every row of the specification and of the project on the whole channel, with the multibias core, the output stage, the gain prescaler and the offset DAC taken from their layouts. The last three are simulated from Magic's netlists with their parallel fingers merged (`make extract`, failures document, section 4.6). `signoff/multibias_core.toml`, `signoff/output_stage.toml`, `signoff/gain_prescaler.toml` and `signoff/offset_dac.toml` each hold one drawn block alone, with its DRC, LVS and one row (full scale, full scale, gain and offset) on the channel built around the block's extraction.
 
-Nine planted faults are run in CI. The table below lists them with the check that must catch each, and their result in the CI run of commit bb193a0.
+Nine planted faults are run in CI. The table below lists them with the check that must catch each, and their result in the CI run of commit 14f6b48.
 
 | Fault | Configuration | Planted bug | Caught by | Result |
 |---|---|---|---|---|
@@ -166,14 +168,14 @@ Nine planted faults are run in CI. The table below lists them with the check tha
 | `gate_switch_bit3_swapped` | osastim | the controls of bit 3's gate switch exchanged at the top level, so that branch stays off at code 255 (full scale 58.3 uA, still inside the full-scale rows) | model_full_scale, because the model's block runs do not see the top level's wiring | caught |
 | `sequencer_no_gap` | osastim | no gap between the phases in the sequencer | sequencer_failures | caught |
 | `core_cascode_well_vdd` | multibias_core | every branch cascode's n-well tied to vdd in the layout script | LVS | caught |
-| `output_unit_dropped_drawn` | output_stage | one PMOS output unit dropped from the schematic and the layout script alike | full_scale | listed miss: 45.26 and 45.09 uA at slow and fast, typical stopped in the supply ramp |
+| `output_unit_dropped_drawn` | output_stage | one PMOS output unit dropped from the schematic and the layout script alike | full_scale | caught |
 | `prescaler_unit_wrong_group` | gain_prescaler | one unit of group 3 wired into group 2 in the layout script | LVS | caught |
 | `gain_unit_dropped_drawn` | gain_prescaler | one unit of group 3 dropped from the schematic and the layout script alike | gain | caught |
 | `generator_bit6_unit_on_bit5` | multibias_generator | one unit of bit 6 wired into bit 5 in the layout script | LVS | caught |
 
-The first two patch schematics that the channel no longer simulates, because it takes both blocks from their layouts, and they stand on the pending list as listed misses (failures document, section 4.8). The output stage's dropped-unit fault fails its row at slow and fast, but its typical run stopped with a time step too small in the supply ramp, so signoff does not count the catch, and it stands on the pending list too (section 4.9).
+The first two patch schematics that the channel no longer simulates, because it takes both blocks from their layouts, and they stand on the pending list as listed misses (failures document, section 4.8).
 
-In the CI run of commit bb193a0, `bash .ci/run` took 2287 s of wall time on 8 cores and 256 minutes of CPU time (15267 s user and 93 s system), with no other work on the machine. Both are over the 30 minutes of wall time and the 100 minutes of CPU that the project aims at, and stand on the pending list. Six configurations run side by side, and the five drawn blocks each simulate the whole channel at three corners on Magic's netlist. In the run of commit eeb3f45, with two configurations, CI took 1557 s and 173 minutes. The channel's benches take the output stage, prescaler and offset DAC with their fingers merged, because Magic's netlists made every bench about 70 % slower (failures document, section 4.6).
+In the CI run of commit 14f6b48, `bash .ci/run` took 2144 s of wall time on 8 cores and 184 minutes of CPU time (10959 s user and 84 s system), while three runs of `make edge-charge` outside CI shared the machine, one of them throughout. Both are over the 30 minutes of wall time and the 100 minutes of CPU that the project aims at, and stand on the pending list. Six configurations run side by side, and the five drawn blocks each simulate the whole channel at three corners on Magic's netlist. In the run of commit eeb3f45, with two configurations, CI took 1557 s and 173 minutes. The channel's benches take the output stage, prescaler and offset DAC with their fingers merged, because Magic's netlists made every bench about 70 % slower (failures document, section 4.6).
 
 ## 5. Files
 
