@@ -80,16 +80,16 @@ offset[3:0] input  1.2 V     offset O, 4·O steps added to the code, changed onl
 The channel is specified over the conditions below. The three sign-off
 corners lie at their ends.
 
-=================== ====================== ================================
-Condition           Range                  Corners
-=================== ====================== ================================
-vdd                 3.0 to 3.6 V           3.3 V typical, 3.0 V slow, 3.6 V fast
-vdd_logic           1.08 to 1.32 V         1.2, 1.08, 1.32 V
-temperature         0 to 70 C              27, 0, 70 C
-process             tt, ss, ff             resistors and capacitors wcs at slow, bcs at fast
+=================== ======================================= ================================
+Condition           Range                                   Corners
+=================== ======================================= ================================
+vdd                 3.0 to 3.6 V                            3.3 V typical, 3.0 V slow, 3.6 V fast
+vdd_logic           1.08 to 1.32 V                          1.2, 1.08, 1.32 V
+temperature         0 to 70 C                               27, 0, 70 C
+process             tt, ss, ff                              resistors and capacitors wcs at slow, bcs at fast
 electrode           10 kOhm to VDD/2
-reference           1 uA
-=================== ====================== ================================
+reference           1 uA from a PMOS mirror at the iref pin
+=================== ======================================= ================================
 
 A pulse is a sequence of input states. enable rises at least 20 us before
 the cathodic phase, cathodic is held for the phase width, both phases stay
@@ -312,7 +312,11 @@ first wake after power-up, when every line charges from its rail, takes
 section 3 covers each of them. In each of these wakes the phase is
 asserted together with enable, and the electrode current in the phase's
 direction never exceeds its settled value by more than 0.01 % (row
-wakeup_peak, at most 110 %).
+wakeup_peak, at most 110 %). The wake figures hold for a reference from a
+PMOS mirror at the iref pin. Charge left on a longer reference line in
+power-down flows into the generator at the wake and lengthens it, and with
+a phase asserted together with enable it reaches the electrode as an
+overshoot.
 
 The wakeup bench adds a cathodic and an anodic wake at gain 0 and a wake
 after gain 15 and offset 15 are set in power-down. They settle in 2.08 to
@@ -388,8 +392,9 @@ current stays under 0.007 pC.
 In test mode the load gate connects the output to an on-chip 10 kOhm rppd
 load (9.96 kOhm at typical) returned to vmid, and the sense gate passes the
 load voltage to the test pin. The test pin reads the load current to within
-0.0103 LSB and the load voltage to within 0.0030 LSB at every corner
-(test_path bench, CI run of commit 37b8c05). An electrode left attached
+0.0103 LSB and the load voltage to within 0.0030 LSB at every corner into a
+tester input of 1 GOhm and 10 pF (test_path bench, CI run of commit
+37b8c05). An electrode left attached
 takes half the current, which the tester procedure detects.
 
 8.1 Test sequencer

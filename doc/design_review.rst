@@ -587,3 +587,9 @@ are the CI runs of commits 0d93431 and df1bb21.
        document, section 1.12).
      - ``test_cells.py``; ``power_up_latches`` and ``power_up_controls``
        rows.
+   * - D9
+     - Wake and test-pin figures omitted the reference source and tester
+       input that they hold for.
+     - low
+     - Datasheet sections 3, 7, 8 and the README name both.
+     - wakeup bench's PMOS mirror; test_path bench's 1 GOhm, 10 pF.

@@ -108,7 +108,7 @@ The benches print further figures beside the rows. The table below lists them fo
 | INL, largest magnitude (LSB) | linearity-full | 0.062 | 0.071 | 0.124 |
 | largest electrode current within 20 us after a phase ends, against the settled current, gain 15 / gain 0 (%) | phase_start | 116.6 / 203.8 | 112.7 / 181.8 | 121.2 / 230.3 |
 
-The power-down row takes the larger of two readings, with every input low and with the phase and test inputs left high. At the fast corner 42.45 nA of it flows, 40.66 nA of it in vdd_logic through the thin-oxide input inverters of the sixteen code, gain and offset shifters (supply bench, CI run of commit 14f6b48). At the fast corner the full-swing gates see up to 3.75 V, which is over the 3.3 V VGS rating of the process specification. Every full-swing hv device uses at least the rated length (0.6 um NMOS, 0.5 um PMOS), and the specification's supply range stands. When a phase ends the electrode current rises for about 20 ns before it falls to zero, by up to 21.2 % at gain 15 and up to 130 % of the 3.76 uA phase at gain 0 at the fast corner (phase_start bench, same run). That spike is not judged by the phase-start row, which reads the start of each phase, and its charge is in the datasheet, section 7. In power-down the output stage holds both cascode bias lines at vmid, so a wake with its phase already asserted settles without overshoot in its own direction (wakeup_peak).
+The power-down row takes the larger of two readings, with every input low and with the phase and test inputs left high. At the fast corner 42.45 nA of it flows, 40.66 nA of it in vdd_logic through the thin-oxide input inverters of the sixteen code, gain and offset shifters (supply bench, CI run of commit 14f6b48). At the fast corner the full-swing gates see up to 3.75 V, which is over the 3.3 V VGS rating of the process specification. Every full-swing hv device uses at least the rated length (0.6 um NMOS, 0.5 um PMOS), and the specification's supply range stands. When a phase ends the electrode current rises for about 20 ns before it falls to zero, by up to 21.2 % at gain 15 and up to 130 % of the 3.76 uA phase at gain 0 at the fast corner (phase_start bench, same run). That spike is not judged by the phase-start row, which reads the start of each phase, and its charge is in the datasheet, section 7. In power-down the output stage holds both cascode bias lines at vmid, so with a reference from a PMOS mirror at the iref pin a wake with its phase already asserted settles without overshoot in its own direction (wakeup_peak).
 
 The drawn blocks' own configurations ran in the same CI run. The table below gives each block's row on its extraction (Magic's netlist, one device a finger) and its area.
 
