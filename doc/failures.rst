@@ -262,21 +262,23 @@ named, and from the CI run of this commit where a row is named.
    datasheet, section 7.
 
 1.12 Power-up preset of the level and control shifters
-   The level shifter's preset of section 1.9 was an ideal 10 fF
-   capacitor, which no layout holds, and no check looked for it.
-   tests/test_cells.py now fails on any ideal element of the cells other
-   than an estimated wire load (cwire_*) to vss. The preset is now the
-   kit's MIM capacitor, its bottom plate on vdd so that its substrate
-   capacitance loads the supply and not the latch. It draws no mismatch
-   (mm_ok=0): with a draw of its own every later device's draw is
-   renumbered, and three seeds of the full-scale bench read differently;
-   with mm_ok=0 they read as with the ideal capacitor. The sequencing
-   bench now reads every latch after 1 us, 10 us and 1 ms supply ramps,
-   with vdd_logic absent and with every input low (power_up_latches). A
-   one-off copy of the level shifter without its preset left 16 latches at
-   one there. Twenty mismatch seeds of a lone level shifter at typical,
-   each with the MIM's own draw at 2.6 and 2.53 um, came up at zero after
-   the three ramps, with vdd_logic absent or rising with vdd.
+   The level shifter's preset of section 1.9 was an ideal 10 fF capacitor,
+   which no layout holds, and no check looked for it. tests/test_cells.py
+   now fails on any ideal element of the cells other than an estimated
+   wire load (cwire_*) to vss. The preset is now the kit's MIM capacitor,
+   its bottom plate on vdd so that its substrate capacitance loads the
+   supply and not the latch. It draws no mismatch (mm_ok=0): with a draw
+   of its own every later device's draw is renumbered, and three seeds of
+   the full-scale bench read differently; with mm_ok=0 they read as with
+   the ideal capacitor (signoff sim of the full-scale bench, three seeds,
+   on the sources of commit e48203c with the MIM). The sequencing bench
+   now reads every latch after 1 us, 10 us and 1 ms supply ramps, with
+   vdd_logic absent and with every input low (power_up_latches). A one-off
+   copy of the level shifter without its preset left 16 latches at one
+   there. Twenty mismatch seeds of a lone level shifter at typical, each
+   with the MIM's own draw at 2.6 and 2.53 um, came up at zero after the
+   three ramps, with vdd_logic absent or rising with vdd (one-off decks on
+   the cells of commits d97dd1b and 059199d).
 
    At 2.53 um, 2.6 um and 2.5 um the MIM took every latch through the
    three ramps at every corner, but the CI runs of commits 059199d,
@@ -284,57 +286,61 @@ named, and from the CI run of this commit where a row is named.
    one, three and three other runs with a time step too small in the
    supply ramp: the linearity bench at typical (0.397 us, at code0); the
    test path at fast, the generator configuration's linearity bench at
-   fast and the model bench under gate_switch_bit3_swapped at typical;
-   the prescaler's gain bench and the core's full-scale bench at typical
-   and gain_zero seed 5. Every stop fell where the first inverters of the
-   four control shifters flip together, near vdd = 1.3 V. On its weak
-   load alone the control shifter's node_pull lagged a 1 us ramp, so en,
-   cat, ano and tst followed vdd up to about 1.3 V before they fell. The
+   fast and the model bench under gate_switch_bit3_swapped at typical; the
+   prescaler's gain bench and the core's full-scale bench at typical and
+   gain_zero seed 5. Every stop fell where the first inverters of the four
+   control shifters flip together, near vdd = 1.3 V. On its weak load
+   alone the control shifter's node_pull lagged a 1 us ramp, so en, cat,
+   ano and tst followed vdd up to about 1.3 V before they fell. The
    interlock kept both phase switches open, so the electrode was not
-   driven. In a one-off deck of one control shifter the outputs reached
-   about 1.34 V in a 1 us ramp, and 0.73 V in a 10 us ramp at fast.
+   driven. In a one-off deck of one control shifter on the cells of commit
+   3ef08c9 the outputs reached about 1.34 V in a 1 us ramp, and 0.73 V in
+   a 10 us ramp at fast.
 
    A MIM of 1.5 um from node_pull to vdd (3.6 fF at typical, about the
    node's own load) now holds every control output of that deck under 25
    mV through the ramps at every corner, as sizes from 1.2 to 1.8 um did,
    and the sequencing bench reads the four control outputs after the same
    ramps (power_up_controls). Copies of every bench of the six
-   configurations at every corner, each stopped 2 us in, were run with
-   the level shifter's MIM at ten sizes from 2.40 to 2.58 um: 12 of the
-   540 runs stopped without the control preset and none with a 1.8 um
-   one, and with 1.5 um the 12 stopped cases and the 2.5 um size (64 runs)
-   all went through. The preset adds about 6 ns to the release of a
-   control shifter, whose block bench reads 24.17 ns at typical (18.39
-   ns before), 26.36 ns at slow (19.28) and 24.17 ns at fast (19.09), and
-   turn-on delays of 4.58, 6.76 and 3.68 ns (4.08, 5.79 and 3.36). In
-   ``make edge-charge`` (1 ns step limit, commit 14f6b48) the release
-   charge of a phase is now 32.9 to 38.2 ns of its current at the three
-   corners, against 27.5 to 29.8 ns on the deck of commit 8ccffa7
-   (datasheet, section 7). The output stage's planted fault of section 4.9, which had stopped in the
-   ramp at 0.39 us, was caught at every corner in the CI runs of commits
-   059199d and 262b52e.
+   configurations at every corner on the sources of commit 3ef08c9, each
+   stopped 2 us in, were run with the level shifter's MIM at ten sizes
+   from 2.40 to 2.58 um: 12 of the 540 runs stopped without the control
+   preset and none with a 1.8 um one, and with 1.5 um the 12 stopped cases
+   and the 2.5 um size (64 runs) all went through. The preset adds about 6
+   ns to the release of a control shifter, whose block bench reads 24.17
+   ns at typical, 26.36 ns at slow and 24.17 ns at fast on commit 262b52e,
+   against 18.39, 19.28 and 19.09 ns on commit 3ef08c9, and turn-on delays
+   of 4.58, 6.76 and 3.68 ns, against 4.08, 5.79 and 3.36 ns. In ``make
+   edge-charge`` (1 ns step limit, commit 14f6b48) the release charge of a
+   phase is now 32.9 to 38.2 ns of its current at the three corners,
+   against 27.5 to 29.8 ns on the deck of commit 8ccffa7 (datasheet,
+   section 7). The output stage's planted fault of section 4.9, which had
+   stopped in the ramp at 0.39 us, was caught at every corner in the CI
+   runs of commits 059199d and 262b52e.
 
    In the CI run of commit 262b52e every drawn block's configuration
    signed off, and the gain-0 linearity bench stopped at slow 2.54 us
    after enable, at 7.54 us, in the first wake (section 2.22). In copies
-   of linearity_zero and gain_zero at slow, stopped at 40 us, with the
-   level shifter's MIM at five sizes from 2.42 to 2.58 um, none of the
-   ten stopped at the wake without the control preset and six did with
-   it, all at 7.54 us. In diagnostic copies an ideal capacitor of the MIM's
-   slow value (3.95 fF) in its place stopped three of four and 3.3 fF one
-   of four, and 3.615 fF, the typical value, alone or behind the MIM's 55
-   mOhm, none of ten, so the stop follows where the time points land and
-   not the kit's model. With the bench's breakpoint source from 5 to 10
-   us, as in the model bench's settings deck, all ten went through. The
-   linearity_zero deck now carries it; the gain_zero bench, which CI runs
-   only at typical, does not. Enable raised at 8 or 20 us, or gain 15,
-   also went through in single copies.
+   of linearity_zero and gain_zero at slow on the sources of commit
+   262b52e, stopped at 40 us, with the level shifter's MIM at five sizes
+   from 2.42 to 2.58 um, none of the ten stopped at the wake without the
+   control preset and six did with it, all at 7.54 us. In diagnostic
+   copies an ideal capacitor of the MIM's slow value (3.95 fF) in its
+   place stopped three of four and 3.3 fF one of four, and 3.615 fF, the
+   typical value, alone or behind the MIM's 55 mOhm, none of ten, so the
+   stop follows where the time points land and not the kit's model. With
+   the bench's breakpoint source from 5 to 10 us, as in the model bench's
+   settings deck, all ten went through. The linearity_zero deck now
+   carries it; the gain_zero bench, which CI runs only at typical, does
+   not. Enable raised at 8 or 20 us, or gain 15, also went through in
+   single copies.
 
    In the CI run of commit 14f6b48 no run stopped with a time step too
-   small, and every drawn block's configuration signed off. dnl_gain_zero reads -0.114 LSB at
-   slow, dnl_mismatch reads all 20 seeds (1.438 LSB at seed 12, as
-   before), and wakeup_peak_gain_zero reads 629.76 to 1055.02 %, against
-   628.20 to 1054.78 % in the run of commit bb193a0 with the ideal preset.
+   small, and every drawn block's configuration signed off. dnl_gain_zero
+   reads -0.114 LSB at slow, dnl_mismatch reads all 20 seeds (1.438 LSB at
+   seed 12, as before), and wakeup_peak_gain_zero reads 629.76 to 1055.02
+   %, against 628.20 to 1054.78 % in the run of commit bb193a0 with the
+   ideal preset.
 
 2. Benches
 ==========
@@ -1005,7 +1011,8 @@ and the one that was built is judged by the linearity bench in CI.
    place of a source unit, met the ramp differently. The stop fell with
    vdd near 1.3 V, where the control shifters then flipped late (section
    1.12). The fault was caught at every corner in the CI runs of commits
-   059199d and 262b52e, with the shifters' kit presets.
+   059199d and 262b52e, after the level shifters' preset became a kit
+   MIM.
 
 4.10 Generator in the channel
    With the generator's extraction merged like the other blocks (1,138
